@@ -1,0 +1,5 @@
+* a device line cut short
+.subckt ep_garbled a y vgnd vnb
+XN1 y a vgnd vnb sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
+XN2 y a vgnd
+.ends

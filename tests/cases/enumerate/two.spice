@@ -1,0 +1,7 @@
+* two subcircuits
+.subckt ep_one a y vgnd vnb
+XN1 y a vgnd vnb sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
+.ends
+.subckt ep_two a y vgnd vnb
+XN1 y a vgnd vnb sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
+.ends
