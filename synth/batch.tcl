@@ -12,30 +12,32 @@ if {![llength $cells]} {
     set status 1
 }
 
-foreach cell $cells {
-    set mag [file join $out mag $cell.mag]
-    file mkdir [file dirname $mag]
+# time one step of one cell
+proc timed {cell step script} {
+    set start [::tcl::clock::milliseconds]
+    if {[catch {uplevel 1 $script} message]} {
+        puts stderr "batch: $message"
+        return 0
+    }
+    puts [format "time: %-14s %-5s %.2f s" $cell $step [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]]
+    return 1
+}
 
-    # synthesise
-    if {"synth" in $steps} {
-        set start [::tcl::clock::milliseconds]
-        if {[catch {ep::synth [file join cells $cell.spice] -out $mag} message]} {
-            puts stderr "batch: $message"
+# a script error must fail the run, because Magic itself exits 0
+if {[catch {
+    foreach cell $cells {
+        set mag [file join $out mag $cell.mag]
+        file mkdir [file dirname $mag]
+        if {"synth" in $steps && ![timed $cell synth {ep::synth [file join cells $cell.spice] -out $mag}]} {
             set status 1
             continue
         }
-        puts [format "time: %s synth %.2f s" $cell [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]]
-    }
-
-    # write views
-    if {"views" in $steps} {
-        set start [::tcl::clock::milliseconds]
-        if {[catch {ep::views $cell -out $out -extract 0} message]} {
-            puts stderr "batch: $message"
+        if {"views" in $steps && ![timed $cell views {ep::views $cell -out $out -extract 0}]} {
             set status 1
-            continue
         }
-        puts [format "time: %s views %.2f s" $cell [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]]
     }
+} message]} {
+    puts stderr "batch: $message"
+    set status 1
 }
 exit $status

@@ -218,16 +218,17 @@ proc ep::fold {devices {mode auto}} {
         } else {
             error "-fold takes auto or a whole number of fingers, not '$mode'"
         }
-        set each [ongrid [expr {$w / $count}]]
+        set exact [expr {$w / $count}]
+        set each [ongrid $exact]
         set total [expr {$each * $count}]
         if {$each > $height + 1e-9} {
             error "[dict get $device name]: $count fingers of $each um do not fit the [band_height [dict get $device band]] um band"
         }
-        if {$each < [rule width_min] - 1e-9} {
-            error "[dict get $device name]: W = $w um in $count fingers gives $each um, under the smallest modelled width of [rule width_min] um"
+        if {$exact < [rule width_min] - 1e-9} {
+            error "[dict get $device name]: W = $w um in $count fingers gives [format %.4g $exact] um, under the smallest modelled width of [rule width_min] um"
         }
         if {abs($total - $w) > [rule fold_tolerance] * $w + 1e-9} {
-            error "[dict get $device name]: W = $w um in $count fingers of $each um totals $total um, off by more than [expr {[rule fold_tolerance] * 100}] %"
+            error "[dict get $device name]: W = $w um in $count fingers of $each um totals $total um, off by more than [format %g [expr {[rule fold_tolerance] * 100}]] %"
         }
         for {set index 0} {$index < $count} {incr index} {
             set finger $device

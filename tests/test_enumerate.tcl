@@ -156,7 +156,6 @@ puts "folding to the band height"
 
 set table [source [file join $::harness_root rules slice.tcl]]
 set grid [dict get $table grid]
-set tolerance [dict get $table fold_tolerance]
 lassign [dict get $table nband] bottom top
 set nheight [expr {$top - $bottom}]
 lassign [dict get $table pband] bottom top
@@ -167,16 +166,16 @@ test enumerate_fold_three {lindex [enumerate::fold 3.2 n] 0} 3
 test enumerate_fold_file {enumerate::file [case fold]} \
     {{ep_wide n 3 0} {ep_wide p 2 0}}
 test enumerate_fold_n_fits {
-    lindex [enumerate::fold [expr {$nheight + $tolerance}] n] 0
+    lindex [enumerate::fold $nheight n] 0
 } 1
 test enumerate_fold_n_past {
-    lindex [enumerate::fold [expr {$nheight + $tolerance + $grid}] n] 0
+    lindex [enumerate::fold [expr {$nheight + $grid}] n] 0
 } 2
 test enumerate_fold_p_fits {
-    lindex [enumerate::fold [expr {2 * ($pheight + $tolerance)}] p] 0
+    lindex [enumerate::fold [expr {2 * $pheight}] p] 0
 } 2
 test enumerate_fold_p_past {
-    lindex [enumerate::fold [expr {2 * ($pheight + $tolerance) + $grid}] p] 0
+    lindex [enumerate::fold [expr {2 * $pheight + $grid}] p] 0
 } 3
 
 puts "finger limit"

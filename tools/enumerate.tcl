@@ -21,17 +21,15 @@ proc enumerate::rules {} {
 }
 
 # count the fingers of one device
-# A finger may stand up to the fold tolerance taller than its band. Widths
-# go to whole grid steps first, so that a width right at that reach stays
-# in one finger instead of failing on a floating point remainder.
+# N = ceil(W / band), worked in whole grid steps so that a width equal to
+# the band stays one finger instead of failing on a floating remainder.
 proc enumerate::fold {width band} {
     set table [rules]
     set grid [dict get $table grid]
     lassign [dict get $table ${band}band] bottom top
     set steps [expr {round($width / $grid)}]
     set height [expr {round(($top - $bottom) / $grid)}]
-    set reach [expr {$height + round([dict get $table fold_tolerance] / $grid)}]
-    set count [expr {max(1, ($steps + $reach - 1) / $reach)}]
+    set count [expr {max(1, ($steps + $height - 1) / $height)}]
     set finger [format %g [expr {round(double($steps) / $count) * $grid}]]
     return [list $count $finger]
 }

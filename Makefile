@@ -1,0 +1,46 @@
+# ep-weave build
+
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF ?= signoff
+CONFIG = signoff/ep_weave.toml
+
+# output root: empty for the committed folders, build for CI
+OUT ?=
+ROOT = $(if $(OUT),$(OUT)/,)
+
+CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2
+SYNTH = rules/slice.tcl $(wildcard synth/*.tcl)
+
+.PHONY: all views site extract test signoff bench-synth clean
+
+all: views extract
+
+# synthesise and write views of every cell; the GDS goes to build/gds
+views: site $(foreach cell,$(CELLS),$(ROOT)mag/$(cell).mag)
+
+$(ROOT)mag/%.mag: cells/%.spice $(SYNTH) | build
+	EP_OUT=$(OUT) EP_CELLS=$* $(MAGIC) synth/batch.tcl > build/synth-$*.out 2>&1 || { cat build/synth-$*.out; exit 1; }
+	@grep -h "^ep::" build/synth-$*.out
+
+build:
+	mkdir -p build/gds
+
+site: rules/slice.tcl tools/site.tcl
+	tclsh tools/site.tcl $(ROOT)lef
+
+# netlists with parasitics and the LVS match
+extract: views
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# seconds per cell for synthesis and views, a benchmark and no test
+bench-synth: | build
+	EP_OUT=build/bench EP_CELLS="$(CELLS)" $(MAGIC) synth/batch.tcl 2>&1 | grep "^time:"
+
+clean:
+	rm -rf build

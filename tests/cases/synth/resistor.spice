@@ -1,0 +1,5 @@
+* a device kind the synthesiser does not draw, refused
+.subckt resistor A Y VDD VSS
+XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+R1 A Y 1k
+.ends

@@ -1,0 +1,6 @@
+* two n devices that share no net: one break
+.subckt split A B Y Z VDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XN2 Z B VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XP1 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+.ends

@@ -1,0 +1,7 @@
+* two subcircuits in one file, refused
+.subckt one A Y VDD VSS
+XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends
+.subckt two A Y VDD VSS
+XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends
