@@ -11,7 +11,7 @@ ROOT = $(if $(OUT),$(OUT)/,)
 CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2
 SYNTH = rules/slice.tcl $(wildcard synth/*.tcl)
 
-.PHONY: all views site extract test signoff bench-synth clean
+.PHONY: all views site extract test signoff bench-synth study-gdi-energy clean
 
 all: views extract
 
@@ -41,6 +41,11 @@ signoff:
 # seconds per cell for synthesis and views, a benchmark and no test
 bench-synth: | build
 	EP_OUT=build/bench EP_CELLS="$(CELLS)" $(MAGIC) synth/batch.tcl 2>&1 | grep "^time:"
+
+# energy that a GDI AND draws through its inputs, a one-off study
+study-gdi-energy: extract
+	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/gdi_input_energy.sp > build/gdi_input_energy.sp
+	ngspice -b build/gdi_input_energy.sp 2>&1 | grep -E "^(ylow|yhigh|[a-z_]+_fj|[a-z_]+_fc) ="
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ dict set table hvntm_over 0.185
 # pins
 dict set table pin_offset 0.23
 # Landing turned to 0.32 wide by 0.26 tall: lying flat it keeps 0.14 um
-# of met1 space to a track 0.34 um away, which standing it did not.
+# of met1 space to the track 0.40 um away, which standing it did not.
 dict set table landing {0.32 0.26}
 
 # in-cell met1 tracks, in order of preference

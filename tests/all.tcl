@@ -28,11 +28,11 @@ foreach file $files {
         # a non-zero exit is read through its lines below
     }
     foreach line [split $out \n] {
-        if {[regexp {^PASS (\S+)} $line -> name]} {
+        if {[regexp {^PASS ([^:\s]+)} $line -> name]} {
             incr passed
             incr seen
             puts $line
-        } elseif {[regexp {^FAIL (\S+)} $line -> name]} {
+        } elseif {[regexp {^FAIL ([^:\s]+)} $line -> name]} {
             incr seen
             if {$name in $misses} {
                 lappend missed $name
@@ -43,7 +43,7 @@ foreach file $files {
             }
         } elseif {[regexp {^\d+ passed, \d+ failed$} $line]} {
             continue
-        } elseif {$line ne ""} {
+        } elseif {$line ne "" && $line ne "child process exited abnormally"} {
             puts "  $line"
         }
     }

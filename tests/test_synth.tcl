@@ -100,6 +100,14 @@ foreach name {ep_gdi_and2 ep_gdi_mux2 ep_gdi_mux2a} {
     test synth_landings_$name {expr {[llength $columns] == [llength [lsort -unique $columns]]}} 1
 }
 
+# The mux with auxiliary transistors fits 2.30 um when its contacts line
+# up (A1, Y and A0 each in one column), but then S and S_N cross between
+# their two gate columns, which needs a dogleg that the router does not
+# make yet; it takes 3.22 um with the p band shifted. Listed in tests/misses.
+test synth_width_mux2a {
+    expr {[dict get [ep::plan $mux] width] <= 2.30 + 1e-9}
+} 1
+
 puts "breaks against the enumerator"
 # the synthesiser must reach the enumerator's least count on every band
 foreach path [lsort [glob [file join $::harness_root cells *.spice]]] {

@@ -1,0 +1,271 @@
+Design review
+=============
+
+ep-weave is a library of thick-oxide standard cells for the 3.3 V domain of
+SKY130, drawn from SPICE netlists by a Tcl layout synthesiser, and a GDI/TSPC
+dual-modulus 2/3 prescaler built from those cells. This table records each
+failing case found by reading the plan, with its severity, the fix now in the
+plan or the design, and the test or run that covers it. The design review of
+the plan and the second reading of the plan each have a table below. When you
+build a part, replace its pending key in the last column with the test or
+sign-off item that now judges it, and change the fix if the design moved.
+A key stays in the open-items list (signoff/pending) until that happens.
+
+Severity is high when the circuit, or a part that the plan needs, can fail in
+use. It is medium when a check, a figure or a build step is wrong while the
+circuit still works.
+
+Today the synthesiser, the rule table (rules/slice.tcl) and three cells
+(ep_gdi_and2, ep_gdi_mux2a and ep_gdi_mux2) are built. Their drc, lvs, pex,
+lef, original and abutment items pass in the signoff run of the first three
+cells. The planted fault ``reversed_euler_step`` turns round one
+shared-diffusion step of the synthesiser's order in a copy of the work tree,
+and the sign-off configuration requires it to fail lvs. The flip-flops,
+Liberty, Verilog, the benches, the slices, the routed block, the datasheets
+and the extra corners are not built yet, and each row names the pending key
+that stands for them.
+
+Findings of the design review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan or design
+     - Covered by
+   * - Finding 1
+     - A footer can only remove pull-downs, so with E = 0 and CLK running
+       ep_tspc_dffe cannot hold a stored Q that differs from the idle level.
+       Footing stage 1 alone still captures D = 0, footing the precharged
+       stage forces the output stage each clock, and footing all three
+       stages leaves QB floating through a long divide-by-2 at 100 C. The
+       logic and arcs checks fail against a hold function.
+     - High
+     - MT foots stages 1 and 2. With E = 0 the flip-flop is set once and
+       then nothing switches. Liberty (next_state ``D | !E``), the Verilog model
+       and the tclsh state model state the function that the cell has.
+       Because (1, Q2) lies on the divide-by-3 cycle, the stage needs no
+       settling after MC falls.
+     - Not built. The cell is ``plan:cell:ep_tspc_dffe``, then
+       ``ep_weave:logic`` and ``ep_weave:arcs`` at tt and ss, and
+       ``ep_weave:spec:mode_change`` for the switch from MC = 1 to MC = 0.
+       The tclsh test of the divider's state sequence joins with the stage
+       (``plan:cell:ep_div23_gdi``).
+   * - Finding 2
+     - In ep_div23_gdi with MC = 0, the AND passes VSS through a PMOS whose
+       body sits at VDD, and the mux hands that level to DFF2 unchanged. The
+       schematic run in the plan's Circuits section puts the AND's low and
+       high levels near 40 % and 65 % of VDD, so both D devices of DFF2
+       conduct, and skewed corners move its trip point by about 0.1 V.
+     - High
+     - DFF2's first stage is skewed (a stronger PMOS pull-up) to resolve the
+       window at each corner. If the divider fails at any corner or in any
+       mismatch sample, the stage takes ep_gdi_and2a (the AND with the mux's
+       auxiliary pair gated by Q1_N) and this table records the change.
+       ep_gdi_and2 keeps its stated levels as a library cell. No dynamic TSPC
+       node drives a GDI diffusion input.
+     - Not built. ``ep_weave:spec:divide_by_3`` at tt and ss and
+       ``ep_weave:spec:divide_by_3_mismatch``, with the slice in
+       ``plan:cell:ep_div23_gdi``. The runs at ff, sf and fs are case 2 of
+       the second reading (``plan:case:divider_corners``,
+       ``plan:corner:ff_sf_fs``).
+   * - Finding 3
+     - ep_div23_gdi joins FOUT to four pins at heights that four separate
+       synthesiser runs chose. Horizontal met2 rows at the 0.46 um pitch meet
+       the 0.34 um met1 grid only every 7.82 um, a via1 needs a met1 landing,
+       and with met2 running only horizontally no layer joins pins at
+       different heights.
+     - High
+     - Each port of a cell has a met1 landing for via1 on a pin column
+       (x = 0.23 + k * 0.46 um), and no two ports share a column, which gives
+       each port a met2 drop of its own. The landing lies flat, 0.32 um wide
+       by 0.26 um tall, because that keeps 0.14 um of met1 space to a track
+       0.40 um away and a standing landing does not. Slices route like the
+       technology LEF, with met2 drops on the pin columns, met3 rows at
+       0.68 um pitch and met2 straps over the rails.
+     - Tests ``synth_landings_ep_gdi_and2``, ``synth_landings_ep_gdi_mux2``
+       and ``synth_landings_ep_gdi_mux2a`` in tests/test_synth.tcl, and the drc
+       items of the three cells, which pass in the signoff run of the first
+       three cells. Slices
+       are not built (``plan:view:slice``). The lvs and drc of
+       ``plan:cell:ep_div23_gdi`` and ``plan:cell:ep_div23x2`` and the
+       chain's abutment join with them.
+   * - Finding 4
+     - The generators wrote into their committed folders, so CI's ``make``
+       overwrote the committed views before ``signoff run``. A stale
+       committed LEF was rebuilt in place and never caught.
+     - Medium
+     - Each generator takes an output root (``OUT``). CI builds only into
+       build/, signoff judges build/, and each ``[[rebuilt]]`` entry
+       compares a committed glob with its copy in build/.
+     - Two ``[[rebuilt]]`` entries of the sign-off configuration compare
+       mag/\*.mag with build/mag and lef/\*.lef with build/lef after CI's
+       ``make OUT=build``. Entries for Liberty and Verilog join when those
+       views exist (``plan:view:liberty``, ``plan:view:verilog``).
+   * - Finding 5
+     - ep_gdi_mux2 passes a 0 through its PMOS and a 1 through its NMOS. The
+       second-opinion formula VDD - Vtn described only the high level and
+       gave 2.2 to 2.4 V, where the two-sided swing at tt is 0.8 to 1.3 V. A
+       comparison tight enough to catch a factor of 2 would then fail a
+       correct cell.
+     - Medium
+     - swing.plain_pct is compared with (VDD - Vtn) - \|Vtp\|, both
+       thresholds with body effect at their settled levels, on a testbench
+       that switches S with A0 low and A1 high.
+     - Not built. ``plan:spec:mux_swing_without_aux``.
+   * - Finding 6
+     - A tap strip pulled back 0.17 um at each end leaves 0.12 um in a
+       one-site cell, under the MV tap width and area and with no room for a
+       contact. Without ep_fill_1, a one-site gap in a row breaks the
+       thick-oxide nwell and hvi spacing rules.
+     - High
+     - The rule table's ptap and ntap strips run the full cell width.
+       Abutted strips merge, and a one-site fill cell keeps a legal tap.
+     - The abutment check passes for each pair of the three cells in every
+       flip in the signoff run of the first three cells. ep_fill_1 is not
+       drawn yet (``plan:cell:ep_fill_1``). Its drc, its abutment beside each
+       cell and the routed block (``ep_weave:routed``, ``plan:view:block``)
+       follow it.
+   * - Finding 7
+     - W = 1.505 um in the 1.50 um n band is 301 grid steps. No split into
+       two or three equal on-grid fingers exists, and the smallest equal
+       split gives 0.215 um fingers, below the smallest model bin. W = 2.005
+       um has no equal split at all.
+     - Medium
+     - A device is folded into N = ceil(W / band) fingers of W / N rounded to
+       the 0.005 um grid. The fold is accepted when the total lies within
+       0.5 % of W, and a finger under 0.42 um is refused.
+     - Tests ``synth_fold_1p500``, ``synth_fold_1p505``, ``synth_fold_2p005``
+       and ``synth_fold_3p010`` in tests/test_synth.tcl. ``synth_fold_0p835_two``
+       forces a 0.835 um device into two fingers of 0.4175 um and expects a
+       refusal. ``synth_fold_tolerance`` expects a refusal for a split more
+       than 0.5 % off. The dropped-finger fault joins with the first folded
+       cell (``plan:fault:dropped_finger``).
+   * - Finding 8
+     - ``make`` built the datasheets from a values file before
+       ``signoff run``, the only step that writes it. A clean checkout
+       failed, a committed values file went stale, and a designer's
+       schematic simulation rewrote it.
+     - Medium
+     - Datasheets are generated after ``signoff run`` from its report.json.
+       CI regenerates them and fails when the committed ones differ or when
+       a corner is missing.
+     - Not built. ``plan:view:datasheets``.
+   * - Reset cost of characterisation (checked, not a fault)
+     - Loading the kit's combined models for each point of a table could
+       break the CI budget.
+     - None
+     - No fix needed. The plan's Budgets section gives 6 to 9 s to load the
+       models in one ngspice process and about 0.1 s for each further point
+       with ``alterparam``, ``reset`` and ``run``. A cell's tables at one
+       corner therefore run in one process in about 25 s.
+     - Not built. The characteriser is ``plan:view:liberty``.
+   * - Rule-table geometry (checked, not a fault)
+     - The rule table's starting values might not pass the kit's decks.
+     - None
+     - No fault. In the design review of the plan, a thick-oxide probe
+       inverter painted to the table passed the kit's KLayout deck, Magic's
+       full rules, LVS and the original check once the nwell reached 0.34 um
+       past each side edge, which the full-width ntap strip and a p band
+       reaching the edge need (diff/tap.17 and diff/tap.19). The table's
+       ``nwell_side`` holds that value.
+     - The drc, lvs and original items of the three cells pass in the
+       signoff run of the first three cells.
+   * - Abutment (checked, not a fault)
+     - Cells side by side, mirrored, or in a flipped row that shares the VDD
+       rail might break rules where they touch.
+     - None
+     - No fault. In the design review's probe, three inverters side by side
+       (one mirrored) under a flipped row passed both decks where cells
+       touch, and the hvi marker and implants that Magic grows merged across
+       the joints. A 0.92 um gap in the flipped row failed nwell.2a, nwell.8
+       and hvi.5, which is finding 6.
+     - The abutment check passes for each pair of the three cells in every
+       flip in the signoff run of the first three cells. Gaps need the fill
+       cells (``plan:cell:ep_fill_1``, ``plan:cell:ep_fill_2``,
+       ``plan:cell:ep_fill_4``).
+
+Cases of the second reading of the plan
+---------------------------------------
+
+None of these parts is built yet. The fix column holds the rule that the part
+must keep when it is built. Only case 4 could be simulated on what exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan or design
+     - Covered by
+   * - Case 1, E is not edge-triggered in ep_tspc_dffe
+     - With MC = 1 (E = 0) and CLK low, stage 1 charges X high and stage 2
+       precharges Y. CLK rises and FOUT goes to 1. A counter clocked by FOUT
+       then drops MC while CLK is still high, so E rises and MT discharges X
+       and Y together. If Y wins, Q1 falls without a clock edge and that
+       output period lasts three clocks where the stated function gives two.
+       The ratio rows read the steady ratio and still pass. As a library cell
+       with D = 0, E rising just after the rising CLK edge drops Q to 0 while
+       Liberty and Verilog keep it at 1.
+     - High
+     - E may rise only while CLK is low. The cell has a setup time to the
+       rising CLK edge and a hold time until the falling CLK edge. Liberty,
+       the Verilog model and the stage's MC timing state the rule, and a test
+       checks it.
+     - ``plan:case:dffe_enable_timing``, with ``plan:cell:ep_tspc_dffe``.
+   * - Case 2, no run of the divider at ff, sf or fs
+     - DFF2 must resolve the AND's levels. At sf the levels rise while the
+       weaker PMOS and stronger NMOS lower DFF2's trip point, and at fs both
+       move the other way. In the plan, ``make corners`` only characterises
+       cells and the locked limits run the divider at tt and ss, and ff is
+       not named for the bench. A stage that reads the AND's low level as
+       high at sf would pass sign-off, and the change to ep_gdi_and2a would
+       never be triggered.
+     - High
+     - ``make corners`` also runs the divider, mode-change and chain benches
+       at ff, sf and fs with the same bounds. The stage is accepted, and each
+       release is made, only after that run passes.
+     - ``plan:case:divider_corners``, with ``plan:corner:ff_sf_fs``.
+   * - Case 3, the flip-flops lose their state when CLK stops
+     - CLK is stopped low to save power. Y is precharged high, so stage 3's
+       PMOS is off, its clocked NMOS is off too, and the node that feeds the
+       output inverters floats. Leakage moves it, fastest at 100 C, until Q
+       changes or the inverter sits at mid-level and draws current. The cell
+       table calls Q and Q_N static, the Verilog model holds Q indefinitely,
+       and only a minimum pulse width is characterised. The same limit sets
+       the lowest input frequency of a chain. Each row runs with a moving
+       clock and passes.
+     - High
+     - For ep_tspc_dff and ep_tspc_dffe, measure the longest safe CLK low
+       time and CLK high time at the hottest corner, for both stored values.
+       The datasheet and Liberty state them, and the Verilog output goes to X
+       when a clock phase lasts longer.
+     - ``plan:case:dynamic_hold_time``, with ``plan:cell:ep_tspc_dff``,
+       ``plan:cell:ep_tspc_dffe`` and ``plan:view:datasheets``.
+   * - Case 4, the power method misses the energy that GDI cells draw
+       through their inputs
+     - In ep_gdi_and2 with B = 1, 10 fF on Y and A rising, the charge for Y
+       comes through B from its driver, while the cell has no channel to VDD
+       and its own supply current is about zero. Subtracting the load's
+       CV^2 gives a negative internal energy, which cancels the CV^2 that the
+       power tool adds for the output net. B does not switch, so its driver
+       is charged nothing. The block's power report misses that energy
+       (about 27 fJ from the 3.3 V supply by the second reading's
+       estimate), which flatters GDI against static CMOS.
+     - Medium
+     - For GDI cells the characteriser adds the energy drawn from VDD and
+       from each input source, and subtracts only leakage and what the power
+       tool itself adds for the load and the switching input pins.
+     - ``plan:case:gdi_input_energy``, with ``plan:view:liberty`` and
+       ``plan:spec:energy``. The case holds. ``make study-gdi-energy``
+       simulates the extracted ep_gdi_and2 at tt in this set-up. Y rises from
+       0.87 V to 2.24 V, the source on B delivers 41.6 fJ, the cell's VDD
+       supply delivers -6.3 fJ and the source on A delivers 9.7 fJ into the
+       gate. The charge on 10 fF times 3.3 V gives 45.1 fJ, 8 % above the
+       simulated energy on B.

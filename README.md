@@ -1,0 +1,49 @@
+# ep-weave
+
+ep-weave is a library of thick-oxide standard cells for the 3.3 V domain of SKY130, and the Tcl layout synthesiser that draws them. The cells build a dual-modulus 2/3 prescaler from gate-diffusion-input (GDI) and true single-phase clock (TSPC) circuits. Every device is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` with L of at least 0.5 um, and every layout is generated from a SPICE netlist.
+
+You describe a cell as one subcircuit in `cells/NAME.spice`. The synthesiser folds wide devices, orders the fingers of each diffusion band with the fewest breaks, routes the channel between the bands in li1 and met1, and paints the result in Magic. The rule table `rules/slice.tcl` holds every dimension that the synthesiser and the site use.
+
+## Set-up
+
+You need the machine's Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. The sign-off is `signoff run signoff/ep_weave.toml`, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+```
+make          # synthesise every cell into mag/ and lef/, GDS into build/gds, and extract
+make test     # the tclsh tests; the last line reads "N passed, N failed"
+```
+
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make OUT=build` and runs `signoff run signoff/ep_weave.toml`.
+
+## Cells
+
+| cell | function | devices | width (um) |
+|---|---|---|---|
+| ep_gdi_and2 | Y = A & B, reduced swing | 2 | 1.38 |
+| ep_gdi_mux2a | Y = S ? A1 : A0, with S_N as the complement of S | 4 | 3.22 |
+| ep_gdi_mux2 | Y = S ? A1 : A0, reduced swing | 2 | 2.30 |
+
+Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The widths are those of the signoff run of the first three cells. The flip-flops, the static cells, the slices and the routed block are listed in `signoff/pending` until they are built.
+
+## Using the synthesiser
+
+Start Magic in batch mode with the kit's rc file from the project root, then load the package.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+% lappend auto_path synth
+% package require ep
+% ep::synth cells/ep_gdi_and2.spice -out mag/ep_gdi_and2.mag
+% ep::views ep_gdi_and2
+```
+
+| command | does |
+|---|---|
+| `ep::synth NETLIST ?-out MAG? ?-pitch P? ?-fold auto\|N?` | writes the .mag; a failed run leaves an existing .mag untouched |
+| `ep::views NAME ?-out ROOT? ?-extract 0\|1?` | writes build/gds/NAME.gds and ROOT/lef/NAME.lef, then runs `signoff extract` |
+
+A netlist may state pin directions in a `*.PININFO` comment (`A:I Y:O VDD:P VSS:G`), which become the LEF pin classes. The synthesiser refuses any device other than the two thick-oxide transistors, any L under 0.5 um or W under 0.42 um, and files with no or several subcircuits, naming the file and line.
+
+Everything but painting runs in plain tclsh, so `ep::plan NETLIST` returns the whole placement and routing without Magic. The break count of each band is written to `build/synth/NAME.json`, and `tools/enumerate.tcl` counts the least breaks of every band of at most 8 fingers by trying every order, as a second opinion that `make test` compares.
+
+`make bench-synth` prints the seconds that synthesis and views take for each cell.
