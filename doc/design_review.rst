@@ -20,8 +20,10 @@ Today the synthesiser, the rule table (rules/slice.tcl) and three cells
 lef, original and abutment items pass in the signoff run of the first three
 cells. The planted fault ``reversed_euler_step`` turns round one
 shared-diffusion step of the synthesiser's order in a copy of the work tree,
-and the sign-off configuration requires it to fail lvs. The flip-flops,
-Liberty, Verilog, the benches, the slices, the routed block, the datasheets
+and the sign-off configuration requires it to fail lvs. The planted fault
+``swapped_g_and_n`` swaps S and A1 of ep_gdi_mux2a and must fail logic,
+which runs on the functional Verilog models in verilog/. The flip-flops,
+Liberty, the generated Verilog with delays, the benches, the slices, the routed block, the datasheets
 and the extra corners are not built yet, and each row names the pending key
 that stands for them.
 

@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`,
 | ep_gdi_mux2a | Y = S ? A1 : A0, with S_N as the complement of S | 4 | 3.22 |
 | ep_gdi_mux2 | Y = S ? A1 : A0, reduced swing | 2 | 2.30 |
 
-Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The widths are those of the signoff run of the first three cells. The flip-flops, the static cells, the slices and the routed block are listed in `signoff/pending` until they are built.
+Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The models in `verilog/` state each cell's function without delays, and signoff's logic check compares them with the extracted transistors at tt and ss. The widths are those of the signoff run of the first three cells. The flip-flops, the static cells, the slices and the routed block are listed in `signoff/pending` until they are built.
 
 ## Using the synthesiser
 
