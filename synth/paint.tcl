@@ -71,11 +71,7 @@ proc ep::synth {netlist args} {
         set plan [plan $netlist [dict get $options fold]]
     } finally {
         set rules $saved
-        if {[dict get $options pitch] ne ""} {
-            dict set rules pitch [dict get $options pitch]
-        }
     }
-    set rules $saved
     set name [dict get $plan cell name]
     set out [dict get $options out]
     if {$out eq ""} {set out [file join mag $name.mag]}

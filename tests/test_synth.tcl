@@ -90,6 +90,13 @@ test_error synth_route_crowded {ep::route $placement [dict get $cell ports]} "ne
 set placement [ep::place $nrow [lreverse [lmap slot $prow {lassign $slot id a b; list $id $b $a}]] $fingers]
 test synth_route_aligned {llength [dict keys [ep::route $placement [dict get $cell ports]]]} 5
 
+# landings and drops go to the nearest place, the lower one on a tie,
+# whatever order the places come in
+test synth_nearest {ep::nearest {0.23 0.69 1.15} 0.8} {0.69 1.15 0.23}
+test synth_nearest_reversed {ep::nearest {1.15 0.69 0.23} 0.8} {0.69 1.15 0.23}
+test synth_nearest_tie {ep::nearest {0.70 0.50} 0.60} {0.50 0.70}
+test synth_nearest_tie_reversed {ep::nearest {0.50 0.70} 0.60} {0.50 0.70}
+
 # every port lands on its own pin column
 foreach name {ep_gdi_and2 ep_gdi_mux2 ep_gdi_mux2a} {
     set plan [ep::plan [file join $::harness_root cells $name.spice]]
