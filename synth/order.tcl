@@ -126,7 +126,7 @@ proc ep::circuit {net remaining incident ends usedVar pathVar resultsVar limit} 
         lassign [dict get $ends $id] a b
         set next [expr {$a eq $net ? $b : $a}]
 
-        # leave the virtual net last only when nothing else remains
+        # take the edge and go on from its far end
         dict set used $id 1
         lappend path [list $id $net $next]
         circuit $next [expr {$remaining - 1}] $incident $ends used path results $limit
@@ -145,9 +145,6 @@ proc ep::cut_circuit {circuit} {
     foreach step $circuit {
         lassign $step id from to
         if {[string index $id 0] eq "*"} {
-            if {$from eq "*" && [llength $row]} {
-                # entering the next trail
-            }
             if {$to eq "*" && [llength $row] && [lindex $row end] ne "break"} {
                 lappend row break
             }
