@@ -93,11 +93,7 @@ proc ep::band_shapes {placement band routes} {
             rect shapes $diff $left $y1 $right $y2
             set l [dict get $column l]
             set cap [rule poly_endcap]
-            if {$band eq "n"} {
-                rect shapes poly [expr {$x - $l / 2.0}] [expr {$y1 - $cap}] [expr {$x + $l / 2.0}] [expr {$y2 + $cap}]
-            } else {
-                rect shapes poly [expr {$x - $l / 2.0}] [expr {$y1 - $cap}] [expr {$x + $l / 2.0}] [expr {$y2 + $cap}]
-            }
+            rect shapes poly [expr {$x - $l / 2.0}] [expr {$y1 - $cap}] [expr {$x + $l / 2.0}] [expr {$y2 + $cap}]
         }
         incr k
     }
@@ -121,13 +117,7 @@ proc ep::route_shapes {placement routes} {
     set m1half [expr {[rule met1_width] / 2.0}]
     set height [rule height]
 
-    # strips of the columns that no track serves
-    set served {}
-    dict for {net route} $routes {
-        foreach item [dict get $route terminals] {
-            dict set served [lindex $item 0] $net
-        }
-    }
+    # strips across the channel where both bands hold one net
     set count [llength $xs]
     for {set k 0} {$k < $count} {incr k} {
         set bottom [lindex [dict get $placement n] $k]

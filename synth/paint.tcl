@@ -54,7 +54,6 @@ proc ep::synth_options {arguments} {
 # synthesise one cell into a .mag
 proc ep::synth {netlist args} {
     variable rules
-    variable root
     set options [synth_options $args]
     set saved $rules
     if {[dict get $options pitch] ne ""} {
