@@ -12,11 +12,20 @@ CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2 ep_tspc_dff ep_tspc_dffe ep_tspc_la
 SLICES = ep_div23_gdi
 SYNTH = rules/slice.tcl $(wildcard synth/*.tcl)
 
+# characterisation: cells of each Liberty library, the CI corners, and the
+# models generated from the typical Liberty
+GDI_CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2
+FILL_CELLS = ep_fill_1 ep_fill_2 ep_fill_4
+CHAR_CORNERS = tt ss
+CHAR = char/setup.tcl char/logic.tcl char/deck.tcl char/results.tcl char/characterise.tcl signoff/ep_weave.limits.toml signoff/ep_weave_corners.toml
+LIBERTY = $(foreach corner,$(CHAR_CORNERS),$(ROOT)lib/ep_weave__$(corner).lib $(ROOT)lib/ep_weave_gdi__$(corner).lib)
+MODELS = $(foreach cell,$(GDI_CELLS),$(ROOT)verilog/$(cell).v)
+
 .SECONDEXPANSION:
 
-.PHONY: all views site extract block test signoff cases corners bench-synth bench-tspc swing-check study-gdi-energy clean
+.PHONY: all views site extract block liberty models gdi-levels test signoff cases corners bench-synth bench-tspc swing-check study-gdi-energy clean
 
-all: views extract block
+all: views extract block liberty models
 
 # synthesise and write views of every cell; the GDS goes to build/gds
 views: site $(foreach cell,$(CELLS) $(SLICES),$(ROOT)mag/$(cell).mag)
@@ -54,6 +63,35 @@ block: views
 # netlists with parasitics and the LVS match
 extract: views
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(SLICES)
+
+# the netlists that make extract writes
+$(foreach cell,$(CELLS),build/extracted/$(cell).spice): extract
+
+# characterise one cell at one corner, each in a run folder of its own
+build/char/%.dict: build/extracted/$$(notdir $$*).spice $(CHAR)
+	@mkdir -p $(dir $@)
+	tclsh char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+# Liberty of the CI corners
+liberty: $(LIBERTY)
+
+$(ROOT)lib/ep_weave__%.lib: $(foreach cell,$(FILL_CELLS),build/char/%/$(cell).dict) char/liberty.tcl
+	tclsh char/liberty.tcl ep_weave $* $@ $(ROOT)lef
+
+$(ROOT)lib/ep_weave_gdi__%.lib: $(foreach cell,$(GDI_CELLS),build/char/%/$(cell).dict) char/liberty.tcl
+	tclsh char/liberty.tcl ep_weave_gdi $* $@ $(ROOT)lef
+
+# Verilog models with delays from the typical Liberty
+models: $(MODELS)
+
+$(ROOT)verilog/ep_gdi_%.v: $(ROOT)lib/ep_weave_gdi__tt.lib char/verilog.tcl char/libread.tcl char/logic.tcl
+	tclsh char/verilog.tcl $< ep_gdi_$* $@
+
+# levels of the GDI outputs at every corner, which bound the GDI slew thresholds
+GDI_LEVEL_CELLS = ep_gdi_and2 ep_gdi_mux2
+LEVEL_CORNERS = tt ss ff sf fs
+gdi-levels: $(foreach corner,$(LEVEL_CORNERS),$(foreach cell,$(GDI_LEVEL_CELLS),build/char/$(corner)/$(cell).dict))
+	tclsh char/levels.tcl $(LEVEL_CORNERS)
 
 test:
 	tclsh tests/all.tcl

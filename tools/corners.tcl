@@ -76,14 +76,14 @@ proc corners::digests {text} {
 }
 
 # compare a report's digests with freshly extracted netlists
-proc corners::check {text folder} {
+proc corners::check {text folder {report "the corners report"} {remedy "make corners"}} {
     set differ {}
     dict for {name digest} [digests $text] {
         set path [file join $folder $name.spice]
         if {[digest $path] ne $digest} {lappend differ $name}
     }
     if {[llength $differ]} {
-        error "[join $differ {, }] differ from the netlists that the corners report ran on; run make corners again"
+        error "[join $differ {, }] differ from the netlists that $report ran on; run $remedy again"
     }
     return [dict size [digests $text]]
 }
@@ -152,14 +152,22 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- $action {
             run {set status [expr {[corners::run] > 0}]}
             check {
-                set fd [open $corners::report]
+                lassign [lrange $argv 1 end] path remedy
+                if {$path eq ""} {
+                    set path $corners::report
+                    set remedy "make corners"
+                } elseif {$remedy eq ""} {
+                    error "usage: tclsh tools/corners.tcl check ?REPORT REMEDY?"
+                }
+                set fd [open $path]
                 set text [read $fd]
                 close $fd
-                set count [corners::check $text [file join $corners::root build extracted]]
-                puts "corners: $count netlists match the corners report"
+                set name [file tail $path]
+                set count [corners::check $text [file join $corners::root build extracted] $name $remedy]
+                puts "corners: $count netlists match $name"
                 set status 0
             }
-            default {error "usage: tclsh tools/corners.tcl run|check"}
+            default {error "usage: tclsh tools/corners.tcl run|check ?REPORT REMEDY?"}
         }
     } message]} {
         puts stderr "corners: $message"

@@ -1,0 +1,134 @@
+# characterisation settings
+
+namespace eval char {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Liberty libraries: slew thresholds in % of VDD, input slews in ns
+    # between those thresholds, and where a transition's energy comes from.
+    # The GDI pair lies inside the swing of every GDI output at every
+    # corner (doc/gdi_levels.md); a 20 to 80 % slew would never be reached.
+    variable libraries {
+        ep_weave {
+            slew {20 80}
+            slews {0.05 0.1 0.2 0.4 0.8}
+            energy supplies
+            settle 3.0
+        }
+        ep_weave_gdi {
+            slew {45 60}
+            slews {0.025 0.05 0.1 0.2 0.4}
+            energy all
+            settle 3.0
+        }
+    }
+
+    # loads as shares of the rated load of a cell
+    variable load_shares {0.05 0.125 0.25 0.5 1.0}
+
+    # cells: library, function of each output, rated load in pF, and
+    # inputs that are driven as the complement of another input
+    variable cells {
+        ep_gdi_and2 {library ep_weave_gdi functions {Y "A & B"} rated 0.02}
+        ep_gdi_mux2a {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02 complements {S_N S}}
+        ep_gdi_mux2 {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02}
+        ep_fill_1 {library ep_weave}
+        ep_fill_2 {library ep_weave}
+        ep_fill_4 {library ep_weave}
+    }
+
+    # files that state the corners
+    variable corner_files {signoff/ep_weave.limits.toml signoff/ep_weave_corners.toml}
+}
+
+# settings of one cell
+proc char::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "cell $name is not in the characterisation table (char/setup.tcl)"
+    }
+    set settings [dict merge {functions {} rated 0 complements {}} [dict get $cells $name]]
+    dict set settings name $name
+    return $settings
+}
+
+# settings of one library
+proc char::library {name} {
+    variable libraries
+    if {![dict exists $libraries $name]} {
+        error "library $name is not in the characterisation table"
+    }
+    return [dict get $libraries $name]
+}
+
+# cells of one library, in table order
+proc char::library_cells {name} {
+    variable cells
+    library $name
+    set found {}
+    dict for {cell settings} $cells {
+        if {[dict get $settings library] eq $name} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+# read the [[corner]] tables of a TOML file
+proc char::read_corners {path} {
+    if {![file readable $path]} {
+        error "cannot read the corner file $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+
+    set corners {}
+    set inside 0
+    set current {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current {}
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: cannot read '$line'"
+        }
+        regexp {^"([^"]*)"$} $value -> value
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+    return $corners
+}
+
+# process, supply and temperature of one corner
+proc char::corner {name} {
+    variable root
+    variable corner_files
+    foreach path $corner_files {
+        foreach entry [read_corners [file join $root $path]] {
+            if {[dict exists $entry name] && [dict get $entry name] eq $name} {
+                foreach key {process vdd temp} {
+                    if {![dict exists $entry $key]} {
+                        error "corner $name in $path has no $key"
+                    }
+                    if {$key ne "process" && ![string is double -strict [dict get $entry $key]]} {
+                        error "corner $name in $path: $key is not a number"
+                    }
+                }
+                return [dict filter $entry key name process vdd temp]
+            }
+        }
+    }
+    error "unknown corner '$name': no \[\[corner\]\] of that name in [join $corner_files {, }]"
+}
