@@ -73,9 +73,9 @@ proc char::liberty_token {tokens position} {
 # one statement: an attribute or a group
 proc char::liberty_statement {tokens positionVar} {
     upvar 1 $positionVar position
-    lassign [liberty_token $tokens $position] kind name line
+    lassign [liberty_token $tokens $position] kind name opened
     if {$kind ne "word"} {
-        error "line $line: expected a name, found '$name'"
+        error "line $opened: expected a name, found '$name'"
     }
     incr position
     lassign [liberty_token $tokens $position] kind text line
@@ -88,7 +88,7 @@ proc char::liberty_statement {tokens positionVar} {
             error "line $line: attribute $name has no value"
         }
         incr position
-        lassign [liberty_token $tokens $position] kind text line
+        lassign [lindex $tokens $position] kind
         if {$kind ne ";"} {
             error "line $line: attribute $name does not end with ';'"
         }
@@ -126,7 +126,10 @@ proc char::liberty_statement {tokens positionVar} {
     set attributes {}
     set groups {}
     while 1 {
-        lassign [liberty_token $tokens $position] kind text line
+        if {$position >= [llength $tokens]} {
+            error "line $opened: the group $name ([join $arguments ,]) is not closed"
+        }
+        lassign [lindex $tokens $position] kind text line
         if {$kind eq "\}"} {
             incr position
             break

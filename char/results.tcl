@@ -65,10 +65,17 @@ proc char::worst {tables} {
     set result [lindex $tables 0]
     set rows [llength $result]
     set columns [llength [lindex $result 0]]
-    foreach table [lrange $tables 1 end] {
-        if {[llength $table] != $rows || [llength [lindex $table 0]] != $columns} {
+    foreach table $tables {
+        if {[llength $table] != $rows} {
             error "tables of unequal shape"
         }
+        foreach row $table {
+            if {[llength $row] != $columns} {
+                error "tables of unequal shape"
+            }
+        }
+    }
+    foreach table [lrange $tables 1 end] {
         for {set i 0} {$i < $rows} {incr i} {
             for {set j 0} {$j < $columns} {incr j} {
                 set value [lindex $table $i $j]

@@ -88,13 +88,13 @@ proc char::read_corners {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        set line [string trim [regsub {\s+#.*$} $line ""]]
+        set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
             if {$inside} {
                 lappend corners $current
             }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set inside [expr {[string trim [regsub {#.*$} $line ""]] eq "\[\[corner\]\]"}]
             set current {}
             continue
         }
@@ -102,7 +102,15 @@ proc char::read_corners {path} {
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
             error "$path:$number: cannot read '$line'"
         }
-        regexp {^"([^"]*)"$} $value -> value
+
+        # a string ends at its closing quote, anything else at a comment
+        if {[string index $value 0] eq "\""} {
+            if {![regexp {^"([^"]*)"\s*(#.*)?$} $value -> value]} {
+                error "$path:$number: cannot read the string in '$line'"
+            }
+        } else {
+            set value [string trim [regsub {#.*$} $value ""]]
+        }
         dict set current $key $value
     }
     if {$inside} {

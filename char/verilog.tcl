@@ -5,19 +5,60 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here logic.tcl]
 source [file join $here libread.tcl]
 
-# Verilog expression of a Liberty function
+# Verilog expression of a Liberty function. Liberty binds ! first, then
+# ^, &, and | last, where Verilog binds & before ^, so an operand that
+# is itself a group of operators is bracketed.
 proc char::verilog_expression {function} {
-    set text ""
-    foreach token [tokens $function] {
-        switch -- $token {
-            ! {append text "~"}
-            & - | - ^ {append text " $token "}
-            0 {append text "1'b0"}
-            1 {append text "1'b1"}
-            default {append text $token}
-        }
+    set tokens [tokens $function]
+    set position 0
+    lassign [verilog_operands $function $tokens position 0] text
+    if {$position != [llength $tokens]} {
+        error "cannot read the function '$function' at '[lindex $tokens $position]'"
     }
     return $text
+}
+
+# one level of Liberty's operators (0 for |, 1 for &, 2 for ^, 3 for an
+# operand), as its text and whether it is a group of operators
+proc char::verilog_operands {function tokens positionVar level} {
+    upvar 1 $positionVar position
+    if {$level == 3} {
+        set token [lindex $tokens $position]
+        incr position
+        switch -regexp -- $token {
+            {^!$} {
+                lassign [verilog_operands $function $tokens position 3] text
+                return [list "~$text" 0]
+            }
+            {^\($} {
+                lassign [verilog_operands $function $tokens position 0] inner
+                if {[lindex $tokens $position] ne ")"} {
+                    error "the function '$function' has an unclosed bracket"
+                }
+                incr position
+                return [list "($inner)" 0]
+            }
+            {^0$} {return [list "1'b0" 0]}
+            {^1$} {return [list "1'b1" 0]}
+            {^[A-Za-z_]} {return [list $token 0]}
+        }
+        error "cannot read the function '$function' at '$token'"
+    }
+    set operator [lindex {| & ^} $level]
+    set operands [list [verilog_operands $function $tokens position [expr {$level + 1}]]]
+    while {[lindex $tokens $position] eq $operator} {
+        incr position
+        lappend operands [verilog_operands $function $tokens position [expr {$level + 1}]]
+    }
+    if {[llength $operands] == 1} {
+        return [lindex $operands 0]
+    }
+    set texts {}
+    foreach operand $operands {
+        lassign $operand text group
+        lappend texts [expr {$group ? "($text)" : $text}]
+    }
+    return [list [join $texts " $operator "] 1]
 }
 
 # the middle entry of a table and its indices
