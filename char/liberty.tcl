@@ -62,6 +62,11 @@ proc char::header {name corner results} {
     set slews [dict get $settings slews]
     set vdd [dict get $results vdd]
     set temp [dict get $results temp]
+
+    # Each table states its own loads, because they follow the cell's
+    # rated load, so the templates count the loads as the kit's do.
+    variable load_shares
+    set places [numbers [lmap share $load_shares {incr count}]]
     set lines [list "library (${name}__$corner) \{"]
     foreach line [list \
         "technology (cmos);" \
@@ -103,13 +108,13 @@ proc char::header {name corner results} {
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([numbers $slews]);" \
-        "    index_2 (\"0.001, 0.01\");" \
+        "    index_2 ($places);" \
         "\}" \
         "power_lut_template (energy_template) \{" \
         "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([numbers $slews]);" \
-        "    index_2 (\"0.001, 0.01\");" \
+        "    index_2 ($places);" \
         "\}" \
         "lu_table_template (driver_waveform_template) \{" \
         "    variable_1 : input_net_transition;" \

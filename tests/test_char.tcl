@@ -335,4 +335,28 @@ test_error char_read_levels_garbled {
 } "cannot read the levels line '| ep_gdi_and2 | tt | 1.345 | 2.144 | 40.8 | 6S.0 |'"
 test_error char_read_levels_none {char::read_levels "# GDI output levels\n"} "the report has no levels under '## Levels'"
 
+puts "levels against the threshold estimate of the swing guide"
+# The swing guide's estimate (benches/swing_estimate.sp, run through
+# tclsh benches/swing_check.tcl tt ss) puts the settled levels of
+# ep_gdi_mux2 where each pass device stops at its threshold with body
+# effect: 1.255 and 2.090 V at tt (3.3 V), 1.153 and 1.833 V at ss
+# (3.0 V). The characterisation reads its levels at the end of a run, a
+# little less settled, so they may lie up to 6 % of VDD inside the
+# estimate; halved or doubled levels, or swapped ones, lie 20 % or more away.
+proc level_gap {rows corner low high} {
+    set estimate_low [expr {100.0 * $low}]
+    set estimate_high [expr {100.0 * $high}]
+    foreach row $rows {
+        lassign $row name measured_low measured_high
+        if {$name ne "ep_gdi_mux2/$corner"} continue
+        return [expr {max(abs($measured_low - $estimate_low), abs($measured_high - $estimate_high))}]
+    }
+    error "no levels of ep_gdi_mux2 at $corner"
+}
+set rows [char::read_levels $report]
+test char_levels_estimate_tt {expr {[level_gap $rows tt [expr {1.255 / 3.3}] [expr {2.090 / 3.3}]] < 6}} 1
+test char_levels_estimate_ss {expr {[level_gap $rows ss [expr {1.153 / 3.0}] [expr {1.833 / 3.0}]] < 6}} 1
+test char_levels_estimate_swapped {expr {[level_gap $rows tt [expr {2.090 / 3.3}] [expr {1.255 / 3.3}]] < 6}} 0
+test char_levels_estimate_halved {expr {[level_gap $rows tt [expr {1.255 / 6.6}] [expr {2.090 / 6.6}]] < 6}} 0
+
 harness_done
