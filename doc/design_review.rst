@@ -15,19 +15,21 @@ Severity is high when the circuit, or a part that the plan needs, can fail in
 use. It is medium when a check, a figure or a build step is wrong while the
 circuit still works.
 
-Today the synthesiser, the rule table (rules/slice.tcl) and five cells
-(ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2, ep_tspc_dff and ep_tspc_dffe) are
-built. Their drc, lvs, pex, lef, original and abutment items pass in the
-signoff run of the flip-flops, the abutment item over every pair of the five
-cells in every flip. Three planted faults run in a copy of the work tree.
-``reversed_euler_step`` turns round one shared-diffusion step of the
-synthesiser's order and must fail lvs. ``dropped_finger`` leaves out the last
-finger of each folded device, so the 3.0 um footer of ep_tspc_dffe is drawn
-1.5 um wide, and must fail lvs. ``swapped_g_and_n`` swaps S and A1 of
-ep_gdi_mux2a and must fail logic, which runs on the functional Verilog models
-in verilog/. Liberty, the generated Verilog with delays, the divider benches,
-the slices, the routed block, the datasheets and the extra corners are not
-built yet, and each row names the pending key that stands for them.
+The synthesiser, the rule table (rules/slice.tcl), the GDI cells, the
+flip-flops, the retiming latch, the fill cells, the 2/3 stage ep_div23_gdi
+and the routed block of the row cells are built, and each row below names
+the test or sign-off item that judges it. The GDI cells and the fill cells
+have Liberty at tt and ss from the characteriser in char/, and the GDI
+cells' Verilog models are generated from it with delays. The planted faults
+run in a copy of the work tree. ``reversed_euler_step`` turns round one
+shared-diffusion step of the synthesiser's order and must fail lvs.
+``dropped_finger`` leaves out the last finger of each folded device, so the
+3.0 um footer of ep_tspc_dffe is drawn 1.5 um wide, and must fail lvs.
+``swapped_g_and_n`` swaps S and A1 of ep_gdi_mux2a and must fail logic.
+``aux_gates_on_mc`` drives the auxiliary pair of ep_gdi_mux2a from S and
+must miss the mux swing row. Liberty of the flip-flops and the latch, the
+chain of stages, the datasheets and the characterisation of ff, sf and fs
+are not built yet, and each row names the pending key that stands for them.
 
 Findings of the design review of the plan
 -----------------------------------------
@@ -287,8 +289,11 @@ must keep when it is built. Only case 4 could be simulated on what exists.
      - For GDI cells the characteriser adds the energy drawn from VDD and
        from each input source, and subtracts only leakage and what the power
        tool itself adds for the load and the switching input pins.
-     - ``plan:case:gdi_input_energy``, with ``plan:view:liberty`` and
-       ``plan:spec:energy``. The case holds. ``make study-gdi-energy``
+     - The characteriser counts the energy of VDD and every input source
+       for the GDI cells (doc/liberty.md), and the power test in
+       tests/test_char_hand.tcl compares each GDI arc at one grid point with
+       C VDD dV and the A arc of ep_gdi_and2 with this study. The block's
+       power, ``plan:spec:energy``, is not built. ``make study-gdi-energy``
        simulates the extracted ep_gdi_and2 at tt in this set-up. Y rises from
        0.87 V to 2.24 V, the source on B delivers 41.6 fJ, the cell's VDD
        supply delivers -6.3 fJ and the source on A delivers 9.7 fJ into the
@@ -404,8 +409,9 @@ Review of the plan's changes after the first cells
    * - Finding 19, GDI energy against signoff's comparison
      - Energy drawn through GDI inputs fails the arcs comparison.
      - Medium
-     - A configuration of its own for the GDI cells.
-     - ``plan:case:gdi_input_energy``, with ``plan:view:liberty``.
+     - Superseded by finding 22, one configuration with energy under
+       ``[models] differs``.
+     - See finding 22.
    * - Finding 20, checks of later steps in step 3
      - ``make corners`` characterised cells that step 3 does not have.
      - Medium
@@ -422,3 +428,34 @@ Review of the plan's changes after the first cells
      - Tests ``corners_match``, ``corners_stale``, ``corners_garbled``,
        ``corners_no_digests`` and ``corners_missing_netlist`` in
        tests/test_corners.tcl.
+
+Review of the characterisation plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan or design
+     - Covered by
+   * - Finding 22, the GDI cells in a configuration of their own
+     - The swing rows, the swapped G and N fault and the stage need the GDI
+       cells in signoff/ep_weave.toml, where every listed cell is judged
+       against each corner's Liberty. A second configuration would repeat
+       every locked row, and with only the static Liberty named the GDI
+       cells have none.
+     - High
+     - One configuration. Each corner names two Liberty files, ep_weave
+       (thresholds 20 and 80 %) and ep_weave_gdi (45 and 60 %, inside every
+       GDI output's levels at all five corners). Energy is under
+       ``[models] differs`` with the reason that GDI cells draw their
+       output charge through their inputs, and the project's power test
+       checks it.
+     - The liberty, arcs and logic items of ep_gdi_and2, ep_gdi_mux2a and
+       ep_gdi_mux2 at tt and ss in the CI sign-off run. The power test
+       ``char_hand_energy_*`` in tests/test_char_hand.tcl, the threshold
+       test ``char_levels_derive`` in tests/test_char.tcl, and
+       doc/gdi_levels.md, whose netlist digests CI checks.

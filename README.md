@@ -9,15 +9,18 @@ You describe a cell as one subcircuit in `cells/NAME.spice`. The synthesiser fol
 You need the machine's Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. The sign-off is `signoff run signoff/ep_weave.toml`, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ```
-make          # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, and route the block
+make          # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, route the block, characterise
 make test     # the tclsh tests; the last line reads "N passed, N failed"
+make liberty          # Liberty at tt and ss into lib/ (doc/liberty.md)
+make models           # timed Verilog models of the GDI cells from the typical Liberty
+make gdi-levels       # GDI output levels at five corners, into doc/gdi_levels.md
 make -j3 bench-tspc   # schematic benches of the flip-flops at tt, ss, sf and fs
 make swing-check      # swing of ep_gdi_mux2 against (VDD - Vtn) - |Vtp|
 make corners          # divider, mode-change and swing rows at ff, sf and fs, into doc/corners.md
 make block            # the routed block of the row cells in OpenROAD (doc/block.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make OUT=build`, checks the extracted netlists against the digests in `doc/corners.md`, runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md` and `doc/gdi_levels.md`, runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
 
 ## Cells
 
@@ -32,7 +35,9 @@ CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`,
 | ep_fill_1, ep_fill_2, ep_fill_4 | fill of 1, 2 and 4 sites: taps, nwell, thick-oxide marker and implants | 0 | 0.46, 0.92, 1.84 |
 | ep_div23_gdi | the 2/3 stage, a slice of six cells (`doc/stage.md`) | 49 | 33.12 |
 
-Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The models in `verilog/` state each cell's function without delays, and signoff's logic check compares them with the extracted transistors at tt and ss. The widths are those of the committed layouts in `mag/`.
+Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The widths are those of the committed layouts in `mag/`.
+
+The GDI cells and the fill cells have Liberty at tt and ss in `lib/`, characterised on their extracted netlists (`doc/liberty.md`). The GDI cells are in `ep_weave_gdi`, whose slew thresholds of 45 and 60 % of VDD lie inside their reduced swing, and the fill cells in `ep_weave`. The models of the GDI cells in `verilog/` are generated from the typical Liberty with specify delays. Those of the flip-flops and the latch state their function without delays until they are characterised. signoff's logic check compares every model with the extracted transistors at tt and ss.
 
 The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node (the limit is not characterised yet). ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
 

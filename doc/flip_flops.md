@@ -7,7 +7,7 @@ ep_tspc_dff and ep_tspc_dffe are the two flip-flops of the 2/3 stage. Both are t
 | ep_tspc_dff | CLK, D, Q, Q_N | Q = D on rising CLK | 13 | 7.82 x 6.80 | 53.18 |
 | ep_tspc_dffe | CLK, D, E, Q, Q_N | Q = D \| !E on rising CLK | 14 (15 fingers) | 9.66 x 6.80 | 65.69 |
 
-The sizes are those of the committed LEF. The kit's thick-oxide dfxtp_1 takes 48.84 um2, so ep_tspc_dff is 1.09 times and ep_tspc_dffe 1.34 times its area. That figure was given with the task, because the kit's thick-oxide cell library is not installed on this machine. The thin-oxide sky130_fd_sc_hd__dfxtp_1 is 7.36 x 2.72 um (20.02 um2) in the kit's LEF here.
+The sizes are those of the committed LEF. The flip-flop dfxtp_1 of the kit's thick-oxide library sky130_fd_sc_hvl takes 48.84 um2, so ep_tspc_dff is 1.09 times and ep_tspc_dffe 1.34 times its area. That library is not installed on this machine, so its area was not read from its files here. The thin-oxide sky130_fd_sc_hd__dfxtp_1 is 7.36 x 2.72 um (20.02 um2) in the kit's LEF here.
 
 ## Timing rules
 
@@ -51,7 +51,7 @@ Capture (benches/tspc_capture.sp). CLK and D are 0 to 100 % ramps of 0.1 ns (fas
 | ep_tspc_dffe, fast | 190 / 302 | 258 / 417 | 194 / 296 | 188 / 309 |
 | ep_tspc_dffe, slow | 183 / 310 | 301 / 447 | 153 / 271 | 215 / 350 |
 
-Levels (benches/tspc_levels.sp). ep_tspc_dff reads D from the level table of the plan's Circuits section and, separately, from an ep_gdi_and2 whose A input switches 2.5 ns before the capturing edge. The trip point is the D at which X crosses VDD/2 with CLK low. Each margin is the distance from the trip point to a level, in V. Both sources captured the right value in all 8 cycles at every corner.
+Levels (benches/tspc_levels.sp). ep_tspc_dff reads D at the stated levels of a GDI AND and, separately, from an ep_gdi_and2 whose A input switches 2.5 ns before the capturing edge. The stated levels, in the table below, are those of a schematic GDI AND of W 1 um and L 0.5 um with 5 fF on its output, read 1 ns after its input switches. The trip point is the D at which X crosses VDD/2 with CLK low. Each margin is the distance from the trip point to a level, in V. Both sources captured the right value in all 8 cycles at every corner.
 
 | corner | trip point | stated low / high | margins | AND's own low / high | margins |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The charge of a later cycle alternates in sign with the D edges, up to 9.1 fC ei
 
 ## Corner drive
 
-benches/corner_currents.sp measures the drain current of one device of each kind (W 1 um, L 0.5 um) with gate and drain at the rail. In the kit's sf section the thick-oxide NMOS is stronger than at tt and the PMOS weaker, and fs is the reverse. This is the sense that the plan's level table assumes, where the AND's levels rise at sf.
+benches/corner_currents.sp measures the drain current of one device of each kind (W 1 um, L 0.5 um) with gate and drain at the rail. In the kit's sf section the thick-oxide NMOS is stronger than at tt and the PMOS weaker, and fs is the reverse. This is the sense in which the AND's stated levels rise at sf (1.42 and 2.27 V, against 1.33 and 2.16 V at tt).
 
 | corner | NMOS (uA) | PMOS (uA) |
 |---|---|---|
@@ -87,7 +87,7 @@ benches/corner_currents.sp measures the drain current of one device of each kind
 
 ## Second opinion
 
-tests/test_benches.tcl checks two figures by hand at tt.
+tests/test_benches.tcl works out two figures at tt from stated device constants and compares them with the benches.
 
 The delay of the Q_N inverter of ep_tspc_dff falling as Q rises (qn_fall_ps of the capture bench, 107.1 ps at tt) is set against the alpha-power delay of a ramp input, (1/2 - (1 - Vt/VDD)/(1 + alpha)) tT + C VDD / (2 I0). Vt (0.954 V) and alpha (1.103) are fitted to the 1.0 um NMOS's current at three gate voltages, I0 is its current at 3.3 V (347.5 uA), tT is Q's 20 to 80 % rise over 0.6 (224.1 ps), and C is the 10 fF load alone. The hand figure is 83.8 ps, 22 % under the simulation because it leaves out the inverter's own capacitance, and the test allows 30 %.
 
