@@ -144,4 +144,4 @@ If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures
 | signoff logic | the generated models against the transistors at tt and ss |
 | signoff rebuilt | the committed Liberty and models equal the ones just built |
 | tests/test_char.tcl | deck, measurement reading, worst side state, Liberty writer and reader, Verilog generator, slew thresholds |
-| tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 by hand, and the power test |
+| tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 against hand calculations, and the power test |
