@@ -52,7 +52,7 @@ The test `char_levels_derive` in tests/test_char.tcl derives the pair from that 
 
 ## Pin capacitance
 
-A pin's capacitance is its charge over swing, as the sign-off measures it: the charge that the input source delivers during an edge, divided by VDD. It is measured at the smallest input transition and the smallest load, in every state of the other inputs and on both edges, and Liberty states the greatest of these. For a GDI diffusion input that is the state in which the input drives the output through a pass device, so the figure includes the output node and the smallest load of 1 fF.
+A pin's capacitance is its charge over swing as the sign-off measures it, which is the charge that the input source delivers during an edge divided by VDD. It is measured at the smallest input transition and the smallest load, in every state of the other inputs and on both edges, and Liberty states the greatest of these. For a GDI diffusion input that is the state in which the input drives the output through a pass device, so the figure includes the output node and the smallest load of 1 fF.
 
 | cell | pin | state of the figure (tt) | tt (fF) | ss (fF) |
 |---|---|---|---|---|
