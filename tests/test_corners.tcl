@@ -16,6 +16,7 @@ puts "digests against fresh netlists"
 test corners_match {corners::check [slurp [file join $cases report.md]] $netlists} 2
 # b's digest is a's in the stale report, and cut short in the garbled one
 test_error corners_stale {corners::check [slurp [file join $cases stale.md]] $netlists} "b differ from the netlists that the corners report ran on*"
+test_error corners_stale_levels {corners::check [slurp [file join $cases stale.md]] $netlists gdi_levels.md "make gdi-levels"} "b differ from the netlists that gdi_levels.md ran on; run make gdi-levels again"
 test_error corners_garbled {corners::check [slurp [file join $cases garbled.md]] $netlists} "cannot read the digest line '| b | *"
 test_error corners_no_digests {corners::check [slurp [file join $cases empty.md]] $netlists} "the report has no digests under '## Netlists'"
 test_error corners_missing_netlist {corners::check [slurp [file join $cases report.md]] [file join $cases nowhere]} "cannot read *nowhere/a.spice"
