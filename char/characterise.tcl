@@ -18,13 +18,8 @@ proc char::run {cell corner folder} {
     if {[auto_execok $program] eq ""} {
         error "$program is not on PATH"
     }
-    file mkdir $folder
-    set fd [open [file join $folder .spiceinit] w]
-    puts $fd "set num_threads=1"
-    close $fd
-    set fd [open [file join $folder $cell.sp] w]
-    puts -nonewline $fd $text
-    close $fd
+    spill [file join $folder .spiceinit] "set num_threads=1\n"
+    spill [file join $folder $cell.sp] $text
 
     # one ngspice process with one thread runs every job
     set log [file join $folder $cell.log]
@@ -55,9 +50,7 @@ proc char::main {arguments} {
         exit 1
     }
     set target [file join $root build char $corner $cell.dict]
-    set fd [open $target.part w]
-    puts $fd $results
-    close $fd
+    spill $target.part "$results\n"
     file rename -force $target.part $target
     puts "char: $cell at $corner written to build/char/$corner/$cell.dict in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 }

@@ -5,17 +5,6 @@ namespace eval char {
     variable start 0.1
 }
 
-# text of a file
-proc char::slurp {path what} {
-    if {![file readable $path]} {
-        error "cannot read $what $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # ports of the subcircuit of an extracted netlist
 proc char::ports {cell path} {
     set text [slurp $path "the extracted netlist of $cell,"]

@@ -93,14 +93,10 @@ proc char::levels_main {corners} {
     set table {}
     foreach cell $cells {
         foreach corner $corners {
-            set path [file join $root build char $corner $cell.dict]
-            if {![file readable $path]} {
-                puts stderr "levels: error: no results for $cell at $corner; run make gdi-levels"
+            if {[catch {read_results $corner $cell} results]} {
+                puts stderr "levels: error: $results"
                 exit 1
             }
-            set fd [open $path]
-            set results [read $fd]
-            close $fd
             set vdd [dict get $results vdd]
             set low [dict get $results levels Y low]
             set high [dict get $results levels Y high]
@@ -121,9 +117,7 @@ proc char::levels_main {corners} {
     foreach cell $cells {
         lappend lines "| $cell | [::sha2::sha256 -hex -file [file join $root build extracted $cell.spice]] |"
     }
-    set fd [open $levels_report w]
-    puts $fd [join $lines \n]
-    close $fd
+    spill $levels_report "[join $lines \n]\n"
     puts "levels: slew thresholds $lower and $upper %, written to doc/gdi_levels.md"
 }
 

@@ -43,12 +43,7 @@ proc char::table {name template slews loads rows indent} {
 
 # width and height of a cell from its LEF
 proc char::lef_size {path} {
-    if {![file readable $path]} {
-        error "cannot read the LEF $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [slurp $path "the LEF"]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$path has no SIZE line"
     }
@@ -225,22 +220,6 @@ proc char::liberty {name corner cells_results lef_folder} {
     return $text
 }
 
-# read the results of one cell
-proc char::read_results {corner cell} {
-    variable root
-    set path [file join $root build char $corner $cell.dict]
-    if {![file readable $path]} {
-        error "no results for $cell at $corner ($path); run tclsh char/characterise.tcl $cell $corner"
-    }
-    set fd [open $path]
-    set results [read $fd]
-    close $fd
-    if {[catch {dict size $results}] || ![dict exists $results cell]} {
-        error "$path is not a result file"
-    }
-    return $results
-}
-
 # write one library file
 proc char::liberty_main {arguments} {
     if {[llength $arguments] != 4} {
@@ -255,10 +234,7 @@ proc char::liberty_main {arguments} {
         puts stderr "liberty: error: $text"
         exit 1
     }
-    file mkdir [file dirname $target]
-    set fd [open $target w]
-    puts -nonewline $fd $text
-    close $fd
+    spill $target $text
     puts "liberty: $name at $corner written to $target"
 }
 

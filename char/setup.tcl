@@ -40,6 +40,39 @@ namespace eval char {
     variable corner_files {signoff/ep_weave.limits.toml signoff/ep_weave_corners.toml}
 }
 
+# text of a file
+proc char::slurp {path what} {
+    if {![file readable $path]} {
+        error "cannot read $what $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# write a file, making its folder
+proc char::spill {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# read the results of one cell
+proc char::read_results {corner cell} {
+    variable root
+    set path [file join $root build char $corner $cell.dict]
+    if {![file readable $path]} {
+        error "no results for $cell at $corner ($path); run tclsh char/characterise.tcl $cell $corner"
+    }
+    set results [slurp $path "the results"]
+    if {[catch {dict size $results}] || ![dict exists $results cell]} {
+        error "$path is not a result file"
+    }
+    return $results
+}
+
 # settings of one cell
 proc char::cell {name} {
     variable cells
@@ -75,13 +108,7 @@ proc char::library_cells {name} {
 
 # read the [[corner]] tables of a TOML file
 proc char::read_corners {path} {
-    if {![file readable $path]} {
-        error "cannot read the corner file $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-
+    set text [slurp $path "the corner file"]
     set corners {}
     set inside 0
     set current {}

@@ -2,6 +2,7 @@
 # Verilog models from Liberty
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here setup.tcl]
 source [file join $here logic.tcl]
 source [file join $here libread.tcl]
 
@@ -164,21 +165,12 @@ proc char::verilog_main {arguments} {
     }
     lassign $arguments path cell target
     if {[catch {
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
-        set fd [open $path]
-        set text [read $fd]
-        close $fd
-        verilog [read_liberty $text] $cell
+        verilog [read_liberty [slurp $path "the Liberty file"]] $cell
     } model]} {
         puts stderr "verilog: error: $path: $model"
         exit 1
     }
-    file mkdir [file dirname $target]
-    set fd [open $target w]
-    puts -nonewline $fd $model
-    close $fd
+    spill $target $model
     puts "verilog: $cell written to $target"
 }
 
