@@ -15,15 +15,16 @@ SYNTH = rules/slice.tcl $(wildcard synth/*.tcl)
 # characterisation: cells of each Liberty library, the CI corners, and the
 # models generated from the typical Liberty
 GDI_CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2
+SEQ_CELLS = ep_tspc_dff ep_tspc_dffe ep_tspc_latch
 FILL_CELLS = ep_fill_1 ep_fill_2 ep_fill_4
 CHAR_CORNERS = tt ss
-CHAR = char/setup.tcl char/logic.tcl char/deck.tcl char/results.tcl char/characterise.tcl signoff/ep_weave.limits.toml signoff/ep_weave_corners.toml
+CHAR = char/setup.tcl char/logic.tcl char/deck.tcl char/results.tcl char/wave.tcl char/sequential.tcl char/characterise.tcl signoff/ep_weave.limits.toml signoff/ep_weave_corners.toml
 LIBERTY = $(foreach corner,$(CHAR_CORNERS),$(ROOT)lib/ep_weave__$(corner).lib $(ROOT)lib/ep_weave_gdi__$(corner).lib)
-MODELS = $(foreach cell,$(GDI_CELLS),$(ROOT)verilog/$(cell).v)
+MODELS = $(foreach cell,$(GDI_CELLS) $(SEQ_CELLS),$(ROOT)verilog/$(cell).v)
 
 .SECONDEXPANSION:
 
-.PHONY: all views site extract block liberty models gdi-levels test signoff cases corners bench-synth bench-tspc swing-check study-gdi-energy clean
+.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners bench-synth bench-tspc swing-check study-gdi-energy clean
 
 all: views extract block liberty models
 
@@ -75,7 +76,7 @@ build/char/%.dict: build/extracted/$$(notdir $$*).spice $(CHAR)
 # Liberty of the CI corners
 liberty: $(LIBERTY)
 
-$(ROOT)lib/ep_weave__%.lib: $(foreach cell,$(FILL_CELLS),build/char/%/$(cell).dict) char/liberty.tcl
+$(ROOT)lib/ep_weave__%.lib: $(foreach cell,$(SEQ_CELLS) $(FILL_CELLS),build/char/%/$(cell).dict) char/liberty.tcl char/hold.tcl doc/dynamic_hold.md
 	tclsh char/liberty.tcl ep_weave $* $@ $(ROOT)lef
 
 $(ROOT)lib/ep_weave_gdi__%.lib: $(foreach cell,$(GDI_CELLS),build/char/%/$(cell).dict) char/liberty.tcl
@@ -87,13 +88,24 @@ models: $(MODELS)
 $(ROOT)verilog/ep_gdi_%.v: $(ROOT)lib/ep_weave_gdi__tt.lib char/verilog.tcl char/libread.tcl char/logic.tcl
 	tclsh char/verilog.tcl $< ep_gdi_$* $@
 
+$(ROOT)verilog/ep_tspc_%.v: $(ROOT)lib/ep_weave__tt.lib char/verilog.tcl char/libread.tcl char/logic.tcl
+	tclsh char/verilog.tcl $< ep_tspc_$* $@
+
 # levels of the GDI outputs at every corner, which bound the GDI slew thresholds
 GDI_LEVEL_CELLS = ep_gdi_and2 ep_gdi_mux2
 LEVEL_CORNERS = tt ss ff sf fs
 gdi-levels: $(foreach corner,$(LEVEL_CORNERS),$(foreach cell,$(GDI_LEVEL_CELLS),build/char/$(corner)/$(cell).dict))
 	tclsh char/levels.tcl $(LEVEL_CORNERS)
 
-test:
+# the longest CLK phases that the TSPC cells hold at 100 C and 3.6 V at
+# five processes, with a digest of each netlist
+HOLD_CELLS = ep_tspc_dff ep_tspc_dffe ep_tspc_latch
+
+dynamic-hold: $(foreach cell,$(HOLD_CELLS),build/extracted/$(cell).spice) char/hold.tcl char/setup.tcl
+	tclsh char/hold.tcl
+
+# the tests simulate the extracted netlists too
+test: extract
 	tclsh tests/all.tcl
 
 signoff:

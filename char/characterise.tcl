@@ -2,7 +2,7 @@
 # characterise one cell at one corner
 
 set here [file dirname [file normalize [info script]]]
-foreach part {setup logic deck results} {
+foreach part {setup logic deck results wave sequential} {
     source [file join $here $part.tcl]
 }
 
@@ -13,6 +13,9 @@ namespace eval char {
 # run the deck of a cell in its own folder and return the results
 proc char::run {cell corner folder} {
     variable program
+    if {[dict get [char::cell $cell] kind] ne "combinational"} {
+        return [seq_characterise $cell $corner $folder]
+    }
     set jobs [jobs $cell]
     set text [deck $cell $corner $jobs]
     if {[auto_execok $program] eq ""} {

@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here setup.tcl]
+source [file join $here hold.tcl]
 
 # number as written in Liberty
 proc char::number {value} {
@@ -121,6 +122,23 @@ proc char::header {name corner results} {
         lappend lines "    $line"
     }
 
+    # sequential cells: constraint tables and the longest CLK phases
+    if {[dict exists $settings constraint_slews]} {
+        set constraint_slews [numbers [dict get $settings constraint_slews]]
+        foreach line [list \
+            "define (ep_max_clock_low, pin, float);" \
+            "define (ep_max_clock_high, pin, float);" \
+            "lu_table_template (constraint_template) \{" \
+            "    variable_1 : related_pin_transition;" \
+            "    variable_2 : constrained_pin_transition;" \
+            "    index_1 ($constraint_slews);" \
+            "    index_2 ($constraint_slews);" \
+            "\}" \
+            ] {
+            lappend lines "    $line"
+        }
+    }
+
     # a straight ramp: the time at each share of the swing
     set shares [list 0 [expr {$low / 100.0}] [expr {$high / 100.0}] 1]
     set span [expr {($high - $low) / 100.0}]
@@ -151,6 +169,15 @@ proc char::cell_group {results lef} {
         lappend lines "${pad}leakage_power () \{" "${pad}    when : \"$when\";" "${pad}    value : [number $value];" "${pad}\}"
     }
     set complements [dict get $results complements]
+    set sequential [expr {[dict exists $results sequential] ? [dict get $results sequential] : {}}]
+    if {[dict exists $sequential kind]} {
+        set clock [dict get $sequential clock]
+        if {[dict get $sequential kind] eq "ff"} {
+            lappend lines "${pad}ff (IQ, IQN) \{" "${pad}    clocked_on : \"$clock\";" "${pad}    next_state : \"[dict get $sequential next_state]\";" "${pad}\}"
+        } else {
+            lappend lines "${pad}latch (IQ, IQN) \{" "${pad}    enable : \"!$clock\";" "${pad}    data_in : \"[dict get $sequential data_in]\";" "${pad}\}"
+        }
+    }
     foreach pin [dict get $results inputs] {
         lappend lines "${pad}pin ($pin) \{"
         lappend lines "${pad}    direction : input;"
@@ -160,6 +187,33 @@ proc char::cell_group {results lef} {
         }
         lappend lines "${pad}    related_power_pin : [dict get $results power];"
         lappend lines "${pad}    related_ground_pin : [dict get $results ground];"
+        if {[dict exists $sequential kind] && $pin eq $clock} {
+            lappend lines "${pad}    clock : true;"
+            foreach {level name} {high min_pulse_width_high low min_pulse_width_low} {
+                if {[dict exists $results pulses $level]} {
+                    lappend lines "${pad}    $name : [number [format %.3f [dict get $results pulses $level]]];"
+                }
+            }
+            if {[dict exists $results holds]} {
+                foreach level {low high} {
+                    lappend lines "${pad}    ep_max_clock_$level : [number [dict get $results holds ${level}_ns]];"
+                }
+            }
+        }
+        foreach constraint [expr {[dict exists $results constraints] ? [dict get $results constraints] : {}}] {
+            if {[dict get $constraint pin] ne $pin} continue
+            set slews [dict get $constraint slews]
+            lappend lines "${pad}    timing () \{"
+            lappend lines "${pad}        related_pin : \"[dict get $constraint related]\";"
+            lappend lines "${pad}        timing_type : [dict get $constraint type];"
+            foreach name {rise_constraint fall_constraint} {
+                if {[dict exists $constraint $name]} {
+                    set rows [lmap row [dict get $constraint $name] {lmap value $row {format %.4f $value}}]
+                    lappend lines [table $name constraint_template $slews $slews $rows [expr {[string length $pad] + 8}]]
+                }
+            }
+            lappend lines "${pad}    \}"
+        }
         lappend lines "${pad}\}"
     }
     foreach pin [dict get $results outputs] {
@@ -175,8 +229,11 @@ proc char::cell_group {results lef} {
             set loads [dict get $arc loads]
             lappend lines "${pad}    timing () \{"
             lappend lines "${pad}        related_pin : \"[dict get $arc pin]\";"
-            lappend lines "${pad}        timing_sense : [dict get $arc sense];"
-            lappend lines "${pad}        timing_type : combinational;"
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+            if {[dict get $arc sense] ne ""} {
+                lappend lines "${pad}        timing_sense : [dict get $arc sense];"
+            }
+            lappend lines "${pad}        timing_type : $type;"
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines [table $name delay_template $slews $loads [dict get $arc $name] [expr {[string length $pad] + 8}]]
             }
@@ -229,6 +286,25 @@ proc char::liberty_main {arguments} {
     lassign $arguments name corner target lef_folder
     if {[catch {
         set all [lmap cell [library_cells $name] {read_results $corner $cell}]
+
+        # dynamic cells: the longest CLK phases, the least of every hot process
+        set holds {}
+        foreach results $all {
+            if {[dict exists $results sequential]} {
+                set holds [read_holds [file join $::char::root doc dynamic_hold.md]]
+                break
+            }
+        }
+        set all [lmap results $all {
+            if {[dict exists $results sequential]} {
+                set cell [dict get $results cell]
+                if {![dict exists $holds $cell]} {
+                    error "doc/dynamic_hold.md has no limits of $cell"
+                }
+                dict set results holds [dict get $holds $cell]
+            }
+            set results
+        }]
         liberty $name $corner $all $lef_folder
     } text]} {
         puts stderr "liberty: error: $text"

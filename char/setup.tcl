@@ -5,6 +5,9 @@ namespace eval char {
 
     # Liberty libraries: slew thresholds in % of VDD, input slews in ns
     # between those thresholds, and where a transition's energy comes from.
+    # Sequential cells add the slews of their constraint tables, the length
+    # of each clock phase of a run in ns, and the bisection's resolution in
+    # ns and its count of steps.
     # The GDI pair lies inside the swing of every GDI output at every
     # corner (doc/gdi_levels.md); a 20 to 80 % slew would never be reached.
     variable libraries {
@@ -13,6 +16,9 @@ namespace eval char {
             slews {0.05 0.1 0.2 0.4 0.8}
             energy supplies
             settle 3.0
+            constraint_slews {0.05 0.2 0.8}
+            phase 4.0
+            bisection {resolution 0.001 steps 14}
         }
         ep_weave_gdi {
             slew {45 60}
@@ -26,11 +32,17 @@ namespace eval char {
     variable load_shares {0.05 0.125 0.25 0.5 1.0}
 
     # cells: library, function of each output, rated load in pF, and
-    # inputs that are driven as the complement of another input
+    # inputs that are driven as the complement of another input. A
+    # sequential cell names its kind (ff or latch), its clock, its next
+    # state or data input, and an input that may change only while the
+    # clock is low (window).
     variable cells {
         ep_gdi_and2 {library ep_weave_gdi functions {Y "A & B"} rated 0.02}
         ep_gdi_mux2a {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02 complements {S_N S}}
         ep_gdi_mux2 {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02}
+        ep_tspc_dff {library ep_weave kind ff clock CLK next_state "D" functions {Q IQ Q_N IQN} rated 0.02}
+        ep_tspc_dffe {library ep_weave kind ff clock CLK next_state "D | !E" functions {Q IQ Q_N IQN} rated 0.02 window E}
+        ep_tspc_latch {library ep_weave kind latch clock CLK data_in D functions {Q_N IQN} rated 0.02}
         ep_fill_1 {library ep_weave}
         ep_fill_2 {library ep_weave}
         ep_fill_4 {library ep_weave}
@@ -79,7 +91,7 @@ proc char::cell {name} {
     if {![dict exists $cells $name]} {
         error "cell $name is not in the characterisation table (char/setup.tcl)"
     }
-    set settings [dict merge {functions {} rated 0 complements {}} [dict get $cells $name]]
+    set settings [dict merge {kind combinational functions {} rated 0 complements {}} [dict get $cells $name]]
     dict set settings name $name
     return $settings
 }

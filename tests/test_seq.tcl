@@ -1,0 +1,308 @@
+# sequential characteriser tests
+
+source [file join [file dirname [info script]] harness.tcl]
+foreach part {setup logic deck wave sequential} {
+    source [file join $::harness_root char $part.tcl]
+}
+
+set cases [file join $::harness_root tests cases seq]
+
+# compare the value of a script with a glob pattern
+proc test_match {name script pattern} {
+    if {[catch {uplevel 1 $script} got]} {
+        harness_result $name 0 "error: $got"
+        return
+    }
+    harness_result $name [string match $pattern $got] "got {$got}, expected a match of {$pattern}"
+}
+
+# Waveform of Q from pairs of ns and volts. Times are divided rather
+# than multiplied, so that 3 ns is the same double as 3e-9.
+proc trace {points} {
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times [expr {$time / 1e9}]
+        lappend values $value
+    }
+    return [dict create time $times v(q) $values]
+}
+
+# Q moving through the middle at a time in ns, with a 0.2 ns ramp
+proc rise_through {middle} {
+    trace [list 0 0 [expr {$middle - 0.1}] 0 [expr {$middle + 0.1}] 3.3 13 3.3]
+}
+proc fall_through {middle} {
+    trace [list 0 3.3 [expr {$middle - 0.1}] 3.3 [expr {$middle + 0.1}] 0 13 0]
+}
+
+# pass rule of a rising Q at a CLK edge at 9 ns, keys replaced by arguments
+proc rule {args} {
+    dict merge {vdd 3.3 old 0 new 1 reference 9e-9 keep_from 3e-9 keep_until 9e-9 phase_end 12.9e-9} $args
+}
+
+# verdict as "pass" and the delay in ps, or "fail" and the reason
+proc outcome {wave spec} {
+    set verdict [char::judge $wave q $spec]
+    if {[dict get $verdict pass]} {
+        return [list pass [format %.1f [expr {[dict get $verdict delay] * 1e12}]]]
+    }
+    return [list fail [dict get $verdict reason]]
+}
+
+# points rounded for comparison
+proc rounded {points} {
+    lmap point $points {lmap number $point {format %.6g $number}}
+}
+
+# Verdicts of trials against a threshold per bracket: a value passes at
+# or above its threshold, or at or below it where the sense is below.
+# Every call is kept in calls.
+set calls {}
+proc threshold_verdicts {limits trials} {
+    lappend ::calls $trials
+    lmap trial $trials {
+        lassign $trial index value
+        lassign [lindex $limits $index] threshold sense
+        expr {$sense eq "above" ? $value >= $threshold : $value <= $threshold}
+    }
+}
+
+# evaluator that drops a verdict once the ends are judged
+proc dropping_verdicts {limits trials} {
+    set verdicts [threshold_verdicts $limits $trials]
+    if {[llength $::calls] > 1} {
+        return [lrange $verdicts 0 end-1]
+    }
+    return $verdicts
+}
+
+# results that are not within the resolution on the passing side
+proc off_target {results limits resolution} {
+    set wrong {}
+    foreach value $results limit $limits {
+        lassign $limit threshold sense
+        set gap [expr {$sense eq "above" ? $value - $threshold : $threshold - $value}]
+        if {$gap < 0 || $gap > $resolution} {
+            lappend wrong $value
+        }
+    }
+    return $wrong
+}
+
+# bisect with a fresh call record
+proc run_bisect {brackets limits resolution steps {evaluator threshold_verdicts}} {
+    set ::calls {}
+    char::bisect $brackets [list $evaluator $limits] $resolution $steps
+}
+
+puts "pass rule of a constraint point"
+test seq_judge_rise {outcome [rise_through 9.2] [rule]} {pass 200.0}
+test seq_judge_fall {outcome [fall_through 9.2] [rule old 1 new 0]} {pass 200.0}
+test_match seq_judge_stalls_at_middle {outcome [trace {0 0 9.1 0 9.3 1.65 13 1.65}] [rule]} \
+    "fail {1.650 V at the end of the phase, not within 10 % of 3.3 V}"
+test_match seq_judge_stalls_below_middle {outcome [trace {0 0 9.1 0 9.3 1.6 13 1.6}] [rule]} \
+    "fail {no last crossing of the middle towards the new value}"
+test_match seq_judge_unsettled {outcome [trace {0 0 9.1 0 12.9 2.8 13 2.8}] [rule]} \
+    "fail {2.800 V at the end of the phase*}"
+test seq_judge_settled_inside_band {lindex [outcome [trace {0 0 9.1 0 9.3 3.0 13 3.0}] [rule]] 0} pass
+
+# relaxed delay of 200 ps, so 220 ps at most
+test seq_judge_push_out_over {lindex [outcome [rise_through 9.2205] [rule relaxed 200e-12]] 0} fail
+test seq_judge_push_out_reason {outcome [rise_through 9.2205] [rule relaxed 200e-12]} \
+    "fail {delay 0.2205 ns is more than 10 % over the relaxed 0.2 ns}"
+test seq_judge_push_out_inside {outcome [rise_through 9.2195] [rule relaxed 200e-12]} {pass 219.5}
+test seq_judge_relaxed_empty {outcome [rise_through 9.5] [rule relaxed {}]} {pass 500.0}
+
+# A window input such as E of ep_tspc_dffe can drop Q while CLK is high;
+# the run then ends at the captured 0 in time but must still fail.
+test_match seq_judge_drop_before_edge {outcome [trace {0 3.3 5.0 3.3 5.2 0 13 0}] [rule old 1 new 0]} \
+    "fail {left the old rail by 3.300 V before 9 ns}"
+test_match seq_judge_glitch_before_edge {
+    outcome [trace {0 3.3 5.0 3.3 5.2 0 6.0 0 6.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]
+} "fail {left the old rail by 3.300 V before 9 ns}"
+test_match seq_judge_drop_between_samples {outcome [trace {0 3.3 8.5 3.3 10.1 0 13 0}] [rule old 1 new 0]} \
+    "fail {left the old rail by * V before 9 ns}"
+test seq_judge_first_store_skipped {outcome [trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]} {pass 200.0}
+test_match seq_judge_first_store_kept {
+    outcome [trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [dict remove [rule old 1 new 0] keep_from]
+} "fail {left the old rail by 3.300 V before 9 ns}"
+
+# last crossing of the middle
+test_match seq_judge_crosses_back {outcome [trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 13 0}] [rule]} \
+    "fail {no last crossing of the middle towards the new value}"
+test seq_judge_crosses_back_and_forth {
+    outcome [trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 10.4 0 10.6 3.3 13 3.3}] [rule]
+} {pass 1500.0}
+
+# every key but keep_from and relaxed is needed
+foreach key {vdd old new reference keep_until phase_end} {
+    test_error seq_judge_needs_$key {char::judge [rise_through 9.2] q [dict remove [rule] $key]} \
+        "the pass rule needs '$key'"
+}
+
+puts "bisection"
+set above {{0.1234 above}}
+test_error seq_bisect_always_passes {run_bisect {{1.0 0.0}} {{-1 above}} 0.001 14} \
+    "bracket 0 (1.0 to 0.0) does not change sense: passes at 1.0 and passes at 0.0"
+test_error seq_bisect_always_fails {run_bisect {{1.0 0.0}} {{2 above}} 0.001 14} \
+    "bracket 0 (1.0 to 0.0) does not change sense: fails at 1.0 and fails at 0.0"
+test_error seq_bisect_reversed_ends {run_bisect {{0.0 1.0}} $above 0.001 14} \
+    "bracket 0 (0.0 to 1.0) does not change sense: fails at 0.0 and passes at 1.0"
+test_error seq_bisect_second_bracket_same {run_bisect {{1.0 0.0} {1.0 0.5}} {{0.1234 above} {0.1234 above}} 0.001 14} \
+    "bracket 1 (1.0 to 0.5) does not change sense*"
+test seq_bisect_same_sense_ends_only {
+    catch {run_bisect {{1.0 0.0}} {{-1 above}} 0.001 14}
+    llength $::calls
+} 1
+test seq_bisect_threshold {off_target [run_bisect {{1.0 0.0}} $above 0.001 14] $above 0.001} {}
+test seq_bisect_threshold_below {off_target [run_bisect {{0.0 1.0}} {{0.1234 below}} 0.001 14] {{0.1234 below}} 0.001} {}
+test seq_bisect_one_bracket_one_result {llength [run_bisect {{1.0 0.0}} $above 0.001 14]} 1
+
+# 1.0 halved ten times is 0.00098, within 0.001
+test seq_bisect_exact_steps {off_target [run_bisect {{1.0 0.0}} $above 0.001 10] $above 0.001} {}
+test_error seq_bisect_too_few_steps {run_bisect {{1.0 0.0}} $above 0.001 9} "bisection did not reach 0.001 in 9 steps"
+test_error seq_bisect_no_steps {run_bisect {{1.0 0.0}} $above 0.001 0} "bisection needs a resolution above 0 and at least one step"
+test_error seq_bisect_no_resolution {run_bisect {{1.0 0.0}} $above 0 14} "bisection needs a resolution above 0 and at least one step"
+test seq_bisect_no_brackets {run_bisect {} {} 0.001 14} {}
+
+# several brackets at once
+set rising {{0.1234 above} {0.5678 above}}
+set falling {{0.5678 above} {0.1234 above}}
+set mixed {{0.1234 above} {0.5678 below}}
+test seq_bisect_several {off_target [run_bisect {{1.0 0.0} {1.0 0.0}} $rising 0.001 14] $rising 0.001} {}
+test seq_bisect_several_reversed {off_target [run_bisect {{1.0 0.0} {1.0 0.0}} $falling 0.001 14] $falling 0.001} {}
+test seq_bisect_several_mixed_sense {off_target [run_bisect {{1.0 0.0} {0.0 1.0}} $mixed 0.001 14] $mixed 0.001} {}
+test seq_bisect_several_one_call_a_step {
+    run_bisect {{1.0 0.0} {1.0 0.0}} $rising 0.001 14
+    lmap call $::calls {llength $call}
+} {4 2 2 2 2 2 2 2 2 2 2}
+
+# 3.0 needs twelve halvings and 1.0 ten, so the last two steps have one trial
+test seq_bisect_unequal_widths {off_target [run_bisect {{3.0 0.0} {1.0 0.0}} $falling 0.001 14] $falling 0.001} {}
+test seq_bisect_closed_brackets_rest {
+    run_bisect {{3.0 0.0} {1.0 0.0}} $falling 0.001 14
+    lmap call $::calls {llength $call}
+} {4 2 2 2 2 2 2 2 2 2 2 1 1}
+test_error seq_bisect_unequal_too_few_steps {run_bisect {{3.0 0.0} {1.0 0.0}} $falling 0.001 11} \
+    "bisection did not reach 0.001 in 11 steps"
+
+# evaluators with the wrong number of verdicts
+test_error seq_bisect_short_at_ends {
+    char::bisect {{1.0 0.0}} [list apply {{trials} {list 1}}] 0.001 14
+} "the evaluator returned 1 verdicts for 2 trials"
+test_error seq_bisect_long_at_ends {
+    char::bisect {{1.0 0.0}} [list apply {{trials} {list 1 0 0}}] 0.001 14
+} "the evaluator returned 3 verdicts for 2 trials"
+test_error seq_bisect_short_in_steps {run_bisect {{1.0 0.0} {1.0 0.0}} $rising 0.001 14 dropping_verdicts} \
+    "the evaluator returned 1 verdicts for 2 trials"
+
+puts "waveform files"
+set good [file join $cases good.txt]
+test seq_read_wave_columns {dict keys [char::read_wave $good]} {time v(clk) v(q) i(vclk)}
+test seq_read_wave_time {dict get [char::read_wave $good] time} {0.000000e+00 1.000000e-09 2.000000e-09}
+test seq_read_wave_values {dict get [char::read_wave $good] v(q)} {3.300000e+00 3.300000e+00 0.000000e+00}
+test seq_read_wave_negative {lindex [dict get [char::read_wave $good] i(vclk)] 1} -1.250000e-06
+test seq_column_by_pin {char::column [char::read_wave $good] Q} {3.300000e+00 3.300000e+00 0.000000e+00}
+test_error seq_column_missing {char::column [char::read_wave $good] q_n} "the waveform has no column q_n"
+test_error seq_read_wave_garbled {char::read_wave [file join $cases garbled.txt]} "*garbled.txt:3: '1.2e-1O' is not a number"
+test_error seq_read_wave_missing_column {char::read_wave [file join $cases missing_column.txt]} \
+    "*missing_column.txt:3: 2 values for 3 columns"
+test_error seq_read_wave_no_time {char::read_wave [file join $cases no_time.txt]} "*no_time.txt does not start with a time column"
+test_error seq_read_wave_header_only {char::read_wave [file join $cases header_only.txt]} "*header_only.txt holds no waveform"
+test_error seq_read_wave_missing_file {char::read_wave [file join $cases nowhere.txt]} "cannot read the waveform *nowhere.txt"
+
+puts "crossings, values, integrals and departures"
+set zigzag [trace {0 0 1 3.3 2 0 3 3.3}]
+
+# crossings with times in ns
+proc crossing_ns {found} {
+    lmap crossing $found {list [format %.4g [expr {[lindex $crossing 0] * 1e9}]] [lindex $crossing 1]}
+}
+test seq_crossings {crossing_ns [char::crossings $zigzag q 1.65]} {{0.5 rise} {1.5 fall} {2.5 rise}}
+test seq_crossings_after {crossing_ns [char::crossings $zigzag q 1.65 1e-9]} {{1.5 fall} {2.5 rise}}
+test seq_crossings_other_level {crossing_ns [char::crossings $zigzag q 0.33 2e-9]} {{2.1 rise}}
+test seq_crossings_sample_on_level {crossing_ns [char::crossings [trace {0 0 1 1.65 2 3.3}] q 1.65]} {{1 rise}}
+test seq_crossings_none {char::crossings [trace {0 0 1 1.0 2 0.5}] q 1.65} {}
+test seq_value_at_sample {char::value_at $zigzag q 1e-9} 3.3
+test seq_value_at_between {format %.4f [char::value_at $zigzag q 1.25e-9]} 2.4750
+test seq_value_at_end {char::value_at $zigzag q 3e-9} 3.3
+test_error seq_value_at_before {char::value_at $zigzag q -1e-9} "time -1e-9 lies outside the waveform"
+test_error seq_value_at_after {char::value_at $zigzag q 4e-9} "time 4e-9 lies outside the waveform"
+
+# triangle of 2 mA peak over 2 ns: 2 pC, and 1.5 pC from 0.5 to 1.5 ns
+set triangle [dict create time {0 1e-9 2e-9} i(vvdd) {0 2e-3 0}]
+test seq_integral_triangle {format %.6e [char::integral $triangle i(vvdd) 0 2e-9]} 2.000000e-12
+test seq_integral_middle {format %.6e [char::integral $triangle i(vvdd) 0.5e-9 1.5e-9]} 1.500000e-12
+test seq_integral_first_half {format %.6e [char::integral $triangle i(vvdd) -1e-9 1e-9]} 1.000000e-12
+test seq_integral_empty_span {char::integral $triangle i(vvdd) 3e-9 4e-9} 0.0
+
+set drift [trace {0 3.3 1 3.1 2 2.9 3 0.2}]
+test seq_departure {format %.3f [char::departure $drift q 3.3 0 3e-9]} 3.100
+test seq_departure_span {format %.3f [char::departure $drift q 3.3 0 2e-9]} 0.400
+test seq_departure_none {char::departure $drift q 3.3 4e-9 5e-9} 0.0
+
+puts "source and clock pulse points"
+test seq_source_one_edge {rounded [char::source_points 0 {{2.0 0.2 1}}]} {{0 0} {1.9 0} {2.1 1}}
+test seq_source_sorted {rounded [char::source_points 1 {{5.0 0.5 1} {2.0 0.5 0}}]} {{0 1} {1.75 1} {2.25 0} {4.75 0} {5.25 1}}
+test_error seq_source_overlap {char::source_points 0 {{2.0 0.4 1} {2.3 0.4 0}}} "edges of a source overlap at 2.3 ns"
+test seq_source_same_level {char::source_points 0 {{2.0 0.2 0}}} {{0 0}}
+test seq_source_same_level_between {rounded [char::source_points 0 {{1.0 0.2 1} {2.0 0.2 1} {3.0 0.2 0}}]} \
+    {{0 0} {0.9 0} {1.1 1} {2.9 1} {3.1 0}}
+
+set start {{0 0}}
+test seq_pulse_wide {rounded [char::pulse_points $start 0 5.0 2.0 0.5]} {{0 0} {4.75 0} {5.25 1} {6.75 1} {7.25 0}}
+test seq_pulse_wide_low {rounded [char::pulse_points {{0 1}} 1 5.0 2.0 0.5]} {{0 1} {4.75 1} {5.25 0} {6.75 0} {7.25 1}}
+
+# peak share 0.5 + width / (2 ramp), where the two ramps meet
+test seq_pulse_narrow {rounded [char::pulse_points $start 0 5.0 0.2 0.5]} {{0 0} {4.75 0} {5.1 0.7} {5.45 0}}
+test seq_pulse_narrow_low {rounded [char::pulse_points {{0 1}} 1 5.0 0.2 0.5]} {{0 1} {4.75 1} {5.1 0.3} {5.45 1}}
+test seq_pulse_negative {rounded [char::pulse_points $start 0 5.0 -0.2 0.5]} {{0 0} {4.75 0} {4.9 0.3} {5.05 0}}
+test seq_pulse_narrow_on_ramps {
+    lassign [lindex [char::pulse_points $start 0 5.0 0.2 0.5] 2] time share
+    list [format %.6f [expr {($time - 4.75) / 0.5}]] [format %.6f [expr {1 - ($time - (5.2 - 0.25)) / 0.5}]] [format %.6f $share]
+} {0.700000 0.700000 0.700000}
+test seq_pulse_minus_ramp {char::pulse_points $start 0 5.0 -0.5 0.5} $start
+test seq_pulse_below_minus_ramp {char::pulse_points $start 0 5.0 -1.0 0.5} $start
+test_error seq_pulse_overlap {char::pulse_points {{0 0} {4.9 1}} 1 5.0 2.0 0.5} "a clock pulse overlaps the edge before it"
+
+puts "stored values of ep_tspc_dffe"
+set dffe [char::cell ep_tspc_dffe]
+test seq_cell_dffe {lmap key {kind clock next_state window} {dict get $dffe $key}} {ff CLK {D | !E} E}
+test seq_cell_latch {lmap key {kind clock data_in} {dict get [char::cell ep_tspc_latch] $key}} {latch CLK D}
+test_error seq_cell_unknown {char::cell nokit_dff} "cell nokit_dff is not in the characterisation table*"
+test seq_next_value_dffe {
+    lmap inputs {{D 0 E 0} {D 1 E 0} {D 0 E 1} {D 1 E 1}} {char::next_value $dffe $inputs}
+} {1 1 0 1}
+test seq_next_value_latch {
+    lmap inputs {{D 0} {D 1}} {char::next_value [char::cell ep_tspc_latch] $inputs}
+} {0 1}
+test seq_output_levels {
+    list [char::output_level $dffe Q 1] [char::output_level $dffe Q_N 1] [char::output_level $dffe Q 0] [char::output_level $dffe Q_N 0]
+} {1 0 0 1}
+test_error seq_output_level_other {char::output_level [dict set dffe functions Q "D"] Q 1} \
+    "output Q of ep_tspc_dffe is neither IQ nor IQN"
+
+# Point the characteriser's root at a copy that holds only the port
+# netlists, so that the tests need no extracted views under build/.
+set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set temporary [file join $base ep_weave_seq_[pid]]
+file delete -force $temporary
+file mkdir [file join $temporary build extracted] [file join $temporary cells]
+foreach name {ep_tspc_dffe ep_tspc_dff} {
+    file copy [file join $cases $name.spice] [file join $temporary build extracted $name.spice]
+    file copy [file join $cases $name.spice] [file join $temporary cells $name.spice]
+}
+set kept_root $char::root
+set char::root $temporary
+
+test seq_data_inputs {char::data_inputs ep_tspc_dffe} {D E}
+test_error seq_data_inputs_no_clock {char::data_inputs ep_tspc_dff} "ep_tspc_dff has no clock input CLK"
+test seq_sensitising_d {char::sensitising ep_tspc_dffe D} {{E 1}}
+test seq_sensitising_e {char::sensitising ep_tspc_dffe E} {{D 0}}
+
+# restore the root
+set char::root $kept_root
+file delete -force $temporary
+
+harness_done
