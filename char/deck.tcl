@@ -5,6 +5,18 @@ namespace eval char {
     variable start 0.1
 }
 
+# the kit's combined device models
+proc char::models {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "cannot read the kit's combined models $models"
+    }
+    return $models
+}
+
 # ports of the subcircuit of an extracted netlist
 proc char::ports {cell path} {
     set text [slurp $path "the extracted netlist of $cell,"]
@@ -165,13 +177,7 @@ proc char::deck {cell corner jobs} {
     set outputs [dict get $pins outputs]
     lassign [dict get $library slew] low high
     set middle [expr {0.5 * $vdd}]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        error "cannot read the kit's combined models $models"
-    }
+    set models [models]
 
     # models, netlist and fixture
     set lines [list "* $cell characterisation at $corner"]

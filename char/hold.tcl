@@ -5,6 +5,7 @@ package require sha256
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here setup.tcl]
+source [file join $here deck.tcl]
 
 namespace eval char {
     variable hold_report [file join $root doc dynamic_hold.md]
@@ -47,20 +48,6 @@ namespace eval char {
 proc char::hold_setting {name} {
     variable hold_setup
     return [dict get $hold_setup $name]
-}
-
-# ports of the subcircuit of an extracted netlist
-proc char::hold_ports {cell path} {
-    set text [slurp $path "the extracted netlist of $cell,"]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
-            if {$name ne $cell} {
-                error "$path holds subcircuit $name, not $cell"
-            }
-            return $ports
-        }
-    }
-    error "$path has no .subckt line"
 }
 
 # words for one case, used in every message about it
@@ -138,17 +125,11 @@ proc char::hold_deck {cell process} {
     variable root
     variable hold_cells
     set netlist [file join $root build extracted $cell.spice]
-    set ports [hold_ports $cell $netlist]
+    set ports [ports $cell $netlist]
     set vdd [hold_setting vdd]
     set edge [hold_setting edge]
     set share [hold_setting share]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        error "cannot read the kit's combined models $models"
-    }
+    set models [models]
     set settings [dict get $hold_cells $cell]
     set output [dict get $settings output]
     foreach pin [list CLK D VDD VSS $output {*}[dict get $settings tied]] {

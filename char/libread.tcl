@@ -191,3 +191,13 @@ proc char::table_values {group name} {
     }
     return $rows
 }
+
+# child group of a type whose first argument is a name
+proc char::named {group type name} {
+    foreach child [children $group $type] {
+        if {[lindex [dict get $child arguments] 0] eq $name} {
+            return $child
+        }
+    }
+    error "[dict get $group type] ([join [dict get $group arguments] ,]) has no $type $name"
+}

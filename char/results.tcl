@@ -88,6 +88,26 @@ proc char::worst {tables} {
     return $result
 }
 
+# worst table of several side states, each a dict of {i j} -> value
+proc char::worst_table {sides rows columns what} {
+    set tables {}
+    dict for {side values} $sides {
+        set table {}
+        for {set i 0} {$i < $rows} {incr i} {
+            set row {}
+            for {set j 0} {$j < $columns} {incr j} {
+                if {![dict exists $values [list $i $j]]} {
+                    error "$what, $side) has no point at slew index $i, load index $j"
+                }
+                lappend row [dict get $values [list $i $j]]
+            }
+            lappend table $row
+        }
+        lappend tables $table
+    }
+    return [worst $tables]
+}
+
 # energy of a transition that the library states, in J
 #   all: every source, less what a power tool adds itself, which is
 #        half C V^2 for the load and for each switching input pin
@@ -222,22 +242,8 @@ proc char::collect {cell corner jobs text} {
                 error "$cell at $corner: arc $pin to $output has no $edge transition"
             }
             foreach {name attribute} [list delay cell_$edge slew ${edge}_transition energy ${edge}_power drawn ${edge}_drawn] {
-                set sides {}
-                dict for {side values} [dict get $edges $edge $name] {
-                    set table {}
-                    for {set i 0} {$i < [llength $slews]} {incr i} {
-                        set row {}
-                        for {set j 0} {$j < [llength $loads]} {incr j} {
-                            if {![dict exists $values [list $i $j]]} {
-                                error "$cell at $corner: arc $pin to $output ($edge, $side) has no point at slew index $i, load index $j"
-                            }
-                            lappend row [dict get $values [list $i $j]]
-                        }
-                        lappend table $row
-                    }
-                    lappend sides $table
-                }
-                dict set arc $attribute [worst $sides]
+                dict set arc $attribute [worst_table [dict get $edges $edge $name] [llength $slews] [llength $loads] \
+                    "$cell at $corner: arc $pin to $output ($edge"]
             }
         }
         lappend arcs $arc

@@ -274,13 +274,7 @@ proc char::seq_circuit {cell corner} {
     variable root
     set conditions [char::corner $corner]
     set pins [pins $cell]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        error "cannot read the kit's combined models $models"
-    }
+    set models [models]
     set lines [list "* $cell sequential characterisation at $corner"]
     lappend lines ".lib \"$models\" [dict get $conditions process]"
     lappend lines ".include \"[file join $root build extracted $cell.spice]\""
@@ -847,22 +841,8 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
                 error "$cell at $corner: arc $pin to $output has no $edge transition"
             }
             foreach {name attribute} [list delay cell_$edge slew ${edge}_transition energy ${edge}_power] {
-                set sides {}
-                dict for {side values} [dict get $edges $edge $name] {
-                    set table {}
-                    for {set i 0} {$i < [llength $slews]} {incr i} {
-                        set row {}
-                        for {set j 0} {$j < [llength $loads]} {incr j} {
-                            if {![dict exists $values [list $i $j]]} {
-                                error "$cell at $corner: arc $pin to $output ($edge, $side) has no point at $i, $j"
-                            }
-                            lappend row [dict get $values [list $i $j]]
-                        }
-                        lappend table $row
-                    }
-                    lappend sides $table
-                }
-                dict set arc $attribute [worst $sides]
+                dict set arc $attribute [worst_table [dict get $edges $edge $name] [llength $slews] [llength $loads] \
+                    "$cell at $corner: arc $pin to $output ($edge"]
             }
         }
         lappend arcs $arc
@@ -893,19 +873,8 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
         }
         set constraint [dict create type $type pin $pin related [dict get $settings clock] slews $constraint_slews]
         dict for {edge sides} $edges {
-            set tables {}
-            dict for {side values} $sides {
-                set table {}
-                for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-                    set row {}
-                    for {set j 0} {$j < [llength $constraint_slews]} {incr j} {
-                        lappend row [dict get $values [list $i $j]]
-                    }
-                    lappend table $row
-                }
-                lappend tables $table
-            }
-            dict set constraint ${edge}_constraint [worst $tables]
+            set count [llength $constraint_slews]
+            dict set constraint ${edge}_constraint [worst_table $sides $count $count "$cell at $corner: $type of $pin ($edge"]
         }
         lappend constraints $constraint
     }
@@ -942,7 +911,7 @@ proc char::seq_leakage {cell corner runs folder first} {
     set pins [pins $cell]
     set inputs [dict get $pins inputs]
     set folder [file normalize $folder]
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [models]
     regexp {^(.*_)([0-9]+)$} $first -> prefix start
     set lines [list "* $cell leakage at $corner"]
     lappend lines ".lib \"$models\" [dict get $conditions process]"

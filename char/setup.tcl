@@ -53,7 +53,7 @@ namespace eval char {
 }
 
 # text of a file
-proc char::slurp {path what} {
+proc char::slurp {path {what "the file"}} {
     if {![file readable $path]} {
         error "cannot read $what $path"
     }

@@ -76,19 +76,9 @@ proc char::middle {group} {
     return [list $value [lindex $slews $i] [lindex $loads $j]]
 }
 
-# a cell group of a library
-proc char::find_cell {library cell} {
-    foreach group [children $library cell] {
-        if {[lindex [dict get $group arguments] 0] eq $cell} {
-            return $group
-        }
-    }
-    error "the library has no cell $cell"
-}
-
 # Verilog model of one cell
 proc char::verilog {library cell} {
-    set group [find_cell $library $cell]
+    set group [named $library cell $cell]
     if {[llength [children $group ff]] || [llength [children $group latch]]} {
         return [verilog_sequential $library $group]
     }

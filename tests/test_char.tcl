@@ -273,7 +273,7 @@ test char_verilog_complement {lsearch -all -inline [split [char::verilog $fixtur
     {{    assign Y = (S ^ S_N) ? ((S & A1) | (~S & A0)) : 1'bx;}}
 test_error char_verilog_no_timing {char::verilog $fixture ep_test_two_outputs} "output Z of ep_test_two_outputs has no timing arc"
 test_error char_verilog_no_cell_fall {char::verilog $fixture ep_test_no_fall} "the arc A to Y of ep_test_no_fall has no cell_fall table"
-test_error char_verilog_unknown_cell {char::verilog $fixture nokit_cell} "the library has no cell nokit_cell"
+test_error char_verilog_unknown_cell {char::verilog $fixture nokit_cell} "* has no cell nokit_cell"
 test char_verilog_mux_values {
     set expression [char::verilog_expression $mux]
     set wrong {}

@@ -27,7 +27,7 @@ test hold_cases_times {
 } {{15.05 17.05 12.80} {15.05 17.05 12.80} {12.55 14.55 12.80} {12.55 14.55 12.80}}
 test_error hold_cases_unknown {char::hold_cases nokit_cell tt} "cell nokit_cell has no hold settings*"
 test hold_clock {char::hold_clock} "pwl(0 0 2.5n 0 2.6n {vdd} 5n {vdd} 5.1n 0 7.5n 0 7.6n {vdd} 10n {vdd} 10.1n 0 12.5n 0 12.6n {vdd} {tfall} {vdd} {tfall+0.1n} 0)"
-test_error hold_ports_other_cell {char::hold_ports ep_tspc_dff [file join $::harness_root build extracted ep_tspc_latch.spice]} \
+test_error hold_ports_other_cell {char::ports ep_tspc_dff [file join $::harness_root build extracted ep_tspc_latch.spice]} \
     "*ep_tspc_latch.spice holds subcircuit ep_tspc_latch, not ep_tspc_dff"
 set deck [split [char::hold_deck ep_tspc_dffe ss] \n]
 test hold_deck_options {lsearch -all -inline $deck ".option*"} {{.option klu method=gear reltol=1e-4} {.option gmin=1e-15}}

@@ -1,7 +1,7 @@
 # sequential characteriser tests
 
 source [file join [file dirname [info script]] harness.tcl]
-foreach part {setup logic deck wave sequential} {
+foreach part {setup logic deck results wave sequential} {
     source [file join $::harness_root char $part.tcl]
 }
 
@@ -300,6 +300,14 @@ test seq_data_inputs {char::data_inputs ep_tspc_dffe} {D E}
 test_error seq_data_inputs_no_clock {char::data_inputs ep_tspc_dff} "ep_tspc_dff has no clock input CLK"
 test seq_sensitising_d {char::sensitising ep_tspc_dffe D} {{E 1}}
 test seq_sensitising_e {char::sensitising ep_tspc_dffe E} {{D 0}}
+
+puts "worst table of several input states"
+set sides_ab {a {{0 0} 1 {0 1} 5} b {{0 0} 3 {0 1} 2}}
+set sides_ba {b {{0 0} 3 {0 1} 2} a {{0 0} 1 {0 1} 5}}
+test seq_worst_table {char::worst_table $sides_ab 1 2 "x (rise"} {{3 5}}
+test seq_worst_table_reversed {char::worst_table $sides_ba 1 2 "x (rise"} {{3 5}}
+test_error seq_worst_table_missing {char::worst_table {a {{0 0} 1}} 1 2 "arc A to Y (rise"} \
+    "arc A to Y (rise, a) has no point at slew index 0, load index 1"
 
 # restore the root
 set char::root $kept_root

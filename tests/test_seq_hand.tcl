@@ -1,6 +1,7 @@
 # second opinions on the TSPC Liberty
 
 source [file join [file dirname [info script]] harness.tcl]
+source [file join $::harness_root char setup.tcl]
 source [file join $::harness_root char libread.tcl]
 source [file join $::harness_root benches run_bench.tcl]
 
@@ -10,31 +11,6 @@ set corner tt
 set liberty_path [file join $::harness_root lib ep_weave__tt.lib]
 if {[llength $argv]} {
     set liberty_path [file normalize [lindex $argv 0]]
-}
-
-# text of a file
-proc seq_hand_slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-# write a file
-proc seq_hand_spill {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
-# child group of a type whose first argument is a name
-proc seq_hand_named {group type name} {
-    foreach child [char::children $group $type] {
-        if {[lindex [dict get $child arguments] 0] eq $name} {
-            return $child
-        }
-    }
-    error "[dict get $group type] ([join [dict get $group arguments] ,]) has no $type $name"
 }
 
 # timing group of a pin by related pin and timing type
@@ -64,8 +40,8 @@ proc seq_hand_entry {timing table first second} {
 
 # Liberty figure of a cell, in ns
 proc seq_hand_liberty {cell pin related type table first second} {
-    set group [seq_hand_named $::library cell $cell]
-    set timing [seq_hand_timing [seq_hand_named $group pin $pin] $related $type]
+    set group [char::named $::library cell $cell]
+    set timing [seq_hand_timing [char::named $group pin $pin] $related $type]
     return [seq_hand_entry $timing $table $first $second]
 }
 
@@ -84,8 +60,8 @@ proc seq_hand_run {jobs} {
         while {[llength $waiting] && $::seq_hand_open < 2} {
             set waiting [lassign $waiting name run_folder text]
             file mkdir $run_folder
-            seq_hand_spill [file join $run_folder .spiceinit] "set num_threads=1\n"
-            seq_hand_spill [file join $run_folder $name.sp] $text
+            char::spill [file join $run_folder .spiceinit] "set num_threads=1\n"
+            char::spill [file join $run_folder $name.sp] $text
             set here [pwd]
             cd $run_folder
             set channel [open |[list ngspice -b $name.sp 2>@1] r]
@@ -109,7 +85,7 @@ proc seq_hand_read {name run_folder channel} {
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set status [expr {[catch {close $channel} message] ? $message : ""}]
-    seq_hand_spill [file join $run_folder $name.log] $::seq_hand_output($name)
+    char::spill [file join $run_folder $name.log] $::seq_hand_output($name)
     set seconds [expr {([clock milliseconds] - $::seq_hand_started($name)) / 1000.0}]
     puts [format "  finished %s in %.1f s" $name $seconds]
     flush stdout
@@ -124,7 +100,7 @@ proc seq_hand_complaints {text} {
 
 # columns of a wrdata file: a dict of name -> list of values
 proc seq_hand_wave {path} {
-    set lines [split [string trim [seq_hand_slurp $path]] \n]
+    set lines [split [string trim [char::slurp $path]] \n]
     set names [lindex $lines 0]
     set columns [lrepeat [llength $names] {}]
     foreach line [lrange $lines 1 end] {
@@ -276,7 +252,7 @@ proc seq_hand_sweep {run_folder leads vdd old new} {
 }
 
 puts "reading [file tail $liberty_path]"
-set library [char::read_liberty [seq_hand_slurp $liberty_path]]
+set library [char::read_liberty [char::slurp $liberty_path]]
 set settings [bench::corner $corner]
 set vdd [dict get $settings vdd]
 
@@ -292,13 +268,13 @@ for {set lead 600} {$lead >= -100} {incr lead -5} {
 
 puts "running ngspice at $corner: the flip-flop deck and two sweeps of [llength $leads] points"
 set started [clock milliseconds]
-set sweep_text [seq_hand_slurp [file join $cases latch_setup.sp]]
+set sweep_text [char::slurp [file join $cases latch_setup.sp]]
 set jobs {}
 foreach {edge from to} {rise 0 1 fall 1 0} {
     set text [string map [list @D_FROM@ $from @D_TO@ $to @LEADS@ [join $leads " "]] $sweep_text]
     lappend jobs latch_setup_$edge [file join $folder latch_$edge] [bench::fill $text $corner]
 }
-set capture_text [bench::fill [seq_hand_slurp [file join $cases dff_capture.sp]] $corner]
+set capture_text [bench::fill [char::slurp [file join $cases dff_capture.sp]] $corner]
 lappend jobs dff_capture [file join $folder dff] $capture_text
 set statuses [seq_hand_run $jobs]
 puts [format "  simulations took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -308,7 +284,7 @@ set capture_log [file join $folder dff dff_capture.log]
 set figures {}
 if {[dict get $statuses dff_capture] ne ""} {
     puts "  ngspice failed: [dict get $statuses dff_capture]"
-} elseif {[catch {bench::parse [seq_hand_slurp $capture_log] [bench::expected $capture_text]} figures]} {
+} elseif {[catch {bench::parse [char::slurp $capture_log] [bench::expected $capture_text]} figures]} {
     puts "  $figures (log $capture_log)"
     set figures {}
 }
@@ -352,7 +328,7 @@ set tolerance 6e-12
 foreach {edge old new table} {rise 1 0 rise_constraint fall 0 1 fall_constraint} {
     set name latch_setup_$edge
     set run_folder [file join $folder latch_$edge]
-    set complaints [seq_hand_complaints [seq_hand_slurp [file join $run_folder $name.log]]]
+    set complaints [seq_hand_complaints [char::slurp [file join $run_folder $name.log]]]
     test seq_hand_latch_${edge}_ran {list [dict get $statuses $name] [llength $complaints]} {{} 0}
     if {[catch {seq_hand_sweep $run_folder $leads $vdd $old $new} sweep]} {
         harness_result seq_hand_latch_${edge}_read 0 $sweep

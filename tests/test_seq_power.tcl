@@ -1,36 +1,12 @@
 # power of the sequential cells
 
 source [file join [file dirname [info script]] harness.tcl]
+source [file join $::harness_root char setup.tcl]
 source [file join $::harness_root char libread.tcl]
-
-# text of a file
-proc seq_power_slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-# write a file
-proc seq_power_spill {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
-# group of a type and a name under a parent
-proc seq_power_named {parent type name} {
-    foreach group [char::children $parent $type] {
-        if {[lindex [dict get $group arguments] 0] eq $name} {
-            return $group
-        }
-    }
-    error "[dict get $parent type] [lindex [dict get $parent arguments] 0] has no $type $name"
-}
 
 # internal_power table entry of an output at one slew (ns) and load (pF)
 proc seq_power_liberty {cell output related table slew load} {
-    set pin [seq_power_named [seq_power_named $::library cell $cell] pin $output]
+    set pin [char::named [char::named $::library cell $cell] pin $output]
     foreach power [char::children $pin internal_power] {
         if {[char::attribute $power related_pin] ne $related} continue
         foreach group [char::children $power $table] {
@@ -59,8 +35,8 @@ proc seq_power_run {jobs} {
         while {[llength $waiting] && $::seq_power_busy < 2} {
             set waiting [lassign $waiting name folder text]
             file mkdir $folder
-            seq_power_spill [file join $folder .spiceinit] "set num_threads=1\n"
-            seq_power_spill [file join $folder $name.sp] $text
+            char::spill [file join $folder .spiceinit] "set num_threads=1\n"
+            char::spill [file join $folder $name.sp] $text
             set here [pwd]
             cd $folder
             set channel [open |[list ngspice -b $name.sp 2>@1] r]
@@ -83,7 +59,7 @@ proc seq_power_drain {name folder channel} {
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set ::seq_power_status($name) [expr {[catch {close $channel} message] ? $message : ""}]
-    seq_power_spill [file join $folder $name.log] $::seq_power_log($name)
+    char::spill [file join $folder $name.log] $::seq_power_log($name)
     puts [format "  finished %s in %.1f s" $name [expr {([clock milliseconds] - $::seq_power_start($name)) / 1000.0}]]
     flush stdout
     incr ::seq_power_busy -1
@@ -91,7 +67,7 @@ proc seq_power_drain {name folder channel} {
 
 # columns of a wrdata file, a dict of name -> list of values
 proc seq_power_wave {path} {
-    set lines [split [string trim [seq_power_slurp $path]] \n]
+    set lines [split [string trim [char::slurp $path]] \n]
     set names [lindex $lines 0]
     set columns [lrepeat [llength $names] {}]
     foreach line [lrange $lines 1 end] {
@@ -186,7 +162,7 @@ set constants [dict create \
 # edge at sidewall rate, the gate edge at its own).
 proc seq_power_capacitors {path} {
     set capacitors {}
-    foreach line [split [seq_power_slurp $path] \n] {
+    foreach line [split [char::slurp $path] \n] {
         if {[regexp {^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b farads]} {
             lappend capacitors [list $a $b $farads]
             continue
@@ -354,7 +330,7 @@ proc seq_power_nets {capacitors} {
 }
 
 puts "reading lib/ep_weave__tt.lib"
-set library [char::read_liberty [seq_power_slurp [file join $::harness_root lib ep_weave__tt.lib]]]
+set library [char::read_liberty [char::slurp [file join $::harness_root lib ep_weave__tt.lib]]]
 
 puts "running the decks of tests/cases/seq_power"
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -364,7 +340,7 @@ set started [clock milliseconds]
 set scratch [file join $::harness_root build tests seq_power]
 set jobs {}
 dict for {cell settings} $cells {
-    set text [seq_power_slurp [file join $::harness_root tests cases seq_power $cell.sp]]
+    set text [char::slurp [file join $::harness_root tests cases seq_power $cell.sp]]
     dict set cells $cell loads [seq_power_loads $text]
     set netlist [file join $::harness_root build extracted $cell.spice]
     set text [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @NETLIST@ $netlist] $text]
@@ -393,7 +369,7 @@ dict for {cell settings} $cells {
     set short [string range $cell 8 end]
     puts "$cell at slew $slew ns and load [expr {$load * 1000}] fF"
     set folder [file join $scratch $cell]
-    set log [seq_power_slurp [file join $folder $cell.log]]
+    set log [char::slurp [file join $folder $cell.log]]
     set complaints [lsearch -all -inline -regexp [split $log \n] {(?i)too small|aborted|^\s*error}]
     set path [file join $folder $cell.txt]
     set outcome [list $::seq_power_status($cell) $complaints [file exists $path]]
