@@ -213,8 +213,8 @@ Findings of the design review of the plan
 Cases of the second reading of the plan
 ---------------------------------------
 
-None of these parts is built yet. The fix column holds the rule that the part
-must keep when it is built. Only case 4 could be simulated on what exists.
+The fix column holds the rule that each part keeps. The covered-by column
+names the part that is built now, or the open item that stands for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +239,11 @@ must keep when it is built. Only case 4 could be simulated on what exists.
        rising CLK edge and a hold time until the falling CLK edge. Liberty,
        the Verilog model and the stage's MC timing state the rule, and a test
        checks it.
-     - The Verilog model of ep_tspc_dffe gives X when E changes while CLK is
-       high, and the cell's netlist states the rule. The setup and hold in
-       Liberty and the stage's MC timing are ``plan:case:dffe_enable_timing``.
+     - Liberty states setup_rising of E for both edges, hold_rising of a
+       falling E and hold_falling of a rising E (finding 24), and the model
+       of ep_tspc_dffe gives X when E changes while CLK is high. doc/stage.md
+       states the setup of MC, which is the latch's setup of D. The
+       datasheet is ``plan:view:datasheets``.
    * - Case 2, no run of the divider at ff, sf or fs
      - DFF2 must resolve the AND's levels. At sf the levels rise while the
        weaker PMOS and stronger NMOS lower DFF2's trip point, and at fs both
@@ -272,9 +274,13 @@ must keep when it is built. Only case 4 could be simulated on what exists.
        time and CLK high time at the hottest corner, for both stored values.
        The datasheet and Liberty state them, and the Verilog output goes to X
        when a clock phase lasts longer.
-     - ``plan:case:dynamic_hold_time``, with ``plan:view:liberty`` and
-       ``plan:view:datasheets``. Both flip-flops are drawn, and the node
-       that floats is QI, the input of their first output inverter.
+     - doc/dynamic_hold.md (``make dynamic-hold``) gives the longest CLK
+       low and high phase of both flip-flops and the latch at 100 C and
+       3.6 V at five processes. Liberty states the least of each as
+       ``ep_max_clock_low`` and ``ep_max_clock_high`` of CLK, and the models
+       give X beyond it. With CLK low a stored 0 is lost on QI, first at sf
+       after 18.5 us (ep_tspc_dff). The datasheet is
+       ``plan:view:datasheets``.
    * - Case 4, the power method misses the energy that GDI cells draw
        through their inputs
      - In ep_gdi_and2 with B = 1, 10 fF on Y and A rising, the charge for Y
@@ -403,9 +409,11 @@ Review of the plan's changes after the first cells
      - High
      - Measure at 100 C for every process at the highest VDD and state
        the least.
-     - ``plan:case:dynamic_hold_time``. A schematic run of the latch,
-       not kept, held a stored 0 for 13 us with CLK high at sf, 100 C and
-       3.6 V, the least of the five processes.
+     - doc/dynamic_hold.md, from ``make dynamic-hold`` on the extracted
+       netlists at tt, ss, ff, sf and fs, 100 C and 3.6 V. sf gives the
+       least limit of every cell and phase, for example 27.8 us against
+       364 us at ss for ep_tspc_dff with CLK high. CI recomputes the
+       report's netlist digests.
    * - Finding 19, GDI energy against signoff's comparison
      - Energy drawn through GDI inputs fails the arcs comparison.
      - Medium
@@ -459,3 +467,48 @@ Review of the characterisation plan
        ``char_hand_energy_*`` in tests/test_char_hand.tcl, the threshold
        test ``char_levels_derive`` in tests/test_char.tcl, and
        doc/gdi_levels.md, whose netlist digests CI checks.
+   * - Finding 23, a constraint read at 50 % inside the latch's band
+     - Setup and hold bisected on the value read at 50 % converge on the one
+       point where Q_N crosses VDD/2, so the latch states a window of about
+       zero and a run at the stated setup sees a mid level.
+     - High
+     - A point passes only when the output keeps its old value until the
+       edge, settles within 10 % of the correct rail before the phase ends,
+       and its delay is at most 10 % over the delay at a relaxed point. The
+       stage's setup of MC is the latch's setup by the same rule.
+     - ``char::judge`` in char/wave.tcl and the tests
+       ``seq_judge_stalls_at_middle``, ``seq_judge_push_out_over`` and
+       ``seq_judge_push_out_inside`` in tests/test_seq.tcl. The latch's
+       setup at tt with 0.05 ns slews, 248 and 155 ps, against a sweep of
+       the extracted latch in 5 ps steps (``seq_hand_latch_*`` in
+       tests/test_seq_hand.tcl), which finds the mid-level band 35 to 45 ps
+       wide for a rising D. signoff's setup and hold items of the latch at
+       tt and ss.
+   * - Finding 24, the E window from the captured value
+     - With D = 0 and Q = 1, E rising anywhere in CLK high drops Q, but the
+       next edge captures D | !E = 0 anyway, so every bisection point
+       passes.
+     - High
+     - E is characterised with D = 0, and a point passes only when Q keeps
+       its old value until the rising edge and then takes D | !E within the
+       delay bound.
+     - ``seq_judge_drop_before_edge`` and ``seq_judge_drop_between_samples``
+       in tests/test_seq.tcl. Liberty's setup_rising, hold_rising and
+       hold_falling of E (at tt with 0.2 ns slews, E may rise up to 129 ps
+       before CLK falls). signoff simulates the setup and hold_rising of E
+       but not hold_falling, and its logic walk moves E while CLK is high,
+       which stands in signoff/pending as a tool row.
+   * - Finding 26, the dynamic hold with D held
+     - With D held, the first node lost is Y or QI, so the stated CLK-high
+       limit would be too long.
+     - Medium
+     - The CLK-high limit is measured with D moved to the other value 0.3 ns
+       after the rising edge, and compared once with a hand figure.
+     - doc/dynamic_hold.md. In ep_tspc_dff the hand figure C V / I_off of X
+       and XMP2 is about 140 times the simulated limit, because the off XMN1
+       holds X near 0 V. Y, which leaks down through XMN2 and XMN3, is lost
+       first. The test ``hold_hand_dff_high_1`` stays a listed miss. In
+       ep_tspc_dffe the moved D does matter: XMP1 shares the charge of N1
+       with X, and a stored 1 is lost after 41.7 ns at sf, against 27.8 us
+       for ep_tspc_dff. That limits the 2/3 stage to 12.0 MHz and more at sf
+       and 100 C (``plan:case:stage_lowest_frequency``).

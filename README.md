@@ -10,9 +10,10 @@ You need the machine's Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit unde
 
 ```
 make          # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, route the block, characterise
-make test     # the tclsh tests; the last line reads "N passed, N failed"
+make test     # extracts every cell, then runs the tclsh tests; the last line reads "N passed, N failed"
 make liberty          # Liberty at tt and ss into lib/ (doc/liberty.md)
-make models           # timed Verilog models of the GDI cells from the typical Liberty
+make models           # timed Verilog models from the typical Liberty
+make dynamic-hold     # the longest CLK phases of the TSPC cells (doc/dynamic_hold.md)
 make gdi-levels       # GDI output levels at five corners, into doc/gdi_levels.md
 make -j3 bench-tspc   # schematic benches of the flip-flops at tt, ss, sf and fs
 make swing-check      # swing of ep_gdi_mux2 against (VDD - Vtn) - |Vtp|
@@ -20,7 +21,7 @@ make corners          # divider, mode-change and swing rows at ff, sf and fs, in
 make block            # the routed block of the row cells in OpenROAD (doc/block.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md` and `doc/gdi_levels.md`, runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md` and `doc/dynamic_hold.md`, runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
 
 ## Cells
 
@@ -37,9 +38,9 @@ CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`,
 
 Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The widths are those of the committed layouts in `mag/`.
 
-The GDI cells and the fill cells have Liberty at tt and ss in `lib/`, characterised on their extracted netlists (`doc/liberty.md`). The GDI cells are in `ep_weave_gdi`, whose slew thresholds of 45 and 60 % of VDD lie inside their reduced swing, and the fill cells in `ep_weave`. The models of the GDI cells in `verilog/` are generated from the typical Liberty with specify delays. Those of the flip-flops and the latch state their function without delays until they are characterised. signoff's logic check compares every model with the extracted transistors at tt and ss.
+Every cell has Liberty at tt and ss in `lib/`, characterised on its extracted netlist (`doc/liberty.md`). The GDI cells are in `ep_weave_gdi`, whose slew thresholds of 45 and 60 % of VDD lie inside their reduced swing, and the flip-flops, the latch and the fill cells in `ep_weave`, with setup, hold and pulse widths. The models in `verilog/` are generated from the typical Liberty with specify delays and timing checks. signoff's logic check compares every model with the extracted transistors at tt and ss.
 
-The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node (the limit is not characterised yet). ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
+The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node. Liberty and the models state that limit, the least over five processes at 100 C (`doc/dynamic_hold.md`); for ep_tspc_dffe with CLK high it is 41.7 ns. ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
 
 ep_gdi_mux2a swings over the full supply (99.999 % of VDD at tt) and ep_gdi_mux2 over 28.7 % of it, in the signoff bench `swing` described in `doc/gdi_swing.md`. The flip-flops' circuits and bench figures are in `doc/flip_flops.md`.
 

@@ -1,21 +1,61 @@
 # TSPC flip-flops
 
-ep_tspc_dff and ep_tspc_dffe are the two flip-flops of the 2/3 stage. Both are true single-phase clock (TSPC) circuits of nine transistors with two static output inverters, so that Q and Q_N can drive the diffusion inputs of GDI cells. ep_tspc_dffe adds the footer XMT, which the stage uses to idle its first flip-flop in divide-by-2.
+ep_tspc_dff and ep_tspc_dffe are the two flip-flops of the 2/3 stage, and ep_tspc_latch retimes its mode inputs. Both are true single-phase clock (TSPC) circuits of nine transistors with two static output inverters, so that Q and Q_N can drive the diffusion inputs of GDI cells. ep_tspc_dffe adds the footer XMT, which the stage uses to idle its first flip-flop in divide-by-2.
 
 | cell | ports | function | devices | size (um) | area (um2) |
 |---|---|---|---|---|---|
 | ep_tspc_dff | CLK, D, Q, Q_N | Q = D on rising CLK | 13 | 7.82 x 6.80 | 53.18 |
 | ep_tspc_dffe | CLK, D, E, Q, Q_N | Q = D \| !E on rising CLK | 14 (15 fingers) | 9.66 x 6.80 | 65.69 |
+| ep_tspc_latch | CLK, D, Q_N | Q_N = !D while CLK is low | 8 | 5.52 x 6.80 | 37.54 |
 
 The sizes are those of the committed LEF. The flip-flop dfxtp_1 of the kit's thick-oxide library sky130_fd_sc_hvl takes 48.84 um2, so ep_tspc_dff is 1.09 times and ep_tspc_dffe 1.34 times its area. That library is not installed on this machine, so its area was not read from its files here. The thin-oxide sky130_fd_sc_hd__dfxtp_1 is 7.36 x 2.72 um (20.02 um2) in the kit's LEF here.
 
 ## Timing rules
 
-E may change only while CLK is low. E rising while CLK is high discharges both footed stages, which can drop Q without a clock edge. The Verilog model gives X when E changes while CLK is high. The setup to rising CLK and the hold to falling CLK are not characterised yet.
+Liberty (lib/ep_weave__tt.lib and lib/ep_weave__ss.lib) states the timing of both flip-flops and of the latch ep_tspc_latch, and the models in verilog/ check it. doc/liberty.md describes how the figures are made.
+
+E of ep_tspc_dffe may change only while CLK is low. E rising while CLK is high discharges both footed stages, which drops Q without a clock edge when D = 0 and Q = 1. Liberty therefore gives E a setup to the rising CLK edge for both of its edges, a hold of a falling E after the rising edge (hold_rising) and a hold of a rising E after the falling edge (hold_falling). A point of these tables passes only when Q keeps its old value until the rising edge and then takes D | !E within 10 % of the delay at a relaxed point. The model drives Q to X whenever E changes while CLK is high, which is stricter than the hold_falling table (at tt with 0.2 ns slews, E may rise up to 129 ps before CLK falls).
 
 With E = 0 the first CLK high sets Q to 1, after which no node switches. The cell does not hold its state while E = 0.
 
-The core is dynamic. While CLK is low, the node QI that feeds the first output inverter floats, so neither phase of CLK may last longer than the core holds QI. That limit is not measured yet.
+## Dynamic hold
+
+The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, with D moved to the other value 0.3 ns after the rising edge as in the 2/3 stage. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the models drive Q to X when a phase lasts longer.
+
+| cell | CLK low | CLK high |
+|---|---|---|
+| ep_tspc_dff | 18.5 us (sf, stored 0) | 27.8 us (sf, stored 1) |
+| ep_tspc_dffe | 19.4 us (sf, stored 0) | 41.7 ns (sf, stored 1) |
+| ep_tspc_latch | at least 10 ms (it passes D) | 23.7 us (sf, stored 1) |
+
+In ep_tspc_dff a stored 1 is lost through Y. Y is precharged high, floats while CLK is high and leaks down through XMN2 and the clocked XMN3 until stage 3 drops Q. X stays near 0 V, because the off XMN1 leaks far more than the off clocked PMOS XMP2. With CLK low, a stored 0 is lost on QI.
+
+ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt and 302 ns at ss, both at 100 C and 3.6 V). Its first stage has the clocked PMOS XMP2 at VDD, so the node N1 between XMP2 and XMP1 charges to VDD while CLK is low and floats while CLK is high. When D falls during CLK high, XMP1 turns on and shares N1's charge with X, which rises far enough for XMN2 to conduct and discharge Y slowly. In the 2/3 stage this sets the lowest input frequency (doc/stage.md).
+
+## Liberty figures
+
+The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
+
+| figure | ep_tspc_dff tt | ep_tspc_dff ss | ep_tspc_dffe tt | ep_tspc_dffe ss | dfxtp_1 tt | dfxtp_1 ss |
+|---|---|---|---|---|---|---|
+| CLK to Q (ps) | 225 / 371 | 309 / 520 | 236 / 398 | 325 / 560 | 522 / 633 | 849 / 1054 |
+| CLK to Q_N (ps) | 431 / 275 | 604 / 381 | 460 / 286 | 648 / 398 | | |
+| setup of D (ps) | 66 / 186 | 81 / 238 | 32 / 142 | 36 / 183 | | |
+| hold of D (ps) | 60 / -115 | 84 / -153 | 41 / 8 | 55 / -4 | | |
+| least CLK high / low (ns) | 0.192 / 0.497 | 0.320 / 0.528 | 0.212 / 0.483 | 0.354 / 0.510 | | |
+| capacitance of CLK / D (fF) | 9.19 / 4.62 | 9.04 / 4.56 | 9.92 / 4.91 | 9.74 / 4.82 | | |
+| leakage, mean of the states (pW) | 24.6 | 352 | 21.4 | 319 | | |
+| area (um2) | 53.18 | 53.18 | 65.69 | 65.69 | 48.84 | 48.84 |
+
+The latch ep_tspc_latch (37.54 um2) passes D while CLK is low and holds it while CLK is high.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK falling to Q_N (ps) | 353 / 242 | 485 / 330 |
+| D to Q_N while CLK is low (ps) | 361 / 341 | 497 / 468 |
+| setup of D to rising CLK, 0.05 ns slews (ps) | 248 / 155 | 337 / 207 |
+| hold of D after rising CLK, 0.05 ns slews (ps) | -206 / -93 | -280 / -126 |
+| least CLK low (ns) | 0.297 | 0.454 |
 
 ## Circuit
 

@@ -6,7 +6,7 @@ The library has two Liberty files at each corner, because the GDI cells need sle
 
 | library | cells | slew thresholds | energy counted from | files |
 |---|---|---|---|---|
-| ep_weave | ep_fill_1, ep_fill_2, ep_fill_4 (the static and sequential cells later) | 20 and 80 % of VDD | the supply | `lib/ep_weave__tt.lib`, `lib/ep_weave__ss.lib` |
+| ep_weave | ep_tspc_dff, ep_tspc_dffe, ep_tspc_latch, ep_fill_1, ep_fill_2, ep_fill_4 | 20 and 80 % of VDD | the supply | `lib/ep_weave__tt.lib`, `lib/ep_weave__ss.lib` |
 | ep_weave_gdi | ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2 | 45 and 60 % of VDD | the supply and every input source | `lib/ep_weave_gdi__tt.lib`, `lib/ep_weave_gdi__ss.lib` |
 
 Both libraries measure delays at 50 % of VDD on input and output. The corners are those of the specification.
@@ -16,15 +16,14 @@ Both libraries measure delays at 50 % of VDD on input and output. The corners ar
 | tt | tt | 3.3 | 25 |
 | ss | ss | 3.0 | 100 |
 
-The flip-flops and the latch are not characterised yet. Their Liberty items stand in `signoff/pending`.
-
 ## Running it
 
 ```
 make liberty          # lib/ep_weave*__tt.lib and __ss.lib
-make models           # verilog/ep_gdi_*.v from lib/ep_weave_gdi__tt.lib
+make models           # verilog/*.v from the typical Liberty
 make -j2 OUT=build    # everything into build/, as CI does
 make gdi-levels       # the GDI output levels at five corners, into doc/gdi_levels.md
+make dynamic-hold     # the longest CLK phases at five processes, into doc/dynamic_hold.md
 ```
 
 Each cell and corner is one make job, `tclsh char/characterise.tcl CELL CORNER`. It writes one ngspice deck into its own run folder `build/char/CORNER/CELL/` and runs every simulation of the cell in that one ngspice process with one thread. Between runs the deck changes its parameters with `alterparam` and `reset`, so the models load once. The job reads every `.meas` result and stops with the cell, the arc, the side state and the grid point when a measurement is missing, failed or unreadable. The results go to `build/char/CORNER/CELL.dict`, from which `char/liberty.tcl` writes each library. Liberty and models are generated files. Edit `char/setup.tcl` or the cell netlists, never the outputs.
@@ -80,9 +79,37 @@ The static library ep_weave counts the supply alone, less leakage and less C V^2
 
 The sign-off compares energy from the supplies only, which cannot describe a GDI cell, so the configuration puts energy under `[models] differs` with that reason, and signoff prints energy as not compared for every cell. The check of energy is the project's power test, described under Second opinions.
 
+## Flip-flops and latch
+
+ep_tspc_dff and ep_tspc_dffe are `ff` groups clocked on the rising edge of CLK (ep_tspc_dffe with `next_state : "D | !E"`), and ep_tspc_latch is a `latch` group that passes D while CLK is low (`enable : "!CLK"`). Each run of a sequential cell is a short clock sequence in ngspice. CLK starts low, a rising edge at 1 ns stores the old value, CLK falls 4 ns later, the data inputs move 2 ns before the measured rising edge at 9 ns, and the run ends before CLK would fall again. Every phase lasts 4 ns, so the output settles inside it at every grid point. One ngspice process, driven through a pipe, runs every simulation of a cell and corner, so the models load once.
+
+| cell | arc | timing_type | input states |
+|---|---|---|---|
+| ep_tspc_dff | CLK to Q, CLK to Q_N | rising_edge | D |
+| ep_tspc_dffe | CLK to Q, CLK to Q_N | rising_edge | the slowest of the states that give each edge (Q rises with D = 1 and E = 1, or with E = 0) |
+| ep_tspc_latch | CLK to Q_N | falling_edge, the edge that opens it | D |
+| ep_tspc_latch | D to Q_N | combinational, negative_unate | CLK low |
+
+Setup and hold come from a bisection on each point of 3 by 3 tables of CLK and data slews (0.05, 0.2 and 0.8 ns). A point passes only when the output keeps its old value until the clock edge, settles within 10 % of the correct rail before the phase ends, and its delay (from CLK, or from D for the latch) is at most 10 % over the delay at a relaxed point, 2 ns from the edge. Reading the captured value at 50 % would place the latch's setup inside the band in which its output stays at a mid level for the whole phase. The bisection first tries both ends of each bracket and stops with an error when they do not differ. It then halves every open bracket in one ngspice batch a step until the bracket is 1 ps wide, which takes 12 steps. It stops with an error when 14 steps are not enough. The table states the passing end.
+
+| pin | checks |
+|---|---|
+| D | setup_rising and hold_rising, both edges |
+| E of ep_tspc_dffe | setup_rising for both edges, hold_rising of a falling E, and hold_falling of a rising E |
+
+E disturbs ep_tspc_dffe only with D = 0. Its runs keep D = 0, with Q = 1 before a rising E and Q = 0 before a falling one. A rising E while CLK is high drops Q without a clock edge, so its hold is stated to the falling CLK edge. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of CLK are the widest of the three CLK slews and both stored values, by the same rule. The latch states only its low phase, because its high phase only holds.
+
+CLK of each sequential cell also carries the user attributes `ep_max_clock_low` and `ep_max_clock_high`, in ns, which are the longest phases after which the cell still holds both values (doc/dynamic_hold.md). They are the least over the processes tt, ss, ff, sf and fs at 100 C and 3.6 V, the same in every corner's file. A value of 1e+07 ns is a lower bound, the longest phase tried. OpenSTA and Yosys read these attributes without warning and check nothing against them.
+
+The leakage of a sequential cell is taken in each state with CLK low and high. A stored state has no operating point of its own, so each state's operating point starts from the node voltages at the end of a run that stores it. Pin capacitance is the greatest charge over swing of any input edge in the runs at the least slew and load. Energy is that of the supply, less leakage and less C V^2 of every output load that rises, Q and Q_N alike.
+
+signoff's arcs check simulates the setup and hold items at one grid point of each table, with its own definition of a disturbed cell. It does not simulate hold_falling of E, since its own input sequences never move E there, or the pulse widths. The project's checks of these are the pass-rule and bisection tests in tests/test_seq.tcl and the sweep of the latch in tests/test_seq_hand.tcl. signoff's logic check walks E of ep_tspc_dffe while CLK is high, which the cell forbids, so those items stand in signoff/pending with that reason.
+
 ## Verilog models
 
-`char/verilog.tcl` reads the typical Liberty and writes `verilog/NAME.v` for each GDI cell. The function becomes an `assign`, and each arc becomes a specify path whose rise and fall delays are the table entries at the middle of the index, 0.1 ns and 5 fF, as the first line of each file states. ep_gdi_mux2a carries its complementary pair in Liberty as the user attribute `ep_complement_of` on S_N, and its model drives Y to X whenever S and S_N are equal.
+`char/verilog.tcl` reads the typical Liberty and writes `verilog/NAME.v` for every cell with an output. The function becomes an `assign` or, for the flip-flops and the latch, a clocked process. Each arc becomes a specify path whose rise and fall delays are the table entries at the middle of the index, as the first line of each file states. ep_gdi_mux2a carries its complementary pair in Liberty as the user attribute `ep_complement_of` on S_N, and its model drives Y to X whenever S and S_N are equal.
+
+The sequential models take their setup, hold and pulse-width checks from the middle entry of each constraint table (0.2 ns slews of CLK and data), with a notifier that drives the stored value to X. A setup and hold of the same edges become one `$setuphold`, which accepts a negative limit. A lone check with a negative limit is written as 0. Icarus Verilog parses timing checks but does not run them, so each model repeats its checks in plain Verilog, which you enable with `iverilog -DEP_WEAVE_TIMING_CHECKS`. Two rules hold in every simulation: the stored value goes to X when a CLK phase lasts longer than `ep_max_clock_low` or `ep_max_clock_high`, and the model of ep_tspc_dffe drives Q to X when E changes while CLK is high. With a negative hold the cell keeps the old value when D changes just before the edge, while the model takes the new one, because Icarus Verilog does not delay the data of `$setuphold`.
 
 ## Second opinions
 
@@ -141,7 +168,13 @@ If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures
 |---|---|
 | signoff liberty | OpenSTA and Yosys read both files at tt and ss without warning, and pins, area, conditions and arcs agree with the other views |
 | signoff arcs | delays and transitions at sampled grid points within 5 % or 2 ps of a fresh ngspice run, pin capacitance and leakage within a factor of 1.35 |
+| signoff arcs, sequential cells | each setup and hold at one grid point: the cell works at the stated value and is disturbed when it is shortened |
 | signoff logic | the generated models against the transistors at tt and ss |
 | signoff rebuilt | the committed Liberty and models equal the ones just built |
 | tests/test_char.tcl | deck, measurement reading, worst side state, Liberty writer and reader, Verilog generator, slew thresholds |
-| tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 against hand calculations, and the power test |
+| tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 against hand calculations, and the power test of the GDI cells |
+| tests/test_seq.tcl | the pass rule of a constraint, the bisection, waveform reading and the runs' sources |
+| tests/test_seq_hand.tcl | CLK to Q of ep_tspc_dff against a deck derived from the capture bench, and the latch's setup against a sweep |
+| tests/test_seq_power.tcl | the energy of the three sequential cells against a second simulation and a hand sum of C V^2 |
+| tests/test_verilog_seq.tcl | the sequential models in Icarus Verilog: capture, violations, the E rule and the dynamic hold |
+| tests/test_hold.tcl, tests/test_hold_hand.tcl | the dynamic hold report and reader, and hand figures of the nodes that lose the state |

@@ -22,13 +22,22 @@ The slice is 33.12 x 6.80 um (225.2 um2) in its LEF. Stage N's FOUT meets stage 
 | xmux | ep_gdi_mux2a | D2 = S2 while MC = 0, FOUT while MC = 1 |
 | xdff2 | ep_tspc_dff | FOUT = Q_N, mirrored in the row |
 
-Each latch passes its input while CLK is low and holds it while CLK is high. E of the first flip-flop and the select of the multiplexer therefore change only while CLK is low, whenever MC changes. That is the retiming the stage needs, because a counter or a later stage clocked by FOUT changes MC a short time after a rising CLK edge. Two latches of the library keep the two mode inputs apart to the end. What is left is a setup of MC to the rising CLK edge. A sweep of the latch's D against rising CLK, run once at schematic level and not kept, found that a change up to 0.25 ns (tt, 0.1 ns edges) to 0.6 ns (ss, 1.0 ns edges) before the edge still passes in that low phase, and a change from 50 ps before the edge on waits for the next one. Between the two lies a window 50 to 150 ps wide in which the latch output stays at a mid level for the whole high phase, so MC must not change inside it. The window is not characterised yet. The mode-change bench, whose MC comes 0, 1/4, 1/2 and 3/4 of a period after FOUT, did not hit it.
+Each latch passes its input while CLK is low and holds it while CLK is high. E of the first flip-flop and the select of the multiplexer therefore change only while CLK is low, whenever MC changes. That is the retiming the stage needs, because a counter or a later stage clocked by FOUT changes MC a short time after a rising CLK edge. Two latches of the library keep the two mode inputs apart to the end.
+
+What is left is a setup of MC to the rising CLK edge, which is the setup of D of ep_tspc_latch in Liberty. A point of that table passes only when Q_N settles within 10 % of its rail before the high phase ends and its delay from D is at most 10 % over the delay at a relaxed setup, so the setup lies outside the band in which the latch output stays at a mid level.
+
+| setup of D (ps) | tt, 0.05 ns slews | tt, 0.2 ns slews | ss, 0.05 ns slews | ss, 0.2 ns slews |
+|---|---|---|---|---|
+| D rising | 248 | 347 | 337 | 436 |
+| D falling | 155 | 255 | 207 | 310 |
+
+Every edge of MC raises D of one latch and drops D of the other, so the stage's setup of MC is the row of a rising D. The figures come from the committed Liberty at commit 7f35566. A sweep of the extracted latch at tt with 0.05 ns slews in steps of 5 ps (tests/test_seq_hand.tcl) passes from 250 ps on for a rising D and from 160 ps on for a falling D, within one step of the Liberty figures. The sweep finds the mid-level band 35 to 45 ps wide for a rising D (setups of 210 to 245 ps) and under 5 ps wide for a falling D. An earlier sweep of the schematic latch with 0.1 ns edges, which is not kept, put that band at 50 to 150 ps. The mode-change bench, whose MC comes 0, 1/4, 1/2 and 3/4 of a period after FOUT, does not hit it.
 
 The logic of the stage is the GDI AND and the multiplexer with its auxiliary pair, 6 transistors. The GDI/TSPC 2/3 divider paper (section 2) counts 4 for its GDI logic, without the auxiliary pair, and 12 for the static OR and AND of the usual stage. These counts are reported, not judged. The whole stage has 49 transistors, the count that lvs matches.
 
 ## Rated input range
 
-The benches run the stage at 10 MHz and 200 MHz, the lowest and highest rated input frequencies. The range is stated, not derived: the toggle-rate bench that would bound the top and the dynamic hold that would bound the bottom are not built yet. A CLK phase of 50 ns at 10 MHz is far inside the 13 us that the latch held a stored 0 at sf, 100 C and 3.6 V in a schematic run that is not kept. The flip-flops' own limit is not measured yet.
+The benches run the stage at 10 MHz and 200 MHz. The dynamic hold of the flip-flops (doc/dynamic_hold.md) bounds the lowest input frequency. In divide-by-3, D of the first flip-flop (FOUT) falls during CLK high while that flip-flop holds a 1, which is the case in which ep_tspc_dffe holds for the shortest time, 41.7 ns at sf, 100 C and 3.6 V. With a clock of 50 % duty cycle the stage's lowest input frequency is therefore 1 / (2 x 41.7 ns) = 12.0 MHz at that corner. At tt and ss the same limit is 230 ns and 302 ns (100 C, 3.6 V), so the runs at 10 MHz at tt and ss lie inside it, but a stage at sf and 100 C must not run below 12.0 MHz. signoff/pending keeps this gap open. The toggle-rate bench that bounds the top is not built yet.
 
 ## Benches
 
