@@ -507,8 +507,13 @@ Review of the characterisation plan
      - doc/dynamic_hold.md. In ep_tspc_dff the hand figure C V / I_off of X
        and XMP2 is about 140 times the simulated limit, because the off XMN1
        holds X near 0 V. Y, which leaks down through XMN2 and XMN3, is lost
-       first. The test ``hold_hand_dff_high_1`` stays a listed miss. In
-       ep_tspc_dffe the moved D does matter: XMP1 shares the charge of N1
-       with X, and a stored 1 is lost after 41.7 ns at sf, against 27.8 us
-       for ep_tspc_dff. That limits the 2/3 stage to 12.0 MHz and more at sf
-       and 100 C (``plan:case:stage_lowest_frequency``).
+       first. The test ``hold_hand_dff_high_1`` stays a listed miss, and so
+       does ``hold_hand_dff_high_y``, whose hand figure from Y (18.5 us) is
+       34 % short of the simulated 27.8 us. In ep_tspc_dffe the moved D does
+       matter: XMP1 shares the charge of N1 with X, and a stored 1 is lost
+       after 41.7 ns at sf, against 27.8 us for ep_tspc_dff. A deck of the
+       test's own (``hold_hand_dffe_rerun``) gives the same 41.7 ns, while
+       the hand level of X by charge sharing (``hold_hand_dffe_share``,
+       1.43 V against 0.62 V simulated) is a listed miss. The limit holds
+       the 2/3 stage to 12.0 MHz and above at sf and 100 C
+       (``plan:case:stage_lowest_frequency``).
