@@ -79,11 +79,6 @@ proc char::pulse_points {points base middle width ramp} {
     return $points
 }
 
-# ramps of a library's slews
-proc char::ramps {library slews} {
-    return [lmap slew $slews {ramp $slew [dict get $library slew]}]
-}
-
 # a run of a sequential cell: sources, loads, the span of time and how
 # the run is judged
 proc char::seq_run {cell kind args} {
@@ -109,8 +104,7 @@ proc char::seq_run {cell kind args} {
         switch -- $kind {
             arc - setup - hold - hold_falling {
                 set falling_ramp [expr {$kind eq "hold_falling" ? $ramp : $fast}]
-                set edge_ramp [expr {$kind eq "arc" ? $ramp : $ramp}]
-                set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $falling_ramp 0] [list $t $edge_ramp 1]]]
+                set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $falling_ramp 0] [list $t $ramp 1]]]
                 set end [expr {$t + $phase - $ramp / 2.0}]
                 set keep $t
                 set reference $t

@@ -132,3 +132,16 @@ tests/test_benches.tcl works out two figures at tt from stated device constants 
 The delay of the Q_N inverter of ep_tspc_dff falling as Q rises (qn_fall_ps of the capture bench, 107.1 ps at tt) is set against the alpha-power delay of a ramp input, (1/2 - (1 - Vt/VDD)/(1 + alpha)) tT + C VDD / (2 I0). Vt (0.954 V) and alpha (1.103) are fitted to the 1.0 um NMOS's current at three gate voltages, I0 is its current at 3.3 V (347.5 uA), tT is Q's 20 to 80 % rise over 0.6 (224.1 ps), and C is the 10 fF load alone. The hand figure is 83.8 ps, 22 % under the simulation because it leaves out the inverter's own capacitance, and the test allows 30 %.
 
 It also works out the trip point of stage 1 at tt by the square law. kn and Vtn of XMN1 and kp and |Vtp| of XMP1 come from two drain currents of each device, which the test states. XMP2 is taken as a switch, and the test checks that XMP1 stays saturated. The hand figure is 1.711 V against the simulated 1.695 V, and the test allows 0.1 V.
+
+tests/test_seq_hand.tcl and tests/test_seq_power.tcl check the committed Liberty of the sequential cells at tt, each with a deck of its own on the extracted netlists. From `make test` at commit 1d4813e:
+
+| figure | Liberty | second simulation | hand sum of C V^2 |
+|---|---|---|---|
+| ep_tspc_dff CLK to Q rise / fall at 0.1 ns and 5 fF (ps) | 224.9 / 371.1 | 224.7 / 370.5 | |
+| ep_tspc_dff CLK to Q energy rise / fall (fJ) | 95.1 / 130.3 | 95.1 / 131.7 | 89.7 / 130.8 |
+| ep_tspc_dffe CLK to Q energy rise / fall (fJ) | 116.8 / 136.5 | 105.3 / 138.1 | 79.8 / 112.4 |
+| ep_tspc_latch D to Q_N energy rise / fall (fJ) | 194.8 / 130.3 | 194.1 / 129.4 | 177.9 / 111.5 |
+| ep_tspc_latch setup of D, 0.05 ns slews, rise / fall (ps) | 248.0 / 155.0 | 250 / 160, the least passing point of a 5 ps sweep | |
+
+The rise of ep_tspc_dffe with D and E low lies 10.8 % over the second simulation, just past the test's bound of 10 %, and stays a listed miss. On the first edge after E falls, Y shares its charge with the floating footer node and sags to about 2.3 V, so stage 3 draws 2 to 3 uA for the rest of the high phase. That energy depends on how long before the edge E fell (2 ns in the characterisation, 8 ns in the test).
+
