@@ -28,7 +28,15 @@ make dynamic-hold     # the longest CLK phases at five processes, into doc/dynam
 
 Each cell and corner is one make job, `tclsh char/characterise.tcl CELL CORNER`. It writes one ngspice deck into its own run folder `build/char/CORNER/CELL/` and runs every simulation of the cell in that one ngspice process with one thread. Between runs the deck changes its parameters with `alterparam` and `reset`, so the models load once. The job reads every `.meas` result and stops with the cell, the arc, the side state and the grid point when a measurement is missing, failed or unreadable. The results go to `build/char/CORNER/CELL.dict`, from which `char/liberty.tcl` writes each library. Liberty and models are generated files. Edit `char/setup.tcl` or the cell netlists, never the outputs.
 
-On a clean clone of commit 78c144a, `make -j2 OUT=build liberty models` took 2 min 2 s, with two make jobs on a machine of eight cores, after build/char, build/lib and build/verilog were removed (the time includes a new extraction of every cell). The whole of `.ci/run` took 11 min 45 s on that clone.
+A sequential cell takes far longer than a combinational one, because every constraint point is a bisection. In the CI run of a clean clone of commit 394b95b, on a machine of eight cores with two make jobs, each cell and corner took these times, and the whole of `.ci/run` took 38 min 22 s.
+
+| cell | tt (s) | ss (s) |
+|---|---|---|
+| ep_tspc_dffe | 723 | 770 |
+| ep_tspc_dff | 370 | 384 |
+| ep_tspc_latch | 231 | 235 |
+| the three GDI cells | 87 | 106 |
+| the three fill cells | 18 | 29 |
 
 ## Tables
 
