@@ -128,6 +128,10 @@ proc char::header {name corner results} {
         foreach line [list \
             "define (ep_max_clock_low, pin, float);" \
             "define (ep_max_clock_high, pin, float);" \
+            "power_lut_template (clock_energy_template) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    index_1 ([numbers $slews]);" \
+            "\}" \
             "lu_table_template (constraint_template) \{" \
             "    variable_1 : related_pin_transition;" \
             "    variable_2 : constrained_pin_transition;" \
@@ -197,6 +201,24 @@ proc char::cell_group {results lef} {
             if {[dict exists $results holds]} {
                 foreach level {low high} {
                     lappend lines "${pad}    ep_max_clock_$level : [number [dict get $results holds ${level}_ns]];"
+                }
+            }
+
+            # energy of CLK edges that leave the output as it is
+            if {[dict exists $results clock_power]} {
+                set slews [dict get [library [dict get $results library]] slews]
+                dict for {when edges} [dict get $results clock_power] {
+                    lappend lines "${pad}    internal_power () \{"
+                    if {$when ne ""} {
+                        lappend lines "${pad}        when : \"$when\";"
+                    }
+                    foreach edge {rise fall} {
+                        lappend lines "${pad}        ${edge}_power (clock_energy_template) \{" \
+                            "${pad}            index_1 ([numbers $slews]);" \
+                            "${pad}            values ([numbers [dict get $edges $edge]]);" \
+                            "${pad}        \}"
+                    }
+                    lappend lines "${pad}    \}"
                 }
             }
         }

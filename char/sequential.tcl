@@ -144,6 +144,17 @@ proc char::seq_run {cell kind args} {
                     dict set sources $name [source_points [dict get $from $name] [list [list [expr {$t1 + 0.5 * $phase}] $fast [dict get $to $name]]]]
                 }
             }
+            clock {
+                # a full CLK cycle that stores the value already held
+                set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $fast 0] \
+                    [list $t $ramp 1] [list [expr {$t + $phase}] $ramp 0]]]
+                foreach name [data_inputs $cell] {
+                    dict set sources $name [source_points [dict get $to $name] {}]
+                }
+                set end [expr {$t + 1.5 * $phase}]
+                set keep $end
+                set reference $t
+            }
             leak {
                 # store, then hold CLK at its level with the inputs of the state
                 set level [dict get $options clock_level]
@@ -219,6 +230,16 @@ proc char::seq_run {cell kind args} {
                 foreach name [data_inputs $cell] {
                     dict set sources $name [source_points [dict get $from $name] [list [list [expr {$t1 + 0.5 * $phase}] $fast [dict get $to $name]]]]
                 }
+            }
+            clock {
+                # close and open with the data held
+                set clock_points [source_points 0 [list [list $t $ramp 1] [list [expr {$t + $phase}] $ramp 0]]]
+                foreach name [data_inputs $cell] {
+                    dict set sources $name [source_points [dict get $to $name] {}]
+                }
+                set end [expr {$t + 1.5 * $phase}]
+                set keep $end
+                set reference $t
             }
             leak {
                 set level [dict get $options clock_level]
@@ -308,7 +329,7 @@ proc char::seq_commands {cell corner run name} {
         lappend lines "alter cl_$pin = [format %.6e [expr {$load * 1e-12}]]"
     }
     lappend lines "tran 5p [spice [dict get $run end]]n 0 $step"
-    if {[dict get $run kind] in {arc leak}} {
+    if {[dict get $run kind] in {arc leak clock}} {
         set every [join [concat [list "v($power)*i(v$power)"] [lmap pin $inputs {string cat "v($pin)*i(v$pin)"}]] " + "]
         lappend lines "let supply = -(v($power)*i(v$power))" "let every = -($every)"
         set vectors [concat [lmap pin $inputs {string cat v($pin)}] [lmap pin [dict get $pins outputs] {string cat v($pin)}] \
@@ -552,6 +573,47 @@ proc char::seq_leaks {cell} {
     return $runs
 }
 
+# clock runs: CLK rises and falls at every slew in every input state,
+# storing the value that the cell already holds
+proc char::seq_clocks {cell} {
+    set settings [char::cell $cell]
+    lassign [grid $cell] slews
+    set output [lindex [dict get [pins $cell] outputs] 0]
+    set runs {}
+    foreach inputs [assignments [data_inputs $cell]] {
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set run [seq_run $cell clock slew [lindex $slews $i] from $inputs to $inputs]
+            dict set run place [dict create state [condition $inputs] i $i]
+            dict set run watch $output
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
+# Energy of each CLK edge of a clock run, J, before leakage. The output
+# must not cross the middle and must end within 10 % of its rail; a
+# glitch short of the middle at the edge belongs to the run.
+proc char::clock_energies {cell corner run wave vdd library} {
+    set output [dict get $run watch]
+    set rail [expr {[output_level [char::cell $cell] $output [dict get $run stored]] * $vdd}]
+    set phase [dict get $run phase]
+    set from [expr {([dict get $run first] + 0.5 * $phase) * 1e-9}]
+    set end [expr {[dict get $run end] * 1e-9}]
+    if {[llength [crossings $wave $output [expr {0.5 * $vdd}] $from]]} {
+        error "$cell at $corner, CLK with [dict get $run place state] held: $output crossed the middle"
+    }
+    set final [value_at $wave $output $end]
+    if {abs($final - $rail) > 0.1 * $vdd} {
+        error "$cell at $corner, CLK with [dict get $run place state] held: $output ends at [format %.3f $final] V"
+    }
+    set ramp [expr {[ramp [dict get $run options slew] [dict get $library slew]] * 1e-9}]
+    set rise [expr {[dict get $run reference] * 1e-9 - $ramp / 2.0 - 1e-11}]
+    set fall [expr {$rise + $phase * 1e-9}]
+    return [dict create rise [integral $wave supply $rise $fall] rise_span [expr {$fall - $rise}] \
+        fall [integral $wave supply $fall $end] fall_span [expr {$end - $fall}]]
+}
+
 # constraint and pulse-width problems, each a bracket to bisect
 proc char::seq_problems {cell} {
     set settings [char::cell $cell]
@@ -782,6 +844,13 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
         }
     }
 
+    # CLK edges that store the value already held
+    set clock_runs [seq_clocks $cell]
+    set clock_measured {}
+    foreach run $clock_runs wave [seq_simulate session $clock_runs clock] {
+        lappend clock_measured [clock_energies $cell $corner $run $wave $vdd $library]
+    }
+
     # constraints and pulse widths by bisection
     set problems [seq_problems $cell]
     set relaxed {}
@@ -800,8 +869,27 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
         set mean [expr {$mean + $value / [dict size $leakage]}]
     }
 
-    # arc tables: the worst input state at each point
+    # CLK energy of every input state and slew, less leakage, pJ
     lassign [grid $cell] slews loads
+    set clock_power {}
+    foreach run $clock_runs figures $clock_measured {
+        set place [dict get $run place]
+        foreach edge {rise fall} {
+            dict set clock_power [dict get $place state] $edge [dict get $place i] \
+                [expr {([dict get $figures $edge] - $mean * [dict get $figures ${edge}_span]) * 1e12}]
+        }
+    }
+    set clock_tables {}
+    dict for {state edges} $clock_power {
+        dict for {edge values} $edges {
+            if {[dict size $values] != [llength $slews]} {
+                error "$cell at $corner: the CLK energy with $state has [dict size $values] of [llength $slews] slews"
+            }
+            dict set clock_tables $state $edge [lmap i [lsort -integer [dict keys $values]] {dict get $values $i}]
+        }
+    }
+
+    # arc tables: the worst input state at each point
     set points {}
     foreach run $arc_runs figures $measured {
         set place [dict get $run place]
@@ -891,6 +979,7 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
         functions [dict get $settings functions] rated [dict get $settings rated] complements {} \
         capacitance $pin_figures leakage $states cell_leakage [expr {$mean * 1e9}] \
         arcs $arcs levels {} sequential $sequential constraints $constraints pulses $pulses \
+        clock_power $clock_tables \
         steps $step_count]
 }
 

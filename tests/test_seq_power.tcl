@@ -21,6 +21,22 @@ proc seq_power_liberty {cell output related table slew load} {
     error "$cell $output has no $table related to $related"
 }
 
+# energy of the CLK pin in one input state at one slew (ns), from the Liberty
+proc seq_power_clock_liberty {cell when table slew} {
+    set pin [char::named [char::named $::library cell $cell] pin CLK]
+    foreach power [char::children $pin internal_power] {
+        if {![char::has_attribute $power when] || [char::attribute $power when] ne $when} continue
+        foreach group [char::children $power $table] {
+            set index [lsearch -real [lindex [char::table_values $group index_1] 0] $slew]
+            if {$index < 0} {
+                error "$cell CLK $table has no point at $slew ns"
+            }
+            return [lindex [char::table_values $group values] 0 $index]
+        }
+    }
+    error "$cell CLK has no $table when $when"
+}
+
 # whether a value lies within a share of a reference
 proc seq_power_within {value reference share} {
     return [expr {abs($value - $reference) <= $share * abs($reference)}]
@@ -254,7 +270,7 @@ set cells {
             charged {Q} moving {CLK qi Q_N n2 n1}}
         fall {pin CLK output Q sides {!D 125} hand !D
             charged {qi Q_N n3} moving {CLK Q y n2 x}}
-        clock_alone {45 "D high, Q stays 1" 85 "D low, Q stays 0"}
+        clock_alone {45 D "D high, Q stays 1" 85 !D "D low, Q stays 0"}
     }
     ep_tspc_dffe {
         ports {CLK D E Q Q_N VDD VSS}
@@ -262,7 +278,7 @@ set cells {
             charged {Q} moving {CLK qi Q_N y f x n1}}
         fall {pin CLK output Q sides {!D&E 65} hand !D&E
             charged {qi Q_N n3} moving {CLK Q y n2 x n1}}
-        clock_alone {205 "D E high, Q stays 1" 165 "E high, D low, Q stays 0" 45 "E low, Q stays 1"}
+        clock_alone {205 D&E "D E high, Q stays 1" 165 !D&E "E high, D low, Q stays 0" 45 !D&!E "D E low, Q stays 1"}
     }
     ep_tspc_latch {
         ports {CLK D Q_N VDD VSS}
@@ -360,6 +376,11 @@ seq_power_run $jobs
 # conducts a few uA against the pull-down for the whole phase, which
 # no capacitor accounts for.
 set close 0.10
+
+# The CLK pin's energy of an edge that changes no output is small and of
+# either sign, so it is compared within 10 % or 5 fJ, which still
+# catches a factor of 2 or a swapped edge.
+set clock_floor 5.0
 set rough 0.40
 puts [format "bounds: Liberty within %.0f %% of the second simulation, simulation within %.0f %% of the hand sum" \
     [expr {$close * 100}] [expr {$rough * 100}]]
@@ -397,8 +418,19 @@ dict for {cell settings} $cells {
         dict set figures $cell $edge simulated [expr {$worst * 1e15}]
         dict set figures $cell $edge parts $parts
     }
-    foreach {at words} [dict get $settings clock_alone] {
-        puts [format "  CLK rising alone at %g ns (%s): %.2f fJ from VDD" $at $words [expr {[seq_power_drawn $wave $at] * 1e15}]]
+    foreach {at when words} [dict get $settings clock_alone] {
+        set alone [expr {[seq_power_drawn $wave $at] * 1e15}]
+        puts [format "  CLK rising alone at %g ns (%s): %.2f fJ from VDD" $at $words $alone]
+
+        # the CLK pin's own energy in the Liberty, state by state
+        set test seq_power_${short}_clock_[string map {& _ ! n} $when]
+        if {[catch {seq_power_clock_liberty $cell $when rise_power $slew} liberty]} {
+            harness_result $test 0 "error: $liberty"
+            continue
+        }
+        set liberty [expr {$liberty * 1000}]
+        puts [format "    CLK rise_power when %s: Liberty %.2f fJ, second simulation %.2f fJ" $when $liberty $alone]
+        test $test {expr {abs($liberty - $alone) <= max($close * abs($alone), $clock_floor)}} 1
     }
 
     # compare with the Liberty

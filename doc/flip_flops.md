@@ -18,6 +18,8 @@ E of ep_tspc_dffe may change only while CLK is low. E rising while CLK is high d
 
 With E = 0 the first CLK high sets Q to 1, after which no node switches. The cell does not hold its state while E = 0.
 
+While ep_tspc_dffe holds a 0, each rising CLK edge lifts Q by about 0.35 V at tt (0.42 V at fs, 100 C and 3.6 V). Y is still precharged when CLK rises, so stage 3 starts to pull QI down until stage 2, slowed by the footer, discharges Y. Q stays below the middle and settles back, so the stored value is kept, but a load on Q sees the glitch.
+
 ## Dynamic hold
 
 The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, with D moved to the other value 0.3 ns after the rising edge as in the 2/3 stage. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the models drive Q to X when a phase lasts longer.
@@ -34,7 +36,7 @@ ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt
 
 ## Liberty figures
 
-The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
+The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. The CLK energy is that of a CLK edge that changes no output, at the same slew, with E = 1 for ep_tspc_dffe. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
 
 | figure | ep_tspc_dff tt | ep_tspc_dff ss | ep_tspc_dffe tt | ep_tspc_dffe ss | dfxtp_1 tt | dfxtp_1 ss |
 |---|---|---|---|---|---|---|
@@ -44,6 +46,8 @@ The figures below come from the committed Liberty, which `tclsh char/characteris
 | hold of D (ps) | 60 / -115 | 84 / -153 | 41 / 8 | 55 / -4 | | |
 | least CLK high / low (ns) | 0.192 / 0.497 | 0.320 / 0.528 | 0.212 / 0.483 | 0.354 / 0.510 | | |
 | capacitance of CLK / D (fF) | 9.19 / 4.62 | 9.04 / 4.56 | 9.92 / 4.91 | 9.74 / 4.82 | | |
+| CLK energy, rise / fall, holding 0 (fJ) | 44.0 / 108.6 | 36.8 / 89.5 | 55.0 / 110.2 | 48.0 / 90.6 | | |
+| CLK energy, rise / fall, holding 1 with D = 1 (fJ) | -31.0 / 30.0 | -25.4 / 24.8 | -51.3 / 50.7 | -41.4 / 41.4 | | |
 | leakage, mean of the states (pW) | 24.6 | 352 | 21.4 | 319 | | |
 | area (um2) | 53.18 | 53.18 | 65.69 | 65.69 | 48.84 | 48.84 |
 
@@ -141,7 +145,9 @@ tests/test_seq_hand.tcl and tests/test_seq_power.tcl check the committed Liberty
 | ep_tspc_dff CLK to Q energy rise / fall (fJ) | 95.1 / 130.3 | 95.1 / 131.7 | 89.7 / 130.8 |
 | ep_tspc_dffe CLK to Q energy rise / fall (fJ) | 116.8 / 136.5 | 105.3 / 138.1 | 79.8 / 112.4 |
 | ep_tspc_latch D to Q_N energy rise / fall (fJ) | 194.8 / 130.3 | 194.1 / 129.4 | 177.9 / 111.5 |
+| ep_tspc_dff CLK energy with no output change, rising CLK, D = 1 / D = 0 (fJ) | -31.0 / 44.0 | -29.6 / 44.8 | |
+| ep_tspc_dffe the same, D = E = 1 / D = 0, E = 1 (fJ) | -51.3 / 55.0 | -49.9 / 56.3 | |
 | ep_tspc_latch setup of D, 0.05 ns slews, rise / fall (ps) | 248.0 / 155.0 | 250 / 160, the least passing point of a 5 ps sweep | |
 
-The rise of ep_tspc_dffe with D and E low lies 10.8 % over the second simulation, just past the test's bound of 10 %, and stays a listed miss. On the first edge after E falls, Y shares its charge with the floating footer node and sags to about 2.3 V, so stage 3 draws 2 to 3 uA for the rest of the high phase. That energy depends on how long before the edge E fell (2 ns in the characterisation, 8 ns in the test).
+With D and E low, the CLK energy of ep_tspc_dffe is -52.0 fJ in Liberty and -44.1 fJ in the second simulation, past the test's bound of 10 % or 5 fJ, and it stays a listed miss too. The rise of ep_tspc_dffe with D and E low lies 10.8 % over the second simulation, just past the test's bound of 10 %, and stays a listed miss. On the first edge after E falls, Y shares its charge with the floating footer node and sags to about 2.3 V, so stage 3 draws 2 to 3 uA for the rest of the high phase. That energy depends on how long before the edge E fell (2 ns in the characterisation, 8 ns in the test).
 

@@ -109,6 +109,8 @@ E disturbs ep_tspc_dffe only with D = 0. Its runs keep D = 0, with Q = 1 before 
 
 CLK of each sequential cell also carries the user attributes `ep_max_clock_low` and `ep_max_clock_high`, in ns, which are the longest phases after which the cell still holds both values (doc/dynamic_hold.md). They are the least over the processes tt, ss, ff, sf and fs at 100 C and 3.6 V, the same in every corner's file. A value of 1e+07 ns is a lower bound, the longest phase tried. OpenSTA and Yosys read these attributes without warning and check nothing against them.
 
+Pin CLK carries its own `internal_power` for edges that change no output, one group for each state of the data inputs (`when`). Its rise_power and fall_power tables give, at each of the five slews, the energy of CLK rising and of CLK falling in a cycle that stores the value the cell already holds. In some states a rising CLK returns charge to VDD through its coupling to the clocked PMOS devices, so that figure is negative, and the falling edge draws the charge back. In such a run the output must not cross the middle and must end within 10 % of its rail. ep_tspc_dffe holding a 0 lifts Q by about 0.35 V at tt on each rising edge, before stage 2 discharges Y, and that glitch belongs to the run.
+
 The leakage of a sequential cell is taken in each state with CLK low and high. A stored state has no operating point of its own, so each state's operating point starts from the node voltages at the end of a run that stores it. Pin capacitance is the greatest charge over swing of any input edge in the runs at the least slew and load. Energy is that of the supply, less leakage and less C V^2 of every output load that rises, Q and Q_N alike.
 
 signoff's arcs check simulates the setup and hold items at one grid point of each table, with its own definition of a disturbed cell. It does not simulate hold_falling of E, since its own input sequences never move E there, or the pulse widths. The project's checks of these are the pass-rule and bisection tests in tests/test_seq.tcl and the sweep of the latch in tests/test_seq_hand.tcl. signoff's logic check walks E of ep_tspc_dffe while CLK is high, which the cell forbids, so those items stand in signoff/pending with that reason.
