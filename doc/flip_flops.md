@@ -137,7 +137,7 @@ The delay of the Q_N inverter of ep_tspc_dff falling as Q rises (qn_fall_ps of t
 
 It also works out the trip point of stage 1 at tt by the square law. kn and Vtn of XMN1 and kp and |Vtp| of XMP1 come from two drain currents of each device, which the test states. XMP2 is taken as a switch, and the test checks that XMP1 stays saturated. The hand figure is 1.711 V against the simulated 1.695 V, and the test allows 0.1 V.
 
-tests/test_seq_hand.tcl and tests/test_seq_power.tcl check the committed Liberty of the sequential cells at tt, each with a deck of its own on the extracted netlists. From `make test` at commit 1d4813e:
+tests/test_seq_hand.tcl and tests/test_seq_power.tcl check the committed Liberty of the sequential cells at tt, each with a deck of its own on the extracted netlists. From `make test` at commit bdffdb1:
 
 | figure | Liberty | second simulation | hand sum of C V^2 |
 |---|---|---|---|
