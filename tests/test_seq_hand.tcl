@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $::harness_root char setup.tcl]
 source [file join $::harness_root char libread.tcl]
+source [file join $::harness_root tests decks.tcl]
 source [file join $::harness_root benches run_bench.tcl]
 
 set cases [file join $::harness_root tests cases seq_hand]
@@ -96,25 +97,6 @@ proc seq_hand_read {name run_folder channel} {
 # ngspice lines that report a failure
 proc seq_hand_complaints {text} {
     return [lsearch -all -inline -regexp [split $text \n] {(?i)failed|^\s*error|aborted|timestep too small|singular}]
-}
-
-# columns of a wrdata file: a dict of name -> list of values
-proc seq_hand_wave {path} {
-    set lines [split [string trim [char::slurp $path]] \n]
-    set names [lindex $lines 0]
-    set columns [lrepeat [llength $names] {}]
-    foreach line [lrange $lines 1 end] {
-        set index 0
-        foreach value $line {
-            lset columns $index end+1 $value
-            incr index
-        }
-    }
-    set wave {}
-    foreach name $names column $columns {
-        dict set wave $name $column
-    }
-    return $wave
 }
 
 # crossings of a level, as {time rise|fall}
@@ -211,7 +193,7 @@ proc seq_hand_sweep {run_folder leads vdd old new} {
     set points {}
     set relaxed {}
     foreach lead $leads {
-        set wave [seq_hand_wave [file join $run_folder lead_$lead.txt]]
+        set wave [deck_wave [file join $run_folder lead_$lead.txt]]
         set point [seq_hand_judge $wave $vdd $old $new $relaxed]
         if {$relaxed eq ""} {
             set relaxed [dict get $point delay]

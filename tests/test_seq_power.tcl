@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $::harness_root char setup.tcl]
 source [file join $::harness_root char libread.tcl]
+source [file join $::harness_root tests decks.tcl]
 
 # internal_power table entry of an output at one slew (ns) and load (pF)
 proc seq_power_liberty {cell output related table slew load} {
@@ -79,25 +80,6 @@ proc seq_power_drain {name folder channel} {
     puts [format "  finished %s in %.1f s" $name [expr {([clock milliseconds] - $::seq_power_start($name)) / 1000.0}]]
     flush stdout
     incr ::seq_power_busy -1
-}
-
-# columns of a wrdata file, a dict of name -> list of values
-proc seq_power_wave {path} {
-    set lines [split [string trim [char::slurp $path]] \n]
-    set names [lindex $lines 0]
-    set columns [lrepeat [llength $names] {}]
-    foreach line [lrange $lines 1 end] {
-        set index 0
-        foreach value $line {
-            lset columns $index end+1 $value
-            incr index
-        }
-    }
-    set wave {}
-    foreach name $names column $columns {
-        dict set wave $name $column
-    }
-    return $wave
 }
 
 # value of a column at a time, by linear interpolation
@@ -396,7 +378,7 @@ dict for {cell settings} $cells {
     set outcome [list $::seq_power_status($cell) $complaints [file exists $path]]
     test seq_power_${short}_simulated {set outcome} {{} {} 1}
     if {$outcome ne {{} {} 1}} continue
-    set wave [seq_power_wave $path]
+    set wave [deck_wave $path]
     set ports [dict get $settings ports]
     set loads [dict get $settings loads]
     set capacitors [seq_power_capacitors [file join $::harness_root build extracted $cell.spice]]
