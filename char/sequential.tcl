@@ -148,12 +148,6 @@ proc char::seq_run {cell kind args} {
                 # a full CLK cycle that stores the value already held
                 set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $fast 0] \
                     [list $t $ramp 1] [list [expr {$t + $phase}] $ramp 0]]]
-                foreach name [data_inputs $cell] {
-                    dict set sources $name [source_points [dict get $to $name] {}]
-                }
-                set end [expr {$t + 1.5 * $phase}]
-                set keep $end
-                set reference $t
             }
             leak {
                 # store, then hold CLK at its level with the inputs of the state
@@ -167,13 +161,6 @@ proc char::seq_run {cell kind args} {
                     set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $fast 0]]]
                     set change [expr {$t1 + 1.5 * $phase}]
                 }
-                foreach name [data_inputs $cell] {
-                    dict set sources $name [source_points [dict get $from $name] [list [list $change $fast [dict get $to $name]]]]
-                }
-                set end [expr {$t1 + 3 * $phase}]
-                set keep $t1
-                set reference $t1
-                set captured $stored
             }
             default {
                 error "unknown run kind $kind for a flip-flop"
@@ -234,12 +221,6 @@ proc char::seq_run {cell kind args} {
             clock {
                 # close and open with the data held
                 set clock_points [source_points 0 [list [list $t $ramp 1] [list [expr {$t + $phase}] $ramp 0]]]
-                foreach name [data_inputs $cell] {
-                    dict set sources $name [source_points [dict get $to $name] {}]
-                }
-                set end [expr {$t + 1.5 * $phase}]
-                set keep $end
-                set reference $t
             }
             leak {
                 set level [dict get $options clock_level]
@@ -251,17 +232,32 @@ proc char::seq_run {cell kind args} {
                     set clock_points [list {0 0}]
                     set change $t1
                 }
-                foreach name [data_inputs $cell] {
-                    dict set sources $name [source_points [dict get $from $name] [list [list $change $fast [dict get $to $name]]]]
-                }
-                set end [expr {$t1 + 3 * $phase}]
-                set keep $t1
-                set reference $t1
-                set captured $stored
             }
             default {
                 error "unknown run kind $kind for a latch"
             }
+        }
+    }
+
+    # data of a clock run stay as they are; those of a leakage run move
+    # to the state's inputs once
+    switch -- $kind {
+        clock {
+            foreach name [data_inputs $cell] {
+                dict set sources $name [source_points [dict get $to $name] {}]
+            }
+            set end [expr {$t + 1.5 * $phase}]
+            set keep $end
+            set reference $t
+        }
+        leak {
+            foreach name [data_inputs $cell] {
+                dict set sources $name [source_points [dict get $from $name] [list [list $change $fast [dict get $to $name]]]]
+            }
+            set end [expr {$t1 + 3 * $phase}]
+            set keep $t1
+            set reference $t1
+            set captured $stored
         }
     }
     dict set sources $clock $clock_points
