@@ -10,6 +10,7 @@ ROOT = $(if $(OUT),$(OUT)/,)
 
 CELLS = ep_gdi_and2 ep_gdi_mux2a ep_gdi_mux2 ep_tspc_dff ep_tspc_dffe ep_tspc_latch ep_fill_1 ep_fill_2 ep_fill_4
 SLICES = ep_div23_gdi
+CHAINS = ep_div23x2
 SYNTH = rules/slice.tcl $(wildcard synth/*.tcl)
 
 # characterisation: cells of each Liberty library, the CI corners, and the
@@ -24,12 +25,12 @@ MODELS = $(foreach cell,$(GDI_CELLS) $(SEQ_CELLS),$(ROOT)verilog/$(cell).v)
 
 .SECONDEXPANSION:
 
-.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners bench-synth bench-tspc swing-check study-gdi-energy clean
+.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners corners-liberty bench-synth bench-tspc swing-check study-gdi-energy clean
 
 all: views extract block liberty models
 
 # synthesise and write views of every cell; the GDS goes to build/gds
-views: site $(foreach cell,$(CELLS) $(SLICES),$(ROOT)mag/$(cell).mag)
+views: site $(foreach cell,$(CELLS) $(SLICES) $(CHAINS),$(ROOT)mag/$(cell).mag)
 
 # slices of the library's cells, from their stage netlists
 DIV23_CELLS = ep_tspc_latch ep_tspc_dffe ep_gdi_and2 ep_gdi_mux2a ep_tspc_dff
@@ -37,6 +38,11 @@ DIV23_CELLS = ep_tspc_latch ep_tspc_dffe ep_gdi_and2 ep_gdi_mux2a ep_tspc_dff
 $(ROOT)mag/ep_div23_gdi.mag: cells/ep_div23_gdi.spice $(foreach cell,$(DIV23_CELLS),$(ROOT)mag/$(cell).mag) $(SYNTH) | build
 	EP_OUT=$(OUT) EP_SLICES=ep_div23_gdi $(MAGIC) synth/batch.tcl > build/slice-ep_div23_gdi.out 2>&1 || { cat build/slice-ep_div23_gdi.out; exit 1; }
 	@grep -h "^ep::" build/slice-ep_div23_gdi.out
+
+# chains of abutted stages
+$(ROOT)mag/ep_div23x2.mag: cells/ep_div23_gdi.spice $(ROOT)mag/ep_div23_gdi.mag $(SYNTH) | build
+	EP_OUT=$(OUT) EP_CHAINS="ep_div23x2 ep_div23_gdi 2" $(MAGIC) synth/batch.tcl > build/chain-ep_div23x2.out 2>&1 || { cat build/chain-ep_div23x2.out; exit 1; }
+	@grep -h "^ep::" build/chain-ep_div23x2.out
 
 $(ROOT)mag/%.mag: cells/%.spice $(SYNTH) | build
 	EP_OUT=$(OUT) EP_CELLS=$* $(MAGIC) synth/batch.tcl > build/synth-$*.out 2>&1 || { cat build/synth-$*.out; exit 1; }
@@ -63,7 +69,7 @@ block: views
 
 # netlists with parasitics and the LVS match
 extract: views
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(SLICES)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(SLICES) $(CHAINS)
 
 # the netlists that make extract writes
 $(foreach cell,$(CELLS),build/extracted/$(cell).spice): extract
@@ -119,9 +125,24 @@ cases: | build
 	@grep -h "^ep::" build/cases.out
 	tclsh tools/site.tcl build/cases/lef
 
-# the divider, mode-change and swing rows at ff, sf and fs, written to
-# doc/corners.md with a digest of each netlist they ran on
-corners: extract
+# Liberty at ff, sf and fs, into lib/corners, which CI does not rebuild
+CORNERS = ff sf fs
+CORNER_LIBERTY = $(foreach corner,$(CORNERS),lib/corners/ep_weave__$(corner).lib lib/corners/ep_weave_gdi__$(corner).lib)
+
+corners-liberty: $(CORNER_LIBERTY)
+
+lib/corners/ep_weave__%.lib: $(foreach cell,$(SEQ_CELLS) $(FILL_CELLS),build/char/%/$(cell).dict) char/liberty.tcl char/hold.tcl doc/dynamic_hold.md
+	@mkdir -p lib/corners
+	tclsh char/liberty.tcl ep_weave $* $@ lef
+
+lib/corners/ep_weave_gdi__%.lib: $(foreach cell,$(GDI_CELLS),build/char/%/$(cell).dict) char/liberty.tcl
+	@mkdir -p lib/corners
+	tclsh char/liberty.tcl ep_weave_gdi $* $@ lef
+
+# the divider, mode-change, chain and swing rows at ff, sf and fs and the
+# Liberty there, written to doc/corners.md with a digest of each netlist
+# and characteriser source they used
+corners: extract corners-liberty
 	tclsh tools/corners.tcl run
 
 # seconds per cell for synthesis and views, and planning time against

@@ -15,11 +15,15 @@ namespace eval divider {
 
     # time for which MC stays 1 before the switch, in s
     variable idle 1e-6
+
+    # name that progress lines start with
+    variable bench divider
 }
 
 # print a line of progress at once
 proc divider::report {text} {
-    puts "divider: $text"
+    variable bench
+    puts "$bench: $text"
     flush stdout
 }
 
@@ -37,9 +41,9 @@ proc divider::label {frequency} {
 }
 
 # fill the placeholders of a deck
-proc divider::fill {name values} {
+proc divider::fill {deck values} {
     variable root
-    set path [file join $root benches divider_$name.sp]
+    set path [file join $root benches $deck.sp]
     if {![file readable $path]} {
         error "cannot read the deck $path"
     }
@@ -58,29 +62,29 @@ proc divider::fill {name values} {
 }
 
 # run one deck in the run folder
-proc divider::simulate {name values} {
+proc divider::simulate {deck values} {
     set folder [setting SIGNOFF_DIR]
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
 
     # write the filled deck
-    set deck [file join $folder divider_$name.sp]
-    set fd [open $deck w]
-    puts -nonewline $fd [fill $name $values]
+    set path [file join $folder $deck.sp]
+    set fd [open $path w]
+    puts -nonewline $fd [fill $deck $values]
     close $fd
 
     # run ngspice, keep its log and relay the runs that it starts
-    set log [file join $folder divider_$name.log]
+    set log [file join $folder $deck.log]
     set start [clock milliseconds]
     set here [pwd]
     cd $folder
     set status [catch {
-        set pipe [open |[list ngspice -b [file tail $deck] 2>@1]]
+        set pipe [open |[list ngspice -b [file tail $path] 2>@1]]
         set fd [open $log w]
         while {[gets $pipe line] >= 0} {
             puts $fd $line
-            if {[regexp {^(ratio|switch) run at } $line]} {
+            if {[regexp {^[a-z]+ run at } $line]} {
                 report $line
             }
         }
@@ -89,7 +93,7 @@ proc divider::simulate {name values} {
     } message]
     cd $here
     if {$status} {
-        error "ngspice failed on $deck: $message (log $log)"
+        error "ngspice failed on $path: $message (log $log)"
     }
 
     # refuse a run with errors
@@ -102,7 +106,7 @@ proc divider::simulate {name values} {
             error "ngspice reports '[string trim $line]' (log $log)"
         }
     }
-    report [format "%s deck ran in %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    report [format "%s deck ran in %.1f s" $deck [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # columns of a file that wrdata wrote: time, then one list per vector
@@ -247,29 +251,36 @@ proc divider::delay {clock output} {
     return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays] * 1e9}]
 }
 
+# worst count of one output over the periods that start at or after from
+#
+# Returns the count, every period's count and the mean delay from CLK to
+# the output in ns, which is empty when no output edge can be timed.
+proc divider::count {times clock output vdd from expected what} {
+    variable least
+    set clock [rises $times $clock $vdd]
+    set edges [rises $times $output $vdd]
+    set counts [periods $clock $edges $from [lindex $times end] $expected]
+    set ratio [worst $counts $expected]
+    if {$ratio == $expected && [llength $counts] < $least} {
+        error "only [llength $counts] output periods $what, fewer than $least"
+    }
+    return [list $ratio $counts [delay $clock [since $edges $from]]]
+}
+
 # ratio figures at each rated frequency
 proc divider::ratios {vdd} {
     variable rated
-    variable least
     variable settle
     set folder [setting SIGNOFF_DIR]
     set overall {div3 3 div2 2}
     foreach frequency $rated {
         lassign [waveforms [file join $folder ratio_$frequency.txt] 3] times columns
         lassign $columns clock three two
-        set clock [rises $times $clock $vdd]
         set from [expr {$settle / $frequency}]
-        set stop [lindex $times end]
         foreach mode {div3 div2} expected {3 2} output [list $three $two] {
-            set edges [rises $times $output $vdd]
-            set counts [periods $clock $edges $from $stop $expected]
-            set ratio [worst $counts $expected]
-            if {$ratio == $expected && [llength $counts] < $least} {
-                error "only [llength $counts] output periods at [label $frequency] with $mode, fewer than $least"
-            }
+            lassign [count $times $clock $output $vdd $from $expected "at [label $frequency] with $mode"] ratio counts mean
             puts "ratio_${mode}_[label $frequency] = $ratio"
             dict set overall $mode [worst [list [dict get $overall $mode] $ratio] $expected]
-            set mean [delay $clock [since $edges $from]]
             if {$mean ne ""} {
                 puts [format "delay_${mode}_[label $frequency]_ns = %.6g" $mean]
             } else {
@@ -371,7 +382,7 @@ proc divider::main {} {
     set where [expr {$seed eq "" ? $corner : "$corner sample $seed"}]
 
     report "ratio deck at $where"
-    simulate ratio $values
+    simulate divider_ratio $values
     ratios $vdd
 
     # The mode change takes most of a corner's run time and no row samples
@@ -381,7 +392,7 @@ proc divider::main {} {
         return
     }
     report "switch deck at $where"
-    simulate switch $values
+    simulate divider_switch $values
     switches $vdd
 }
 

@@ -90,6 +90,7 @@ dict set table drop_width 0.30
 dict set table drop_end 0.20
 # met3 rows enclose the via2 cut by 0.085 (via2.5), which is 0.38 tall
 dict set table row_width 0.38
+dict set table met2_space 0.14
 dict set table met3_space 0.30
 
 # fixed .mag timestamp, so that two builds are byte-equal

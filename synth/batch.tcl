@@ -6,11 +6,12 @@ package require ep
 set out [expr {[info exists ::env(EP_OUT)] ? $::env(EP_OUT) : ""}]
 set cells [expr {[info exists ::env(EP_CELLS)] ? $::env(EP_CELLS) : ""}]
 set slices [expr {[info exists ::env(EP_SLICES)] ? $::env(EP_SLICES) : ""}]
+set chains [expr {[info exists ::env(EP_CHAINS)] ? $::env(EP_CHAINS) : ""}]
 set source [expr {[info exists ::env(EP_SOURCE)] ? $::env(EP_SOURCE) : "cells"}]
 set steps [expr {[info exists ::env(EP_STEPS)] ? $::env(EP_STEPS) : "synth views"}]
 set status 0
-if {![llength $cells] && ![llength $slices]} {
-    puts stderr "batch: EP_CELLS and EP_SLICES name no cell"
+if {![llength $cells] && ![llength $slices] && ![llength $chains]} {
+    puts stderr "batch: EP_CELLS, EP_SLICES and EP_CHAINS name no cell"
     set status 1
 }
 
@@ -45,6 +46,20 @@ if {[catch {
             continue
         }
         if {![timed $slice views {ep::views $slice -out $out -extract 0}]} {
+            set status 1
+        }
+    }
+    # chains as triples: the chain, its stage and the count of stages
+    if {[llength $chains] % 3} {
+        error "EP_CHAINS holds the chain, its stage and the count of stages for each chain"
+    }
+    foreach {chain stage count} $chains {
+        set mag [file join $out mag $chain.mag]
+        if {![timed $chain slice {ep::slice [file join cells $stage.spice] -stages $count -out $mag}]} {
+            set status 1
+            continue
+        }
+        if {![timed $chain views {ep::views $chain -out $out -extract 0}]} {
             set status 1
         }
     }

@@ -278,7 +278,8 @@ proc ep::slice_plan {netlist root} {
         }
         return [dict create stage $stage views $views flips $flips nets $nets \
             routing $routing width $width shapes [slice_shapes $nets $routing $width] \
-            labels [slice_labels $stage $nets $routing $width]]
+            labels [slice_labels $stage $nets $routing $width] name [dict get $stage name] \
+            placements [slice_placements $stage $views $flips] source "cells/[dict get $stage name].spice"]
     }
     error "$netlist: $failure (after [llength $sets] orientation sets)"
 }
@@ -374,25 +375,42 @@ proc ep::slice_options {arguments} {
     if {[llength $arguments] % 2} {
         error "ep::slice: option '[lindex $arguments end]' has no value"
     }
-    set options [dict create out ""]
+    set options [dict create out "" stages ""]
     foreach {key value} $arguments {
         switch -- $key {
             -out {dict set options out $value}
-            default {error "ep::slice: unknown option '$key'; use -out"}
+            -stages {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "ep::slice: -stages takes a whole number of stages, at least 1, not '$value'"
+                }
+                dict set options stages [expr {int($value)}]
+            }
+            default {error "ep::slice: unknown option '$key'; use -out or -stages"}
         }
+    }
+    if {[dict get $options stages] ne "" && [dict get $options out] eq ""} {
+        error "ep::slice: -stages needs -out, whose file names the chain"
     }
     return $options
 }
 
-# place and route a stage netlist into a slice .mag
+# place and route a stage netlist into a slice .mag, or abut stages
 #
 # The cells are taken from the folder of the output and their LEF from
 # the lef folder beside it, so the slice and its cells come from one
-# build.
+# build. With -stages, the stage's own slice comes from that folder.
 proc ep::slice {netlist args} {
     set options [slice_options $args]
     set name [dict get [slice_parse $netlist] name]
     set out [dict get $options out]
+    set stages [dict get $options stages]
+    if {$stages ne ""} {
+        set chain [file rootname [file tail $out]]
+        set plan [chain_plan $netlist $stages [file dirname $out] $chain]
+        paint_slice $plan $out
+        puts "ep::slice: $chain [dict get $plan width] x [rule height] um, $stages stages of $name, written to $out"
+        return $out
+    }
     if {$out eq ""} {set out [file join mag $name.mag]}
     if {[file rootname [file tail $out]] ne $name} {
         error "ep::slice: the output file must be named $name.mag, not [file tail $out]"
@@ -404,31 +422,204 @@ proc ep::slice {netlist args} {
     return $out
 }
 
-# paint a slice plan into a new cell and save it in place
-proc ep::slice_use_text {plan} {
-    set grid [rule grid]
-    set lines [list magic "tech sky130A" "magscale 1 2" "timestamp [rule timestamp]"]
+# geometry of a slice as its .mag holds it: size, labels and metals
+#
+# Magic saves a slice in lambda (two grid units) unless a magscale line
+# says otherwise.
+proc ep::slice_view {name folder where} {
+    set mag [file join $folder $name.mag]
+    if {![file readable $mag]} {
+        error "$where: stage $name has no layout ($mag); build its slice first"
+    }
+    set fd [open $mag]
+    set text [read $fd]
+    close $fd
+    set unit [expr {2 * [rule grid]}]
+    if {[regexp -line {^magscale ([0-9]+) ([0-9]+)$} $text -> times divide]} {
+        set unit [expr {$unit * $times / double($divide)}]
+    }
+    if {![regexp -line {^string FIXED_BBOX 0 0 ([0-9]+) ([0-9]+)$} $text -> width height]} {
+        error "$where: $mag has no fixed bounding box"
+    }
+    set labels {}
+    foreach {-> layer x1 y1 x2 y2 port} [regexp -all -line -inline {^rlabel (\S+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+) 0 (\S+)$} $text] {
+        dict set labels $port [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {ongrid [expr {$value * $unit}]}]]
+    }
+    set metals {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {$layer in {metal2 metal3} && [regexp {^rect (-?[0-9]+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend metals $layer [lmap value [list $x1 $y1 $x2 $y2] {ongrid [expr {$value * $unit}]}]
+        }
+    }
+    return [dict create width [ongrid [expr {$width * $unit}]] height [ongrid [expr {$height * $unit}]] \
+        labels $labels metals $metals]
+}
+
+# name of a stage port in stage k of a chain: MC becomes MCk, MC_N MCk_N
+proc ep::chain_port {port k} {
+    if {[regexp {^(.*)(_N)$} $port -> base suffix]} {
+        return $base$k$suffix
+    }
+    return $port$k
+}
+
+# check that two abutted copies of a stage join only where they must
+#
+# The right edge of one copy meets the left edge of the next. Metal that
+# touches across the joint is allowed only inside a pair of labels that
+# join: FOUT at the right edge with CLK at the left, and each supply with
+# itself. Any other metal2 or metal3 must keep its spacing across it.
+proc ep::chain_joint {view where} {
+    set width [dict get $view width]
+    set labels [dict get $view labels]
+    set joins {}
+    foreach {right left} {FOUT CLK VDD VDD VSS VSS} {
+        if {![dict exists $labels $right] || ![dict exists $labels $left]} continue
+        lassign [dict get $labels $right] rlayer rx1 ry1 rx2 ry2
+        lassign [dict get $labels $left] llayer lx1 ly1 lx2 ly2
+        if {$rlayer eq $llayer && abs($rx2 - $width) < 1e-6 && abs($lx1) < 1e-6 &&
+            abs($ry1 - $ly1) < 1e-6 && abs($ry2 - $ly2) < 1e-6} {
+            lappend joins [list $rlayer $ry1 $ry2]
+        } elseif {$right eq "FOUT"} {
+            error "$where: FOUT of the stage does not meet CLK of the next one: FOUT must end at the right edge on the row on which CLK starts at the left edge"
+        }
+    }
+    foreach layer {metal2 metal3} space [list [rule met2_space] [rule met3_space]] {
+        if {![dict exists $view metals $layer]} continue
+        set rects [dict get $view metals $layer]
+        foreach left $rects {
+            lassign $left ax1 ay1 ax2 ay2
+            foreach right $rects {
+                lassign $right bx1 by1 bx2 by2
+                set bx1 [expr {$bx1 + $width}]
+                set bx2 [expr {$bx2 + $width}]
+                set across [expr {$bx1 - $ax2}]
+                set along [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$across >= $space - 1e-6 || $along >= $space - 1e-6} continue
+                set joined 0
+                foreach join $joins {
+                    lassign $join jlayer jy1 jy2
+                    if {$jlayer eq $layer && $across <= 1e-6 && $ay1 >= $jy1 - 1e-6 && $ay2 <= $jy2 + 1e-6 &&
+                        $by1 >= $jy1 - 1e-6 && $by2 <= $jy2 + 1e-6} {
+                        set joined 1
+                    }
+                }
+                if {!$joined} {
+                    error "$where: $layer at x [format %.3f $ax2] of one stage comes [format %.3f $across] um from $layer of the next, whose rules ask for [format %.3f $space] um"
+                }
+            }
+        }
+    }
+}
+
+# whole plan of a chain of abutted stages, without Magic
+proc ep::chain_plan {netlist count folder name} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ep::slice: -stages takes a whole number of stages, at least 1, not '$count'"
+    }
+    set stage [slice_parse $netlist]
+    set stage_name [dict get $stage name]
+    set ports [dict get $stage ports]
+    if {$name eq $stage_name} {
+        error "ep::slice: the chain must have a name of its own, not that of its stage $stage_name"
+    }
+    foreach port {CLK FOUT VDD VSS} {
+        if {$port ni $ports} {
+            error "$netlist: the stage has no port $port, which a chain of stages needs"
+        }
+    }
+    set view [slice_view $stage_name $folder $netlist]
+    foreach port $ports {
+        if {![dict exists $view labels $port]} {
+            error "$netlist: port $port of $stage_name has no label in its layout"
+        }
+    }
+    chain_joint $view $netlist
+    set width [dict get $view width]
+    set total [ongrid [expr {$count * $width}]]
+
+    # stages left to right
+    set placements {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend placements [list $stage_name xstage$k [ongrid [expr {$k * $width}]] 0 $width [dict get $view height]]
+    }
+
+    # chain ports: the clock of the first stage, the mode ports of every
+    # stage, the output of the last, and supplies over the whole row
+    set labels {}
+    set shapes {}
+    set order {}
+    foreach port $ports {
+        if {$port in {CLK FOUT VDD VSS}} continue
+        lappend order $port
+    }
+    set chain_ports [list CLK]
+    lappend labels [concat CLK [dict get $view labels CLK]]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach port $order {
+            lassign [dict get $view labels $port] layer x1 y1 x2 y2
+            set offset [expr {$k * $width}]
+            lappend chain_ports [chain_port $port $k]
+            lappend labels [list [chain_port $port $k] $layer [ongrid [expr {$x1 + $offset}]] $y1 [ongrid [expr {$x2 + $offset}]] $y2]
+        }
+    }
+    lassign [dict get $view labels FOUT] layer x1 y1 x2 y2
+    set offset [expr {($count - 1) * $width}]
+    lappend chain_ports FOUT
+    lappend labels [list FOUT $layer [ongrid [expr {$x1 + $offset}]] $y1 [ongrid [expr {$x2 + $offset}]] $y2]
+    foreach port {VDD VSS} {
+        lassign [dict get $view labels $port] layer x1 y1 x2 y2
+        lappend chain_ports $port
+        lappend labels [list $port $layer 0.000 $y1 $total $y2]
+    }
+
+    # the top cell's own metal under each label, so that the label lies
+    # on paint of its cell
+    foreach label $labels {
+        lappend shapes [lrange $label 1 end]
+    }
+    return [dict create name $name ports $chain_ports placements $placements shapes $shapes \
+        labels $labels width $total source "cells/$stage_name.spice -stages $count"]
+}
+
+# cell, instance, origin, flip and size of each instance of a slice
+proc ep::slice_placements {stage views flips} {
+    set placements {}
     set x 0.0
-    foreach instance [dict get $plan stage instances] flip [dict get $plan flips] {
-        set view [dict get $plan views [dict get $instance name]]
-        set w [internal [dict get $view width]]
-        set h [internal [dict get $view height]]
+    foreach instance [dict get $stage instances] flip $flips {
+        set view [dict get $views [dict get $instance name]]
+        lappend placements [list [dict get $instance cell] [dict get $instance name] [ongrid $x] $flip \
+            [dict get $view width] [dict get $view height]]
+        set x [expr {$x + [dict get $view width]}]
+    }
+    return $placements
+}
+
+# the instances of a slice as .mag text
+proc ep::slice_use_text {plan} {
+    set lines [list magic "tech sky130A" "magscale 1 2" "timestamp [rule timestamp]"]
+    foreach placement [dict get $plan placements] {
+        lassign $placement cell instance x flip width height
+        set w [internal $width]
+        set h [internal $height]
         set origin [internal $x]
-        lappend lines "use [dict get $instance cell]  [dict get $instance name]" "timestamp [rule timestamp]"
+        lappend lines "use $cell  $instance" "timestamp [rule timestamp]"
         if {$flip} {
             lappend lines "transform -1 0 [expr {$origin + $w}] 0 1 0"
         } else {
             lappend lines "transform 1 0 $origin 0 1 0"
         }
         lappend lines "box 0 0 $w $h"
-        set x [expr {$x + [dict get $view width]}]
     }
     lappend lines "<< end >>"
     return "[join $lines \n]\n"
 }
 
+# paint a slice plan into a new cell and save it in place
 proc ep::paint_slice {plan out} {
-    set name [dict get $plan stage name]
+    set name [dict get $plan name]
     set folder [file dirname $out]
     set scratch [file join $folder .slice-[pid]]
     file mkdir $scratch
@@ -481,7 +672,7 @@ proc ep::paint_slice {plan out} {
         ::magic::property FIXED_BBOX "0 0 $w $h"
         ::magic::box values 0 0 $w $h
         ::magic::save [file join $scratch $name]
-        fix_file [file join $scratch $name.mag] [list generator "ep::slice from cells/$name.spice, do not edit"]
+        fix_file [file join $scratch $name.mag] [list generator "ep::slice from [dict get $plan source], do not edit"]
         file rename -force [file join $scratch $name.mag] $out
     } finally {
         file delete -force $scratch [file join $folder $name.mag.part]
