@@ -97,6 +97,9 @@ proc char::seq_run {cell kind args} {
     set run [dict create cell $cell kind $kind options $options]
     set sources {}
 
+    # The old value of a flip-flop must hold until its capturing edge
+    # begins. A slow edge at a fast corner lets the output start moving
+    # before the edge's middle, which is a response to the edge and no fault.
     if {[dict get $settings kind] eq "ff"} {
         set stored [next_value $settings $from]
         set captured [next_value $settings $to]
@@ -106,7 +109,7 @@ proc char::seq_run {cell kind args} {
                 set falling_ramp [expr {$kind eq "hold_falling" ? $ramp : $fast}]
                 set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $falling_ramp 0] [list $t $ramp 1]]]
                 set end [expr {$t + $phase - $ramp / 2.0}]
-                set keep $t
+                set keep [expr {$t - $ramp / 2.0}]
                 set reference $t
                 foreach name [data_inputs $cell] {
                     set edges {}
@@ -128,7 +131,7 @@ proc char::seq_run {cell kind args} {
                 set clock_points [source_points 0 [list [list $t1 $fast 1] [list [expr {$t1 + $phase}] $fast 0]]]
                 set clock_points [pulse_points $clock_points 0 $t $value $ramp]
                 set end [expr {$t + max($value, 0) + $phase}]
-                set keep $t
+                set keep [expr {$t - $ramp / 2.0}]
                 set reference $t
                 foreach name [data_inputs $cell] {
                     dict set sources $name [source_points [dict get $from $name] [list [list [expr {$t - 0.5 * $phase}] $fast [dict get $to $name]]]]
@@ -138,7 +141,7 @@ proc char::seq_run {cell kind args} {
                 set clock_points [source_points 0 [list [list $t1 $fast 1]]]
                 set clock_points [pulse_points $clock_points 1 [expr {$t - $value}] $value $ramp]
                 set end [expr {$t + $phase - $ramp / 2.0}]
-                set keep $t
+                set keep [expr {$t - $ramp / 2.0}]
                 set reference $t
                 foreach name [data_inputs $cell] {
                     dict set sources $name [source_points [dict get $from $name] [list [list [expr {$t1 + 0.5 * $phase}] $fast [dict get $to $name]]]]

@@ -128,6 +128,28 @@ test_match seq_judge_first_store_kept {
     outcome [trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [dict remove [rule old 1 new 0] keep_from]
 } "fail {left the old rail by 3.300 V before 9 ns}"
 
+# A flip-flop's old value must hold until its capturing edge begins: a
+# CLK ramp of 1.333 ns (0.8 ns from 20 to 80 %) centred at 9 ns begins at
+# 8.333 ns. A latch holds until its data edge, the reference.
+foreach kind {arc setup hold pulse_high pulse_low} {
+    test seq_keep_until_edge_$kind {
+        format %.4f [dict get [char::seq_run ep_tspc_dff $kind slew 0.8 data_slew 0.05 from {D 0} to {D 1} after {D 0} value 1.0 pin D] keep]
+    } 8.3333
+}
+test seq_keep_latch {
+    set run [char::seq_run ep_tspc_latch pulse_low slew 0.8 from {D 0} to {D 1} value 1.0]
+    expr {[dict get $run keep] == [dict get $run reference]}
+} 1
+# Q that starts to rise 0.1 ns before the middle of a slow edge (0.8 V at
+# 9 ns) answers the edge: it passes when the old value must hold until
+# the edge begins, and fails when it must hold until the edge's middle.
+set early [trace {0 0 8.9 0 9.0 0.8 9.2 3.3 13 3.3}]
+test seq_judge_early_answer {outcome $early [rule keep_until 8.333e-9]} {pass 68.0}
+test_match seq_judge_early_answer_middle {outcome $early [rule]} "fail {left the old rail by 0.800 V before 9 ns}"
+# a drop that starts before the edge begins still fails
+test_match seq_judge_drop_before_slow_edge {outcome [trace {0 3.3 8.2 3.3 8.3 2.8 8.4 0 13 0}] [rule old 1 new 0 keep_until 8.333e-9]} \
+    "fail {left the old rail by * V before 8.333 ns}"
+
 # last crossing of the middle
 test_match seq_judge_crosses_back {outcome [trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 13 0}] [rule]} \
     "fail {no last crossing of the middle towards the new value}"

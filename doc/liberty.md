@@ -6,20 +6,24 @@ The library has two Liberty files at each corner, because the GDI cells need sle
 
 | library | cells | slew thresholds | energy counted from | files |
 |---|---|---|---|---|
-| ep_weave | ep_tspc_dff, ep_tspc_dffe, ep_tspc_latch, ep_fill_1, ep_fill_2, ep_fill_4 | 20 and 80 % of VDD | the supply | `lib/ep_weave__tt.lib`, `lib/ep_weave__ss.lib` |
-| ep_weave_gdi | ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2 | 45 and 60 % of VDD | the supply and every input source | `lib/ep_weave_gdi__tt.lib`, `lib/ep_weave_gdi__ss.lib` |
+| ep_weave | ep_tspc_dff, ep_tspc_dffe, ep_tspc_latch, ep_fill_1, ep_fill_2, ep_fill_4 | 20 and 80 % of VDD | the supply | `lib/ep_weave__tt.lib`, `lib/ep_weave__ss.lib`, `lib/corners/ep_weave__{ff,sf,fs}.lib` |
+| ep_weave_gdi | ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2 | 45 and 60 % of VDD | the supply and every input source | `lib/ep_weave_gdi__tt.lib`, `lib/ep_weave_gdi__ss.lib`, `lib/corners/ep_weave_gdi__{ff,sf,fs}.lib` |
 
-Both libraries measure delays at 50 % of VDD on input and output. The corners are those of the specification.
+Both libraries measure delays at 50 % of VDD on input and output. The corners are those of the specification. CI characterises tt and ss on every run. `make corners` characterises ff, sf and fs into `lib/corners/`, and `doc/corners.md` records the digest of each of those files, of the netlists they came from and of the characteriser's sources, which CI compares with its own.
 
-| corner | process | VDD (V) | temperature (C) |
-|---|---|---|---|
-| tt | tt | 3.3 | 25 |
-| ss | ss | 3.0 | 100 |
+| corner | process | VDD (V) | temperature (C) | written by |
+|---|---|---|---|---|
+| tt | tt | 3.3 | 25 | `make liberty`, and every CI run |
+| ss | ss | 3.0 | 100 | `make liberty`, and every CI run |
+| ff | ff | 3.6 | -40 | `make corners` |
+| sf | sf | 3.3 | 25 | `make corners` |
+| fs | fs | 3.3 | 25 | `make corners` |
 
 ## Running it
 
 ```
 make liberty          # lib/ep_weave*__tt.lib and __ss.lib
+make -j8 corners-liberty  # lib/corners/ep_weave*__ff.lib, __sf.lib and __fs.lib alone
 make models           # verilog/*.v from the typical Liberty
 make -j2 OUT=build    # everything into build/, as CI does
 make gdi-levels       # the GDI output levels at five corners, into doc/gdi_levels.md
@@ -98,7 +102,7 @@ ep_tspc_dff and ep_tspc_dffe are `ff` groups clocked on the rising edge of CLK (
 | ep_tspc_latch | CLK to Q_N | falling_edge, the edge that opens it | D |
 | ep_tspc_latch | D to Q_N | combinational, negative_unate | CLK low |
 
-Setup and hold come from a bisection on each point of 3 by 3 tables of CLK and data slews (0.05, 0.2 and 0.8 ns). A point passes only when the output keeps its old value until the clock edge, settles within 10 % of the correct rail before the phase ends, and its delay (from CLK, or from D for the latch) is at most 10 % over the delay at a relaxed point, 2 ns from the edge. Reading the captured value at 50 % would place the latch's setup inside the band in which its output stays at a mid level for the whole phase. The bisection first tries both ends of each bracket and stops with an error when they do not differ. It then halves every open bracket in one ngspice batch a step until the bracket is 1 ps wide, which takes 12 steps. It stops with an error when 14 steps are not enough. The table states the passing end.
+Setup and hold come from a bisection on each point of 3 by 3 tables of CLK and data slews (0.05, 0.2 and 0.8 ns). A point passes only when the output keeps its old value until the clock edge begins (for a flip-flop, the start of the capturing CLK ramp, because at ff a slow CLK edge moves the output before the edge's middle), settles within 10 % of the correct rail before the phase ends, and its delay (from CLK, or from D for the latch) is at most 10 % over the delay at a relaxed point, 2 ns from the edge. Reading the captured value at 50 % would place the latch's setup inside the band in which its output stays at a mid level for the whole phase. The bisection first tries both ends of each bracket and stops with an error when they do not differ. It then halves every open bracket in one ngspice batch a step until the bracket is 1 ps wide, which takes 12 steps. It stops with an error when 14 steps are not enough. The table states the passing end.
 
 | pin | checks |
 |---|---|
