@@ -16,20 +16,21 @@ use. It is medium when a check, a figure or a build step is wrong while the
 circuit still works.
 
 The synthesiser, the rule table (rules/slice.tcl), the GDI cells, the
-flip-flops, the retiming latch, the fill cells, the 2/3 stage ep_div23_gdi
-and the routed block of the row cells are built, and each row below names
-the test or sign-off item that judges it. The GDI cells and the fill cells
-have Liberty at tt and ss from the characteriser in char/, and the GDI
-cells' Verilog models are generated from it with delays. The planted faults
+flip-flops, the retiming latch, the fill cells, the 2/3 stage ep_div23_gdi,
+the two-stage chain ep_div23x2 and the routed block of the row cells are
+built, and each row below names the test or sign-off item that judges it.
+Every row cell has Liberty at tt and ss from the characteriser in char/,
+and at ff, sf and fs from ``make corners``, and the Verilog models are
+generated from the typical Liberty with delays. The planted faults
 run in a copy of the work tree. ``reversed_euler_step`` turns round one
 shared-diffusion step of the synthesiser's order and must fail lvs.
 ``dropped_finger`` leaves out the last finger of each folded device, so the
 3.0 um footer of ep_tspc_dffe is drawn 1.5 um wide, and must fail lvs.
 ``swapped_g_and_n`` swaps S and A1 of ep_gdi_mux2a and must fail logic.
 ``aux_gates_on_mc`` drives the auxiliary pair of ep_gdi_mux2a from S and
-must miss the mux swing row. Liberty of the flip-flops and the latch, the
-chain of stages, the datasheets and the characterisation of ff, sf and fs
-are not built yet, and each row names the pending key that stands for them.
+must miss the mux swing row. The static cells, the conventional stage and
+the datasheets are not built yet, and each row names the pending key that
+stands for them.
 
 Findings of the design review of the plan
 -----------------------------------------
@@ -109,8 +110,13 @@ Findings of the design review of the plan
        items of the cells. ``ep::slice`` draws ep_div23_gdi this way, and
        its drc, lvs (49 devices), lef and original items pass. Tests in
        tests/test_slice.tcl cover the refusals, the rows and the edge
-       labels. The chain ``plan:cell:ep_div23x2`` and its abutment are not
-       built.
+       labels. ``ep::slice -stages 2`` abuts two stages into ep_div23x2,
+       whose drc item judges the joint between them, and whose lvs item
+       (98 devices) shows that FOUT of the first stage reaches CLK of the
+       second and that the mode inputs of the two stages stay apart. Tests
+       ``chain_met3_space``, ``chain_met3_short``, ``chain_met2_touch`` and
+       ``chain_fout_short`` in tests/test_slice.tcl refuse a stage whose
+       metal would meet the next stage's anywhere else.
    * - Finding 4
      - The generators wrote into their committed folders, so CI's ``make``
        overwrote the committed views before ``signoff run``. A stale
@@ -256,10 +262,9 @@ names the part that is built now, or the open item that stands for the rest.
      - ``make corners`` also runs the divider, mode-change and chain benches
        at ff, sf and fs with the same bounds. The stage is accepted, and each
        release is made, only after that run passes.
-     - ``make corners`` (tools/corners.tcl) runs the divider, mode-change
-       and swing rows at ff, sf and fs on the extracted netlists and writes
-       doc/corners.md. The chain row joins with the chain
-       (``plan:case:divider_corners``).
+     - ``make corners`` (tools/corners.tcl) runs the divider, mode-change,
+       chain and swing rows at ff, sf and fs on the extracted netlists and
+       writes doc/corners.md, where every row is met.
    * - Case 3, the flip-flops lose their state when CLK stops
      - CLK is stopped low to save power. Y is precharged high, so stage 3's
        PMOS is off, its clocked NMOS is off too, and the node that feeds the
@@ -423,9 +428,12 @@ Review of the plan's changes after the first cells
    * - Finding 20, checks of later steps in step 3
      - ``make corners`` characterised cells that step 3 does not have.
      - Medium
-     - ``make corners`` runs the benches now and characterises later.
-     - tools/corners.tcl. The characterisation target is
-       ``plan:corner:ff_sf_fs``.
+     - ``make corners`` ran the benches first. Its characterisation target
+       (``make corners-liberty``) came with the sequential Liberty, and the
+       chain row with the chain.
+     - tools/corners.tcl and the ``corners`` target of the Makefile, which
+       characterise ff, sf and fs and then run the divider, mode-change,
+       chain and swing rows there.
    * - Finding 21, a corner pass not tied to its layout
      - A redraw moves the AND's levels while the committed corners report
        still shows the old pass.
@@ -434,8 +442,8 @@ Review of the plan's changes after the first cells
        ``make corners`` ran on, and CI runs ``tclsh tools/corners.tcl
        check`` after its own extraction, which fails on any difference.
      - Tests ``corners_match``, ``corners_stale``, ``corners_garbled``,
-       ``corners_no_digests`` and ``corners_missing_netlist`` in
-       tests/test_corners.tcl.
+       ``corners_no_digests``, ``corners_missing_netlist`` and
+       ``corners_report_stale`` in tests/test_corners.tcl.
 
 Review of the characterisation plan
 -----------------------------------
@@ -494,10 +502,30 @@ Review of the characterisation plan
        delay bound.
      - ``seq_judge_drop_before_edge`` and ``seq_judge_drop_between_samples``
        in tests/test_seq.tcl. Liberty's setup_rising, hold_rising and
-       hold_falling of E (at tt with 0.2 ns slews, E may rise up to 129 ps
-       before CLK falls). signoff simulates the setup and hold_rising of E
+       hold_falling of E (at tt with 0.2 ns slews, E may rise up to 131 ps
+       before CLK falls, in lib/ep_weave__tt.lib of commit d69d2b3). signoff simulates the setup and hold_rising of E
        but not hold_falling, and its logic walk moves E while CLK is high,
        which stands in signoff/pending as a tool row.
+   * - Finding 25, corner Liberty against the rebuilt check and the digests
+     - ``make corners`` would write the ff, sf and fs Liberty into lib/,
+       which CI never characterises. The ``[[rebuilt]]`` glob over
+       lib/\*.lib would then find committed files with no built copy, and
+       nothing would tie those files to the netlists and the characteriser
+       that wrote them.
+     - Medium
+     - The ff, sf and fs Liberty lives in lib/corners/, outside the glob.
+       doc/corners.md records the sha256 of each corner Liberty file, of
+       every extracted netlist that the characterisation and the benches
+       ran on, of every file of char/ and of the corner, limit and dynamic
+       hold files that the characteriser reads. CI's ``tclsh
+       tools/corners.tcl check`` recomputes all of them and fails on any
+       difference, on a file of char/ that the report does not list, and
+       on a report without one of the three sections.
+     - Tests ``corners_report``, ``corners_source_changed``,
+       ``corners_source_unlisted``, ``corners_liberty_changed``,
+       ``corners_liberty_elsewhere`` and ``corners_no_liberty`` in
+       tests/test_corners.tcl, and the corners step of .ci/run. The
+       rebuilt item of lib/\*.lib compares the tt and ss files alone.
    * - Finding 26, the dynamic hold with D held
      - With D held, the first node lost is Y or QI, so the stated CLK-high
        limit would be too long.

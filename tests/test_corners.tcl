@@ -34,4 +34,26 @@ test corners_values {dict get [corners::values $text] divide_by_3} {ff 3.0 sf 2.
 test_error corners_values_header {corners::values "divide_by_3,ff,3.0,x,layout"} "the values file does not start with its header"
 test_error corners_values_garbled {corners::values "row,where,value,unit,netlist\ndivide_by_3,ff,three,x,layout"} "cannot read the values line 'divide_by_3,ff,three,x,layout'"
 
+puts "the whole report: netlists, Liberty and sources"
+set tree [file join $cases tree]
+set corners::corners {ff}
+set corners::inputs {inputs/corners.toml}
+test corners_sources {corners::sources $tree} {char/one.tcl char/two.tcl inputs/corners.toml}
+test_error corners_sources_none {corners::sources [file join $cases nowhere]} "no characteriser sources in *nowhere/char"
+test corners_liberty_files {corners::liberty_files} {lib/corners/ep_weave__ff.lib lib/corners/ep_weave_gdi__ff.lib}
+test corners_report {corners::check_report [slurp [file join $cases full.md]] $tree $netlists} {2 3 2}
+# char/two.tcl has the digest of char/one.tcl in the report
+test_error corners_source_changed {corners::check_report [slurp [file join $cases source_changed.md]] $tree $netlists} "char/two.tcl differ from the files under '## Sources' of the corners report; run make corners again"
+test_error corners_source_unlisted {corners::check_report [slurp [file join $cases source_unlisted.md]] $tree $netlists} "char/two.tcl is not under '## Sources' of the corners report; run make corners again"
+test_error corners_liberty_changed {corners::check_report [slurp [file join $cases liberty_changed.md]] $tree $netlists} "lib/corners/ep_weave_gdi__ff.lib differ from the files under '## Liberty'*"
+test_error corners_liberty_elsewhere {corners::check_report [slurp [file join $cases liberty_elsewhere.md]] $tree $netlists} "lib/corners/ep_weave_gdi__ff.lib is not under '## Liberty'*"
+test_error corners_no_liberty {corners::check_report [slurp [file join $cases no_liberty.md]] $tree $netlists} "the report has no digests under '## Liberty'"
+# a stale netlist fails the whole report as it fails the netlists alone
+test_error corners_report_stale {corners::check_report [slurp [file join $cases full.md]] $tree [file join $cases nowhere]} "cannot read *nowhere/a.spice"
+test_error corners_listed_missing {corners::check_files "## Liberty\n\n| lib/corners/none.lib | [string repeat 0 64] |" Liberty $tree {}} "cannot read *tree/lib/corners/none.lib"
+
+puts "cells of a Liberty file"
+test corners_liberty_cells {corners::liberty_cells [file join $tree lib corners ep_weave__ff.lib]} {ep_tspc_dff ep_fill_1}
+test_error corners_liberty_empty {corners::liberty_cells [file join $tree empty.lib]} "*empty.lib holds no cell"
+
 harness_done

@@ -17,11 +17,12 @@ make dynamic-hold     # the longest CLK phases of the TSPC cells (doc/dynamic_ho
 make gdi-levels       # GDI output levels at five corners, into doc/gdi_levels.md
 make -j3 bench-tspc   # schematic benches of the flip-flops at tt, ss, sf and fs
 make swing-check      # swing of ep_gdi_mux2 against (VDD - Vtn) - |Vtp|
-make corners          # divider, mode-change and swing rows at ff, sf and fs, into doc/corners.md
+make -j8 corners      # Liberty at ff, sf and fs into lib/corners, and the divider, mode-change,
+                      # chain and swing rows there, into doc/corners.md
 make block            # the routed block of the row cells in OpenROAD (doc/block.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md` and `doc/dynamic_hold.md`, runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md` and `doc/dynamic_hold.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
 
 ## Cells
 
@@ -35,6 +36,7 @@ CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`,
 | ep_tspc_latch | Q_N = !D while CLK is low, held while CLK is high | 8 | 5.52 |
 | ep_fill_1, ep_fill_2, ep_fill_4 | fill of 1, 2 and 4 sites: taps, nwell, thick-oxide marker and implants | 0 | 0.46, 0.92, 1.84 |
 | ep_div23_gdi | the 2/3 stage, a slice of six cells (`doc/stage.md`) | 49 | 33.12 |
+| ep_div23x2 | two stages abutted, FOUT = CLK / ((3 - MC0) x (3 - MC1)) (`doc/stage.md`) | 98 | 66.24 |
 
 Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef`). The widths are those of the committed layouts in `mag/`.
 
@@ -44,7 +46,9 @@ The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, 
 
 ep_gdi_mux2a swings over the full supply (99.999 % of VDD at tt) and ep_gdi_mux2 over 28.7 % of it, in the signoff bench `swing` described in `doc/gdi_swing.md`. The flip-flops' circuits and bench figures are in `doc/flip_flops.md`.
 
-The static cells and the chain of stages are listed in `signoff/pending` until they are built.
+Liberty at ff, sf and fs is in `lib/corners/`, written by `make corners` and not rebuilt by CI. `doc/corners.md` records the digest of each of those files, of every netlist they were characterised on and of the characteriser's sources, and CI fails when any of them has changed since, so a change to a cell or to `char/` needs a new `make corners`.
+
+The static cells and the conventional stage are listed in `signoff/pending` until they are built.
 
 ## Using the synthesiser
 
@@ -63,6 +67,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 | `ep::synth NETLIST ?-out MAG? ?-pitch P? ?-fold auto\|N?` | writes the .mag; a failed run leaves an existing .mag untouched; a port that no device uses gets a landing of its own |
 | `ep::views NAME ?-out ROOT? ?-extract 0\|1?` | writes build/gds/NAME.gds and ROOT/lef/NAME.lef, then runs `signoff extract` |
 | `ep::slice NETLIST ?-out MAG?` | places the cells of a stage netlist in one row, drops met2 from each pin's landing to met3 rows, covers the rails with met2 straps, and writes a block .mag; the cells come from the folder of the output |
+| `ep::slice NETLIST -stages N -out MAG` | abuts N slices of the stage NETLIST, whose .mag must be in the folder of the output, into a chain named after MAG; it labels CLK, MC0 and MC0_N to MC(N-1) and MC(N-1)_N, FOUT, VDD and VSS, and refuses a stage whose met2 or met3 would come nearer the next stage's than the spacing rules allow, except where FOUT meets CLK and on the supply straps |
 
 A netlist may state pin directions in a `*.PININFO` comment (`A:I Y:O VDD:P VSS:G`), which become the LEF pin classes. A cell without devices, such as a fill cell, states its width in sites with a `*.SITES N` comment and is drawn as the frame alone. The synthesiser refuses any device other than the two thick-oxide transistors, any L under 0.5 um or W under 0.42 um, and files with no or several subcircuits, naming the file and line.
 

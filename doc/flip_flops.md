@@ -14,7 +14,7 @@ The sizes are those of the committed LEF. The flip-flop dfxtp_1 of the kit's thi
 
 Liberty (lib/ep_weave__tt.lib and lib/ep_weave__ss.lib) states the timing of both flip-flops and of the latch ep_tspc_latch, and the models in verilog/ check it. doc/liberty.md describes how the figures are made.
 
-E of ep_tspc_dffe may change only while CLK is low. E rising while CLK is high discharges both footed stages, which drops Q without a clock edge when D = 0 and Q = 1. Liberty therefore gives E a setup to the rising CLK edge for both of its edges, a hold of a falling E after the rising edge (hold_rising) and a hold of a rising E after the falling edge (hold_falling). A point of these tables passes only when Q keeps its old value until the rising edge begins and then takes D | !E within 10 % of the delay at a relaxed point. The model drives Q to X whenever E changes while CLK is high, which is stricter than the hold_falling table (at tt with 0.2 ns slews, E may rise up to 129 ps before CLK falls).
+E of ep_tspc_dffe may change only while CLK is low. E rising while CLK is high discharges both footed stages, which drops Q without a clock edge when D = 0 and Q = 1. Liberty therefore gives E a setup to the rising CLK edge for both of its edges, a hold of a falling E after the rising edge (hold_rising) and a hold of a rising E after the falling edge (hold_falling). A point of these tables passes only when Q keeps its old value until the rising edge begins and then takes D | !E within 10 % of the delay at a relaxed point. The model drives Q to X whenever E changes while CLK is high, which is stricter than the hold_falling table (at tt with 0.2 ns slews, E may rise up to 131 ps before CLK falls, in lib/ep_weave__tt.lib of commit d69d2b3).
 
 With E = 0 the first CLK high sets Q to 1, after which no node switches. The cell does not hold its state while E = 0.
 
