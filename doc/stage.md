@@ -9,7 +9,7 @@ ep_div23_gdi divides CLK by 3 while MC = 0 and by 2 while MC = 1. It is a slice:
 | FOUT | output | divided clock, met3 at the right edge on the row of CLK |
 | VDD, VSS | supply | met2 straps over the rails |
 
-The slice is 33.12 x 6.80 um (225.2 um2) in its LEF. Stage N's FOUT meets stage N+1's CLK when two slices abut.
+The slice is 33.12 x 6.80 um (225.2 um2) in its LEF. Stage N's FOUT meets stage N+1's CLK when two slices abut, as in the chain ep_div23x2 below.
 
 ## Circuit
 
@@ -56,6 +56,47 @@ A ratio is the number of rising CLK edges in each output period, counted over at
 | ss | 3 | 2 | 3 | 0.86 |
 
 These figures come from `signoff sim signoff/ep_weave.toml divider --corner tt,ss --samples 0` on the extracted netlists at commit c7cad6a. The rows at ff, sf and fs are in doc/corners.md, which `make corners` writes.
+
+## The chain ep_div23x2
+
+ep_div23x2 is two slices of ep_div23_gdi abutted in one row, 66.24 x 6.80 um (450.4 um2) in its LEF. `ep::slice cells/ep_div23_gdi.spice -stages 2 -out mag/ep_div23x2.mag` draws it from the stage's committed slice, and cells/ep_div23x2.spice is its schematic, a netlist of the two stages. Stage 0 divides CLK. Its FOUT (net FOUT0) meets CLK of stage 1 on the clk row where the slices touch, while the mc and mcb rows of each stage stop half a pitch short of its edges, so the mode inputs of the two stages never join. The chain divides CLK by (3 - MC0) x (3 - MC1).
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | input clock, met3 at the left edge |
+| MC0, MC0_N | input | mode of stage 0, a complementary pair; MC0 = 1 divides by 2 |
+| MC1, MC1_N | input | mode of stage 1, a complementary pair, retimed to FOUT0 low |
+| FOUT | output | divided clock, met3 at the right edge |
+| VDD, VSS | supply | met2 straps over the rails |
+
+| MC0 | MC1 | ratio | signoff row |
+|---|---|---|---|
+| 0 | 0 | 9 | chain_mc00 |
+| 0 | 1 | 6 | chain_mc01 |
+| 1 | 0 | 6 | chain_mc10 |
+| 1 | 1 | 4 | chain_mc11 |
+
+The chain is rated from 50 MHz to 200 MHz at its CLK. The top is the stage's own highest rated frequency, because stage 0 runs at the input rate. The bottom comes from the dynamic hold of the flip-flops (doc/dynamic_hold.md). Stage 1 is clocked by FOUT0, which in divide-by-3 is high for two input periods and low for one. A CLK-high phase must stay under the shortest CLK-high hold of the cells, 41.7 ns (ep_tspc_dffe at sf, 100 C and 3.6 V, with D falling in that phase, as it does in the stage).
+
+| mode of stage 0 | longest CLK-high phase | in stage | lowest input frequency at sf, 100 C and 3.6 V |
+|---|---|---|---|
+| MC0 = 0 (ratios 9 and 6) | 2 input periods | 1 | 2 / 41.7 ns = 48.0 MHz |
+| MC0 = 1 (ratios 6 and 4) | 1 input period | 1 | 1 / 41.7 ns = 24.0 MHz |
+| either | half an input period | 0 | 12.0 MHz |
+
+The longest CLK-low phase of either stage is one input period, far inside the shortest CLK-low hold (18.5 us). 50 MHz lies above the highest of these floors, so one range holds for every ratio. The floors come from doc/dynamic_hold.md, and no bench has run the chain at sf, 100 C and 3.6 V yet.
+
+benches/chain.tcl is the signoff bench `chain`. It runs benches/chain_ratio.sp on the extracted chain with each of the four mode settings at 50 and 200 MHz, with 20 fF on FOUT and 0.5 ns CLK edges. It counts with the divider bench's own procedures: the rising CLK edges in each output period after 18 settling input periods, over at least 12 output periods, and the figure is the count that differs most from the ratio, so one wrong period fails the row.
+
+| corner | chain_mc00 | chain_mc01 | chain_mc10 | chain_mc11 |
+|---|---|---|---|---|
+| tt | 9 | 6 | 6 | 4 |
+| ss | 9 | 6 | 6 | 4 |
+| ff | 9 | 6 | 6 | 4 |
+| sf | 9 | 6 | 6 | 4 |
+| fs | 9 | 6 | 6 | 4 |
+
+Every row holds at both rated frequencies. The tt and ss figures come from `signoff sim signoff/ep_weave.toml chain --corner tt,ss --samples 0` on the extracted netlist at commit cf91641. The ff, sf and fs figures come from `make corners` at commit 6ca9e4b (doc/corners.md), on the same netlist.
 
 ## Levels at the second flip-flop
 
