@@ -33,6 +33,18 @@ proc test_error {name script pattern} {
     harness_result $name [string match $pattern $got] "message {$got} does not match {$pattern}"
 }
 
+# the lines that a script prints with puts, as a list
+proc printed {script} {
+    set ::harness_printed {}
+    rename ::puts ::harness_puts
+    proc ::puts {args} {lappend ::harness_printed [lindex $args end]}
+    set status [catch {uplevel 1 $script} result options]
+    rename ::puts {}
+    rename ::harness_puts ::puts
+    if {$status} {return -options $options $result}
+    return $::harness_printed
+}
+
 # print the totals of one test file
 proc harness_done {} {
     puts "$::harness_passed passed, $::harness_failed failed"

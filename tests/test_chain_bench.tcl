@@ -43,17 +43,6 @@ proc right_files {} {
     }
 }
 
-# the figures that a proc prints, one list of lines
-proc printed {script} {
-    set ::printed {}
-    rename ::puts ::chain_puts
-    proc ::puts {args} {lappend ::printed [lindex $args end]}
-    set status [catch {uplevel 1 $script} result options]
-    rename ::puts {}
-    rename ::chain_puts ::puts
-    if {$status} {return -options $options $result}
-    return $::printed
-}
 
 puts "ratios of the modes"
 test chain_ratio_of_modes {lmap {mode levels} $chain::modes {chain::ratio $levels}} {9 6 6 4}

@@ -72,17 +72,6 @@ proc ratio_file {frequency cycles} {
 }
 
 puts "ratio figures over the counted periods"
-# the figures that a proc prints, one list of lines
-proc printed {script} {
-    set ::printed {}
-    rename ::puts ::divider_puts
-    proc ::puts {args} {lappend ::printed [lindex $args end]}
-    set status [catch {uplevel 1 $script} result options]
-    rename ::puts {}
-    rename ::divider_puts ::puts
-    if {$status} {return -options $options $result}
-    return $::printed
-}
 set ::env(SIGNOFF_DIR) $folder
 set divider::rated {10e6}
 # FOUT of the divide-by-3 stage crosses half of VDD just before clock
