@@ -302,6 +302,48 @@ proc mux_without_pair {a0 a1 s s_n} {
     }
 }
 
+# run two stages in a chain for a count of input clocks
+# Stage 1 steps on each clock at which FOUT of stage 0 rises. The result
+# holds FOUT of stage 1 after each clock, the first entry before any.
+proc run_chain {cells start0 start1 mc0 mc1 clocks} {
+    set state0 $start0
+    set state1 $start1
+    set trace [list [stage_fout $cells $state1]]
+    for {set i 0} {$i < $clocks} {incr i} {
+        set before [stage_fout $cells $state0]
+        set state0 [stage_next $cells $state0 $mc0 [invert $mc0]]
+        if {$before eq 0 && [stage_fout $cells $state0] eq 1} {
+            set state1 [stage_next $cells $state1 $mc1 [invert $mc1]]
+        }
+        lappend trace [stage_fout $cells $state1]
+    }
+    return $trace
+}
+
+# check the chain's ratio (3 - MC0) x (3 - MC1) from every pair of states
+# Output periods that begin after two periods of the slowest ratio count.
+proc check_chain {cells mc0 mc1} {
+    set ratio [expr {(3 - $mc0) * (3 - $mc1)}]
+    foreach start0 $::all_states {
+        foreach start1 $::all_states {
+            set trace [run_chain $cells $start0 $start1 $mc0 $mc1 150]
+            set edges {}
+            for {set i 1} {$i < [llength $trace]} {incr i} {
+                if {[lindex $trace $i-1] eq 0 && [lindex $trace $i] eq 1 && $i > 18} {lappend edges $i}
+            }
+            if {[llength $edges] < 13} {
+                return "from {$start0} {$start1} only [llength $edges] rising FOUT edges after clock 18"
+            }
+            foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+                if {$b - $a != $ratio} {
+                    return "from {$start0} {$start1} an output period of [expr {$b - $a}] clocks, not $ratio"
+                }
+            }
+        }
+    }
+    return ok
+}
+
 puts "divide by 3"
 test divider_walk {run_divider $product {0 0} {0 0 0}} {{0 0 1} {1 0 1} {1 1 0} {0 0 1}}
 test divider_divide_by_3 {check_divide_by_3 $product} ok
@@ -314,6 +356,20 @@ test divider_divide_by_2 {check_divide_by_2 $product} ok
 puts "mode changes"
 test divider_switch_to_3 {check_switch_to_3 $product} ok
 test divider_mode_changes {check_mode_changes $product} ok
+
+puts "two stages in a chain"
+test divider_chain_mc00 {check_chain $product 0 0} ok
+test divider_chain_mc01 {check_chain $product 0 1} ok
+test divider_chain_mc10 {check_chain $product 1 0} ok
+test divider_chain_mc11 {check_chain $product 1 1} ok
+# a second flip-flop that never changes stops both stages
+proc dff_stuck {answer q {d x}} {
+    if {$answer eq "next_state"} {return $q}
+    return [ep_tspc_dff $answer $q $d]
+}
+test divider_chain_planted_stuck {
+    check_chain [dict replace $product ep_tspc_dff dff_stuck] 0 0
+} "from {0 0} {0 0} only 0 rising FOUT edges after clock 18"
 
 puts "select pair"
 test divider_mux_equal_pair {list [ep_gdi_mux2a 0 1 1 1] [ep_gdi_mux2a 0 1 0 0]} {x x}

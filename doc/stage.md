@@ -96,7 +96,7 @@ benches/chain.tcl is the signoff bench `chain`. It runs benches/chain_ratio.sp o
 | sf | 9 | 6 | 6 | 4 |
 | fs | 9 | 6 | 6 | 4 |
 
-Every row holds at both rated frequencies. The tt and ss figures come from `signoff sim signoff/ep_weave.toml chain --corner tt,ss --samples 0` on the extracted netlist at commit cf91641. The ff, sf and fs figures come from `make corners` at commit 6ca9e4b (doc/corners.md), on the same netlist.
+Every row holds at both rated frequencies. As a second opinion, tests/test_divider.tcl runs the chain as a state machine of the cells' stated functions from every pair of start states, with stage 1 stepping on each rising FOUT0, and counts 9, 6, 6 and 4 input clocks per output period (tests `divider_chain_mc00` to `divider_chain_mc11`). The tt and ss figures come from `signoff sim signoff/ep_weave.toml chain --corner tt,ss --samples 0` on the extracted netlist at commit cf91641. The ff, sf and fs figures come from `make corners` at commit 6ca9e4b (doc/corners.md), on the same netlist.
 
 ## Levels at the second flip-flop
 
