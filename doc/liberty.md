@@ -42,6 +42,8 @@ A sequential cell takes far longer than a combinational one, because every const
 | the three GDI cells | 87 | 106 |
 | the three fill cells | 18 | 29 |
 
+A whole `.ci/run` of a clean clone of commit 2e8da56 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 20 min 52 s. On that run ep_tspc_dffe took 338 s at tt and 343 s at ss, ep_tspc_dff 171 s and 168 s, ep_tspc_latch 94 s and 95 s, and signoff's spec check, which runs the divider and chain benches at tt and ss and the 20 mismatch samples of the stage, 161 s. A machine that runs ngspice at half that speed would take about 42 min, inside CI's limit of 60 min on two cores.
+
 ## Tables
 
 Every arc has 5 by 5 tables of delay, output transition and energy. Each table states its own index, and the library templates count the loads 1 to 5 as the kit's do. The index is the input transition between the library's slew thresholds and the total load on the output. The loads are 0.05, 0.125, 0.25, 0.5 and 1 times the load that the cell is rated to drive, which is also its `max_capacitance`.
