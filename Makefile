@@ -25,7 +25,7 @@ MODELS = $(foreach cell,$(GDI_CELLS) $(SEQ_CELLS),$(ROOT)verilog/$(cell).v)
 
 .SECONDEXPANSION:
 
-.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners corners-liberty bench-synth bench-tspc swing-check study-gdi-energy clean
+.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners corners-liberty mc bench-synth bench-tspc swing-check study-gdi-energy clean
 
 all: views extract block liberty models
 
@@ -144,6 +144,11 @@ lib/corners/ep_weave_gdi__%.lib: $(foreach cell,$(GDI_CELLS),build/char/%/$(cell
 # and characteriser source they used
 corners: extract corners-liberty
 	tclsh tools/corners.tcl run
+
+# 500 mismatch samples of the stage's divider and energy benches at tt,
+# with the spread of the power-delay product, written to doc/mismatch.md
+mc: extract
+	tclsh tools/mc.tcl
 
 # seconds per cell for synthesis and views, and planning time against
 # device count for the cells and the synthesiser's cases; no test

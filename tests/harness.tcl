@@ -37,7 +37,13 @@ proc test_error {name script pattern} {
 proc printed {script} {
     set ::harness_printed {}
     rename ::puts ::harness_puts
-    proc ::puts {args} {lappend ::harness_printed [lindex $args end]}
+    proc ::puts {args} {
+        set words [lsearch -all -inline -not -exact $args -nonewline]
+        if {[llength $words] == 2 && [lindex $words 0] ne "stdout"} {
+            return [::harness_puts {*}$args]
+        }
+        lappend ::harness_printed [lindex $args end]
+    }
     set status [catch {uplevel 1 $script} result options]
     rename ::puts {}
     rename ::harness_puts ::puts

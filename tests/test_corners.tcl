@@ -52,6 +52,20 @@ test_error corners_no_liberty {corners::check_report [slurp [file join $cases no
 test_error corners_report_stale {corners::check_report [slurp [file join $cases full.md]] $tree [file join $cases nowhere]} "cannot read *nowhere/a.spice"
 test_error corners_listed_missing {corners::check_files "## Liberty\n\n| lib/corners/none.lib | [string repeat 0 64] |" Liberty $tree {}} "cannot read *tree/lib/corners/none.lib"
 
+puts "rows not measured and rows held open"
+set measured {divide_by_3 {ff 3.0 sf 3.0}}
+test corners_cells_met {corners::cells divide_by_3 met $measured {ff sf} {}} {{3 3} 0}
+test corners_cells_missed {corners::cells divide_by_3 missed $measured {ff sf} {}} {{3 3} 1}
+test_error corners_cells_absent {corners::cells divide_by_3 met $measured {ff fs} {}} "the values file has no divide_by_3 at fs"
+test corners_cells_pending {corners::cells reference_fmax_div3 {not measured} $measured {ff sf} {reference_fmax_div3}} {{{not measured} {not measured}} 0}
+test corners_cells_not_pending {corners::cells reference_fmax_div3 {not measured} $measured {ff sf} {reference_power_div3}} {{{not measured} {not measured}} 1}
+set path [file join $::harness_root build test_corners_pending]
+set fd [open $path w]
+puts $fd "# open items\nep_weave:spec:reference_divide_by_3  not built\nplan:spec:reference_fmax_div3  not built\nplan:cell:ep_inv_1  not drawn\nep_weave:logic:ep_tspc_dffe/tt/liberty/Q  tool: reason"
+close $fd
+test corners_pending {corners::pending $path} {reference_divide_by_3 reference_fmax_div3}
+test_error corners_pending_missing {corners::pending [file join $cases nowhere pending]} "cannot read *nowhere/pending"
+
 puts "cells of a Liberty file"
 test corners_liberty_cells {corners::liberty_cells [file join $tree lib corners ep_weave__ff.lib]} {ep_tspc_dff ep_fill_1}
 test_error corners_liberty_empty {corners::liberty_cells [file join $tree empty.lib]} "*empty.lib holds no cell"
