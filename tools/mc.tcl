@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # mismatch report of the 2/3 stage
 
+package require sha256
+
 namespace eval mc {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable report [file join $root doc mismatch.md]
@@ -230,6 +232,16 @@ proc mc::run {} {
     } else {
         lappend lines "Every sample of both benches printed the expected ratios."
     }
+    # what the samples ran on, which CI compares with its own netlists
+    set netlists [lsort [glob -nocomplain -directory [file join $out netlists] *.spice]]
+    if {![llength $netlists]} {
+        error "signoff sim left no netlists in $out/netlists"
+    }
+    lappend lines "" "## Netlists" "" "| netlist | sha256 |" "|---|---|"
+    foreach path $netlists {
+        lappend lines "| [file rootname [file tail $path]] | [::sha2::sha256 -hex -file $path] |"
+    }
+
     set fd [open $report w]
     puts $fd [join $lines \n]
     close $fd

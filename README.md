@@ -18,11 +18,12 @@ make gdi-levels       # GDI output levels at five corners, into doc/gdi_levels.m
 make -j3 bench-tspc   # schematic benches of the flip-flops at tt, ss, sf and fs
 make swing-check      # swing of ep_gdi_mux2 against (VDD - Vtn) - |Vtp|
 make -j8 corners      # Liberty at ff, sf and fs into lib/corners, and the divider, mode-change,
-                      # chain and swing rows there, into doc/corners.md
+                      # chain, swing, toggle-rate and power rows there, into doc/corners.md
+make mc               # 500 mismatch samples of the stage at tt, into doc/mismatch.md
 make block            # the routed block of the row cells in OpenROAD (doc/block.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md` and `doc/dynamic_hold.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md`, `doc/dynamic_hold.md` and `doc/mismatch.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
 
 ## Cells
 
@@ -43,6 +44,8 @@ Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef
 Every cell has Liberty at tt and ss in `lib/`, characterised on its extracted netlist (`doc/liberty.md`). The GDI cells are in `ep_weave_gdi`, whose slew thresholds of 45 and 60 % of VDD lie inside their reduced swing, and the flip-flops, the latch and the fill cells in `ep_weave`, with setup, hold and pulse widths. The models in `verilog/` are generated from the typical Liberty with specify delays and timing checks. signoff's logic check compares every model with the extracted transistors at tt and ss.
 
 The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node. Liberty and the models state that limit, the least over five processes at 100 C (`doc/dynamic_hold.md`); for ep_tspc_dffe with CLK high it is 41.7 ns. ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
+
+The stage's toggle rate in each mode, its power and power-delay product at 200 MHz, and their spread under mismatch are in `doc/performance.md`.
 
 ep_gdi_mux2a swings over the full supply (99.999 % of VDD at tt) and ep_gdi_mux2 over 28.7 % of it, in the signoff bench `swing` described in `doc/gdi_swing.md`. The flip-flops' circuits and bench figures are in `doc/flip_flops.md`.
 

@@ -37,7 +37,7 @@ The logic of the stage is the GDI AND and the multiplexer with its auxiliary pai
 
 ## Rated input range
 
-The benches run the stage at 10 MHz and 200 MHz. The dynamic hold of the flip-flops (doc/dynamic_hold.md) bounds the lowest input frequency. In divide-by-3, D of the first flip-flop (FOUT) falls during CLK high while that flip-flop holds a 1, which is the case in which ep_tspc_dffe holds for the shortest time, 41.7 ns at sf, 100 C and 3.6 V. With a clock of 50 % duty cycle the stage's lowest input frequency is therefore 1 / (2 x 41.7 ns) = 12.0 MHz at that corner. At tt and ss the same limit is 230 ns and 302 ns (100 C, 3.6 V), so the runs at 10 MHz at tt and ss lie inside it, but a stage at sf and 100 C must not run below 12.0 MHz. signoff/pending keeps this gap open. The toggle-rate bench that bounds the top is not built yet.
+The benches run the stage at 10 MHz and 200 MHz. The dynamic hold of the flip-flops (doc/dynamic_hold.md) bounds the lowest input frequency. In divide-by-3, D of the first flip-flop (FOUT) falls during CLK high while that flip-flop holds a 1, which is the case in which ep_tspc_dffe holds for the shortest time, 41.7 ns at sf, 100 C and 3.6 V. With a clock of 50 % duty cycle the stage's lowest input frequency is therefore 1 / (2 x 41.7 ns) = 12.0 MHz at that corner. At tt and ss the same limit is 230 ns and 302 ns (100 C, 3.6 V), so the runs at 10 MHz at tt and ss lie inside it, but a stage at sf and 100 C must not run below 12.0 MHz. signoff/pending keeps this gap open. The top of the range lies far below the stage's toggle rate, which doc/performance.md states for each mode and corner with the stage's power.
 
 ## Benches
 
