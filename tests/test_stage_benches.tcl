@@ -251,7 +251,57 @@ test mc_collect {dict keys [mc::collect [file join $folder mc] energy 2]} {1 2}
 test_error mc_collect_short {mc::collect [file join $folder mc] energy 3} "found 2 samples of energy*not 3"
 file delete [file join $folder mc spec energy tt_sample_2 command.log]
 test_error mc_collect_missing {mc::collect [file join $folder mc] energy 2} "cannot read*command.log"
-test mc_statistic {mc::statistic "row,where,value,unit,netlist\npdp_spread_div3,tt,0.003,,layout" pdp_spread_div3} 0.003
-test mc_statistic_absent {mc::statistic "row,where,value,unit,netlist\n" pdp_spread_div3} {}
+set header "row,where,value,unit,netlist"
+test mc_statistic {mc::statistic "$header\npower_div3,tt,198.4,uW,layout\npdp_spread_div3,\"tt, sigma/mean of 20 samples\",0.003,,layout" pdp_spread_div3} 0.003
+test mc_statistic_absent {mc::statistic "$header\npower_div3,tt,198.4,uW,layout" pdp_spread_div3} {}
+test_error mc_statistic_header {mc::statistic "pdp_spread_div3,tt,0.003,,layout" pdp_spread_div3} "the values file does not start with its header"
+test_error mc_statistic_garbled {mc::statistic "$header\npdp_spread_div3,tt, sigma/mean,0.003,,layout" pdp_spread_div3} "cannot read the values line*"
+test_error mc_statistic_not_number {mc::statistic "$header\npdp_spread_div3,tt,nan?,,layout" pdp_spread_div3} "the value of pdp_spread_div3 is 'nan?', not a number"
+
+puts "the report of a run of two samples"
+# PDP of 100 and 102 fJ: mean 101, sigma sqrt(2), sigma/mean 0.0140021;
+# 110 and 112 fJ: mean 111, sigma/mean 0.0127407
+proc mc_run {folder stopped} {
+    file delete -force $folder
+    foreach bench {divider energy} {
+        foreach seed {1 2} three {100 102} two {110 112} {
+            set path [file join $folder spec $bench tt_sample_$seed]
+            file mkdir $path
+            set text "$bench: deck at tt sample $seed\nratio_div3 = 3\nratio_div2 = 2\ngdi_div3_pdp_fj = $three\ngdi_div2_pdp_fj = $two\ngdi_div3_uw = 198\ngdi_div2_uw = 180\n"
+            if {$stopped && $bench eq "energy" && $seed == 2} {
+                set text "energy: deck at tt sample 2\nratio_div2 = 2\ngdi_div2_pdp_fj = $two\ngdi_div2_uw = 180\nenergy: at tt sample 2 div3 counts 4, not 3\n"
+            }
+            set fd [open [file join $path command.log] w]
+            puts -nonewline $fd $text
+            close $fd
+        }
+    }
+    file mkdir [file join $folder netlists]
+    set fd [open [file join $folder netlists ep_div23_gdi.spice] w]
+    puts $fd "* a netlist"
+    close $fd
+    set fd [open [file join $folder spec values.csv] w]
+    puts $fd "row,where,value,unit,netlist\npdp_spread_div3,\"tt, sigma/mean of 2 samples\",0.0140021145,,layout\npdp_spread_div2,\"tt, sigma/mean of 2 samples\",0.0127406627,,layout"
+    close $fd
+    set fd [open [file join $folder mc.run] w]
+    puts $fd [list "signoff sim two samples" abc1234]
+    close $fd
+}
+set mc::samples 2
+set mc::report [file join $folder mismatch.md]
+mc_run [file join $folder mcrun] 0
+test mc_write_good {mc::write [file join $folder mcrun]} 0
+set written [split [harness_slurp $mc::report] \n]
+test mc_write_div3 {expr {[lsearch -exact $written "| div3 | 2 | 101.00 | 1.414 | 1.400 | 100.00 | 102.00 | 198.00 |"] >= 0}} 1
+test mc_write_commit {string match "*at commit abc1234*" [lindex $written 2]} 1
+mc_run [file join $folder mcrun] 1
+# a sample that fails in one mode is a failed sample of the stage, so
+# neither spread is stated: one failure and two unstated spreads
+test mc_write_failed {mc::write [file join $folder mcrun]} 3
+set written [harness_slurp $mc::report]
+test mc_write_failed_listed {string match "*| energy | 2 | no ratio_div3 (energy: at tt sample 2 div3 counts 4, not 3) |*" $written} 1
+test mc_write_failed_unstated {string match "*The spread of div3: 1 of 2 samples failed*The spread of div2: 1 of 2 samples failed*" $written} 1
+file delete [file join $folder mcrun mc.run]
+test_error mc_write_no_run {mc::write [file join $folder mcrun]} "cannot read *mc.run"
 
 harness_done
