@@ -51,14 +51,6 @@ proc printed {script} {
     return $::harness_printed
 }
 
-# text of a file
-proc harness_slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # print the totals of one test file
 proc harness_done {} {
     puts "$::harness_passed passed, $::harness_failed failed"

@@ -291,14 +291,14 @@ set mc::samples 2
 set mc::report [file join $folder mismatch.md]
 mc_run [file join $folder mcrun] 0
 test mc_write_good {mc::write [file join $folder mcrun]} 0
-set written [split [harness_slurp $mc::report] \n]
+set written [split [char::slurp $mc::report] \n]
 test mc_write_div3 {expr {[lsearch -exact $written "| div3 | 2 | 101.00 | 1.414 | 1.400 | 100.00 | 102.00 | 198.00 |"] >= 0}} 1
 test mc_write_commit {string match "*at commit abc1234*" [lindex $written 2]} 1
 mc_run [file join $folder mcrun] 1
 # a sample that fails in one mode is a failed sample of the stage, so
 # neither spread is stated: one failure and two unstated spreads
 test mc_write_failed {mc::write [file join $folder mcrun]} 3
-set written [harness_slurp $mc::report]
+set written [char::slurp $mc::report]
 test mc_write_failed_listed {string match "*| energy | 2 | no ratio_div3 (energy: at tt sample 2 div3 counts 4, not 3) |*" $written} 1
 test mc_write_failed_unstated {string match "*The spread of div3: 1 of 2 samples failed*The spread of div2: 1 of 2 samples failed*" $written} 1
 file delete [file join $folder mcrun mc.run]

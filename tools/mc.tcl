@@ -3,6 +3,7 @@
 
 package require sha256
 package require csv
+source [file join [file dirname [file normalize [info script]]] .. char setup.tcl]
 
 namespace eval mc {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -96,24 +97,13 @@ proc mc::spread {samples} {
         least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]]
 }
 
-# read one file
-proc mc::slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # outcomes of every sample of one bench under signoff's run folder,
 # seed -> outcome
 proc mc::collect {folder bench count} {
     set found {}
     foreach path [glob -nocomplain -directory [file join $folder spec $bench] -type d *_sample_*] {
         if {![regexp {_sample_([0-9]+)$} $path -> seed]} continue
-        dict set found $seed [outcome [slurp [file join $path command.log]] $bench]
+        dict set found $seed [outcome [char::slurp [file join $path command.log]] $bench]
     }
     if {[dict size $found] != $count} {
         error "found [dict size $found] samples of $bench in $folder, not $count"
@@ -191,7 +181,7 @@ proc mc::write {{out ""}} {
         set out [file join $root build mc]
     }
     set benches [dict keys $expected]
-    set run [slurp [file join $out mc.run]]
+    set run [char::slurp [file join $out mc.run]]
     if {[llength $run] != 2} {
         error "cannot read [file join $out mc.run]"
     }
@@ -221,7 +211,7 @@ proc mc::write {{out ""}} {
     }
 
     # the spread of each mode, compared with signoff's statistic
-    set values [slurp [file join $out spec values.csv]]
+    set values [char::slurp [file join $out spec values.csv]]
     set rows {}
     set unstated {}
     dict for {mode figure} $spreads {
