@@ -4,13 +4,13 @@ This guide gives the toggle rate of ep_div23_gdi in each mode, its power and pow
 
 | corner | fmax, MC = 0 (GHz) | fmax, MC = 1 (GHz) | power, MC = 0 (uW) | power, MC = 1 (uW) | PDP, MC = 0 (fJ) | PDP, MC = 1 (fJ) | PDP sigma/mean, MC = 0 / MC = 1 |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 1.325 | 1.123 | 198.4 | 180.8 | 114.0 | 110.9 | 0.30 % / 0.35 % (20 samples) |
-| ss, 3.0 V, 100 C | 0.835 | 0.788 | 163.8 | 149.4 | 129.9 | 126.0 | not sampled |
-| ff, 3.6 V, -40 C | 1.782 | 1.542 | 237.5 | 217.6 | 105.1 | 102.3 | not sampled |
-| sf, 3.3 V, 25 C | 1.335 | 1.147 | 194.3 | 180.3 | 113.2 | 111.7 | not sampled |
-| fs, 3.3 V, 25 C | 1.000 | 1.106 | 207.2 | 181.8 | 119.6 | 112.0 | not sampled |
+| tt, 3.3 V, 25 C | 1.3252 | 1.1225 | 198.4 | 180.8 | 114.0 | 110.9 | 0.30 % / 0.35 % (20 samples) |
+| ss, 3.0 V, 100 C | 0.8348 | 0.7880 | 163.8 | 149.4 | 129.9 | 126.0 | not sampled |
+| ff, 3.6 V, -40 C | 1.7818 | 1.5422 | 237.5 | 217.6 | 105.1 | 102.3 | not sampled |
+| sf, 3.3 V, 25 C | 1.3348 | 1.1470 | 194.3 | 180.3 | 113.2 | 111.7 | not sampled |
+| fs, 3.3 V, 25 C | 1.0000 | 1.1064 | 207.2 | 181.8 | 119.6 | 112.0 | not sampled |
 
-MC = 0 divides by 3 and MC = 1 by 2. The tt and ss rows come from `signoff sim signoff/ep_weave.toml fmax energy --corner tt,ss --samples 20` at commit 6396e46, and the ff, sf and fs rows from `make corners` at commit 6c83155 (doc/corners.md), on the same extracted netlist. The spread over 500 samples is in doc/mismatch.md, which `make mc` writes.
+MC = 0 divides by 3 and MC = 1 by 2. The tt and ss rows come from `signoff sim signoff/ep_weave.toml fmax --samples 0` and `signoff sim signoff/ep_weave.toml energy --samples 20` at commit ca3eaed, and the ff, sf and fs rows from `make corners` at commit 6c83155 (doc/corners.md), on the same extracted netlist. Over 500 samples at tt the spread is 0.38 % for MC = 0 and 0.39 % for MC = 1 (doc/mismatch.md, `make mc` at commit 6396e46), and every sample divides.
 
 ## Toggle rate
 
@@ -20,13 +20,13 @@ The search is bounded by a count of runs. The first pass runs 7 frequencies from
 
 | corner | MC = 0: divides at / fails at (GHz) | MC = 1: divides at / fails at (GHz) |
 |---|---|---|
-| tt | 1.325 / 1.335 | 1.123 / 1.131 |
-| ss | 0.835 / 0.841 | 0.788 / 0.794 |
-| ff | 1.782 / 1.795 | 1.542 / 1.553 |
-| sf | 1.335 / 1.345 | 1.147 / 1.155 |
-| fs | 1.000 / 1.007 | 1.106 / 1.114 |
+| tt | 1.3252 / 1.3348 | 1.1225 / 1.1306 |
+| ss | 0.8348 / 0.8409 | 0.7880 / 0.7937 |
+| ff | 1.7818 / 1.7947 | 1.5422 / 1.5534 |
+| sf | 1.3348 / 1.3445 | 1.1470 / 1.1554 |
+| fs | 1.0000 / 1.0072 | 1.1064 / 1.1144 |
 
-Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.69 ns from CLK at tt, against 0.46 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.000 GHz, above which the stage counts 4 input periods in some or all output periods.
+Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.69 ns from CLK at tt, against 0.46 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.0000 GHz, above which the stage counts 4 input periods in some or all output periods.
 
 The rated input range of the stage (10 to 200 MHz, doc/stage.md) lies far below these rates. A change of MC has a lower limit of its own, which no bench bounds yet, because the new select must pass the retiming latch and reach DFF2 within one CLK-low phase.
 
@@ -60,7 +60,7 @@ The GDI/TSPC 2/3 divider paper (section 3 and Table 2) reports its stage in a 65
 |---|---|---|
 | process, supply | SKY130 thick oxide, 3.3 V | 65 nm CMOS, 0.8 V |
 | area | 225.2 um2 (slice of six cells) | 248 um2 |
-| toggle rate, divide by 3 / by 2 | 1.325 / 1.123 GHz | 4.5 GHz (range 0.2 to 4.5 GHz) |
+| toggle rate, divide by 3 / by 2 | 1.3252 / 1.1225 GHz | 4.5 GHz (range 0.2 to 4.5 GHz) |
 | power, divide by 3 / by 2 | 198.4 / 180.8 uW at 200 MHz | 16.9 / 13.6 uW at 2.4 GHz |
 | PDP, divide by 3 / by 2 | 114.0 / 110.9 fJ | 1.51 / 1.12 fJ |
 | spread of the PDP (sigma/mean), divide by 3 / by 2 | 0.30 / 0.35 %, mismatch, 20 samples | 8.6 / 8.8 %, process and mismatch, 500 runs |
