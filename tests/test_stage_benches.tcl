@@ -218,6 +218,16 @@ test energy_measure_pdp_div2 {format %.1f [dict get $figures(div2) pdp_fj]} 792.
 lassign [energy_waves 4 2] times columns
 test_error energy_measure_wrong_ratio {energy::measure $times $columns div3 3.3 30e-9} "div3 counts 4, not 3*"
 test energy_measure_other_mode {dict get [energy::measure $times $columns div2 3.3 30e-9] ratio} 2
+# a deck that writes no waveforms, and one whose waveforms are cut short
+proc divider::simulate {deck values} {}
+file delete -force [file join $folder energy.txt]
+test_error energy_main_missing {printed energy::main} "ngspice wrote no waveform file*energy.txt"
+proc divider::simulate {deck values} {
+    set fd [open [file join $::folder energy.txt] w]
+    puts $fd "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1 1 1 1"
+    close $fd
+}
+test_error energy_main_garbled {printed energy::main} "*a line has 4 numbers, not 24"
 test_error energy_delay_no_edge {energy::delay {0 1 2} {0 3.3 0} {0 0 0} 3.3 0} "FOUT has no edge to time"
 
 puts "spread of mismatch samples"

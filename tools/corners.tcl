@@ -274,7 +274,7 @@ proc corners::run {} {
     set fd [open $report w]
     puts $fd [join $lines \n]
     close $fd
-    puts "corners: wrote [file tail $report], [dict size $rows] rows, [llength $libraries] Liberty files, $missed rows missed or not measured"
+    puts "corners: wrote [file tail $report], [dict size $rows] rows, [llength $libraries] Liberty files, $missed rows missed or not measured without a pending row"
     return $missed
 }
 
