@@ -42,7 +42,7 @@ A sequential cell takes far longer than a combinational one, because every const
 | the three GDI cells | 87 | 106 |
 | the three fill cells | 18 | 29 |
 
-A whole `.ci/run` of a clean clone of commit 2e8da56 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 20 min 52 s. On that run ep_tspc_dffe took 338 s at tt and 343 s at ss, ep_tspc_dff 171 s and 168 s, ep_tspc_latch 94 s and 95 s, and signoff's spec check, which runs the divider and chain benches at tt and ss and the 20 mismatch samples of the stage, 161 s. A machine that runs ngspice at half that speed would take about 42 min, inside CI's limit of 60 min on two cores.
+A whole `.ci/run` of a clean clone of commit a6bb5a8 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 31 min 8 s. On that run ep_tspc_dffe took 405 s at tt and 380 s at ss, ep_tspc_dff 170 s and 193 s, ep_tspc_latch 146 s and 107 s, and signoff's spec check 417 s. The spec check runs the divider, chain, toggle-rate and energy benches at tt and ss and the 20 mismatch samples of the divider and energy benches. The same run of commit 2e8da56, before the toggle-rate and energy benches, took 20 min 52 s, with the spec check at 161 s and ep_tspc_dffe at 338 and 343 s. A machine that runs ngspice at half this speed would take about 62 min, over CI's limit of 60 min on two cores, so signoff/pending keeps the budget open. The sequential characterisation is the largest part.
 
 ## Tables
 
