@@ -26,6 +26,11 @@ namespace eval fmax {
 
     # expected ratio of each mode
     variable modes {div3 3 div2 2}
+
+    # placeholders of the deck, VDD and the decks run so far, which main sets
+    variable values {}
+    variable vdd 0
+    variable deck 0
 }
 
 # ratio of the ends of a bracket
@@ -159,9 +164,6 @@ proc fmax::runs {asked} {
 }
 
 # run one deck of the asked frequencies and say which divide
-variable fmax::values {}
-variable fmax::vdd 0
-variable fmax::deck 0
 proc fmax::probe {asked} {
     variable values
     variable vdd
