@@ -26,7 +26,7 @@ The search is bounded by a count of runs. The first pass runs 7 frequencies from
 | sf | 1.3348 / 1.3445 | 1.1470 / 1.1554 |
 | fs | 1.0000 / 1.0072 | 1.1064 / 1.1144 |
 
-Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.69 ns from CLK at tt, against 0.46 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.0000 GHz, above which the stage counts 4 input periods in some or all output periods.
+Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.74 ns from CLK at tt in divide-by-2, against 0.49 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.0000 GHz, above which the stage counts 4 input periods in some or all output periods.
 
 The rated input range of the stage (10 to 200 MHz, doc/stage.md) lies far below these rates. A change of MC has a lower limit of its own, which no bench bounds yet, because the new select must pass the retiming latch and reach DFF2 within one CLK-low phase.
 
@@ -42,7 +42,7 @@ The power figure holds three parts, averaged over whole output periods from the 
 | CLK | VDD times the charge that the CLK source delivers while CLK rises and stays high | 76.2 | 73.2 |
 | mode pins | what the DC sources on MC and MC_N deliver | 0.008 | 0.006 |
 
-An ideal CLK source hands back on each fall the charge it delivered on the rise, which a real driver does not, so the CLK part counts the charge drawn while a driver's pull-up would be on. The stage's GDI cells take their output charge through their diffusion inputs from FOUT and Q1, whose drivers draw it from the stage's VDD, so that charge is counted once, in the VDD part. The CLK part is the same in both modes within 5 %, because every flip-flop and latch of the stage is clocked in both. Divide-by-2 draws less in total, because the first flip-flop is idle with E = 0.
+An ideal CLK source hands back on each fall the charge it delivered on the rise, which a real driver does not, so the CLK part counts the charge drawn while a driver's pull-up would be on. The stage's GDI cells take their output charge through their diffusion inputs from FOUT and Q1, whose drivers draw it from the stage's VDD, so that charge is counted once, in the VDD part. The CLK part is the same in both modes within 5 %, because every flip-flop and latch of the stage is clocked in both. Divide-by-2 draws less from VDD, with its first flip-flop idle (E = 0). The paper reports the same order for its stage and credits its control transistor MT, whose place the footer of ep_tspc_dffe takes here.
 
 The PDP is the power times the delay from the 50 % point of a rising CLK edge to the 50 % point of FOUT, the mean of the FOUT rise and fall delays over the counted periods (0.575 ns for MC = 0 and 0.614 ns for MC = 1 at tt). The energy per input period is the power over 200 MHz, 0.99 pJ for MC = 0 and 0.90 pJ for MC = 1 at tt.
 
@@ -59,7 +59,7 @@ The GDI/TSPC 2/3 divider paper (section 3 and Table 2) reports its stage in a 65
 | figure | this stage at tt | the paper's stage |
 |---|---|---|
 | process, supply | SKY130 thick oxide, 3.3 V | 65 nm CMOS, 0.8 V |
-| area | 225.2 um2 (slice of six cells) | 248 um2 |
+| area | 225.2 um2 (the slice's LEF) | 248 um2 |
 | toggle rate, divide by 3 / by 2 | 1.3252 / 1.1225 GHz | 4.5 GHz (range 0.2 to 4.5 GHz) |
 | power, divide by 3 / by 2 | 198.4 / 180.8 uW at 200 MHz | 16.9 / 13.6 uW at 2.4 GHz |
 | PDP, divide by 3 / by 2 | 114.0 / 110.9 fJ | 1.51 / 1.12 fJ |
