@@ -2,6 +2,7 @@
 # corners report and its digests
 
 package require sha256
+source [file join [file dirname [file normalize [info script]]] .. char setup.tcl]
 
 namespace eval corners {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -164,14 +165,8 @@ proc corners::check_report {text root folder} {
 
 # names of the spec rows that signoff/pending holds open
 proc corners::pending {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
     set names {}
-    foreach line [split $text \n] {
+    foreach line [split [char::slurp $path] \n] {
         if {[regexp {^[A-Za-z0-9_-]+:spec:([a-z0-9_]+)\s} $line -> name]} {
             lappend names $name
         }
