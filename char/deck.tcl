@@ -162,6 +162,23 @@ proc char::spice {value} {
     return [format %.6g $value]
 }
 
+# Power of an arc run: the supplies', and where the library counts every
+# source, each input's current at the rail on which its driver ends the
+# edge. A real driver draws a rising input's charge from its own supply
+# at VDD and sinks a falling one to ground, so an ideal source's return
+# of stored energy on the falling edge is not counted.
+proc char::input_power {drawn library job inputs vdd} {
+    if {[dict get $library energy] ne "all"} {
+        return $drawn
+    }
+    set power $drawn
+    foreach pin $inputs {
+        set level [expr {[dict exists $job to $pin] ? [dict get $job to $pin] : [dict get $job from $pin]}]
+        append power " - [spice [expr {$level * $vdd}]]*i(v$pin)"
+    }
+    return $power
+}
+
 # one deck that runs every job of a cell at one corner
 proc char::deck {cell corner jobs} {
     variable root
@@ -202,15 +219,8 @@ proc char::deck {cell corner jobs} {
     }
     lappend lines "xdut [dict get $pins ports] $cell"
 
-    # power drawn from the supplies, and from the inputs too where the
-    # library counts the energy of every source
-    set terms [list "v($power)*i(v$power)"]
-    if {[dict get $library energy] eq "all"} {
-        foreach pin $inputs {
-            lappend terms "v($pin)*i(v$pin)"
-        }
-    }
-    set drawn "-([join $terms { + }])"
+    # power drawn from the supplies
+    set drawn "-(v($power)*i(v$power))"
     set all "-([join [concat [list v($power)*i(v$power)] [lmap pin $inputs {string cat v($pin)*i(v$pin)}]] { + }])"
 
     lappend lines .control
@@ -267,7 +277,7 @@ proc char::deck {cell corner jobs} {
             }
             lappend lines "meas tran d$number trig v($pin) val=[spice $middle] $in_edge=1 targ v($output) val=[spice $middle] $out_edge=1"
             lappend lines "meas tran s$number trig v($output) val=[spice $first] $out_edge=1 targ v($output) val=[spice $second] $out_edge=1"
-            lappend lines "let p$number = $drawn"
+            lappend lines "let p$number = [input_power $drawn $library $job $inputs $vdd]"
             lappend lines "meas tran e$number integ p$number from=0 to=[spice $stop]n"
             lappend lines "meas tran f$number find v($output) at=[spice [expr {$stop - $step}]]n"
         } else {
