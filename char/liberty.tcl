@@ -5,6 +5,18 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here setup.tcl]
 source [file join $here hold.tcl]
 
+# A constraint or pulse width rounded up to a number of decimals. A
+# smaller figure is the failing side of every check, so rounding to the
+# nearest could state a value that the cell does not meet. A figure
+# within a millionth of a step above a round value keeps it.
+proc char::rounded_up {value decimals} {
+    if {![string is double -strict $value]} {
+        error "'$value' is not a number"
+    }
+    set scale [expr {10.0 ** $decimals}]
+    return [format %.${decimals}f [expr {ceil($value * $scale - 1e-6) / $scale}]]
+}
+
 # number as written in Liberty
 proc char::number {value} {
     if {![string is double -strict $value]} {
@@ -195,7 +207,7 @@ proc char::cell_group {results lef} {
             lappend lines "${pad}    clock : true;"
             foreach {level name} {high min_pulse_width_high low min_pulse_width_low} {
                 if {[dict exists $results pulses $level]} {
-                    lappend lines "${pad}    $name : [number [format %.3f [dict get $results pulses $level]]];"
+                    lappend lines "${pad}    $name : [number [rounded_up [dict get $results pulses $level] 3]];"
                 }
             }
             if {[dict exists $results holds]} {
@@ -230,7 +242,7 @@ proc char::cell_group {results lef} {
             lappend lines "${pad}        timing_type : [dict get $constraint type];"
             foreach name {rise_constraint fall_constraint} {
                 if {[dict exists $constraint $name]} {
-                    set rows [lmap row [dict get $constraint $name] {lmap value $row {format %.4f $value}}]
+                    set rows [lmap row [dict get $constraint $name] {lmap value $row {rounded_up $value 4}}]
                     lappend lines [table $name constraint_template $slews $slews $rows [expr {[string length $pad] + 8}]]
                 }
             }
