@@ -172,6 +172,13 @@ test char_energy_supplies_rise {format %.6e [char::internal_energy supplies 2.0e
 test char_energy_supplies_fall {format %.6e [char::internal_energy supplies 2.0e-12 0.1e-12 3.3 10e-15 fall {2e-15 1e-15}]} 1.900000e-12
 test_error char_energy_unknown {char::internal_energy inputs 2.0e-12 0.1e-12 3.3 10e-15 rise {}} "unknown energy mode 'inputs'"
 
+puts "constraints rounded toward the passing side"
+test char_rounded_up_past {char::rounded_up 0.4973958 3} 0.498
+test char_rounded_up_round {char::rounded_up 0.497 3} 0.497
+test char_rounded_up_just_past {char::rounded_up 0.49700001 3} 0.498
+test char_rounded_up_negative {char::rounded_up -0.03714 4} -0.0371
+test_error char_rounded_up_garbled {char::rounded_up 0.49x 3} "'0.49x' is not a number"
+
 puts "Liberty writer"
 set slews [dict get [char::library ep_weave_gdi] slews]
 set loads [lmap share $char::load_shares {expr {$share * 0.02}}]
