@@ -44,14 +44,14 @@ module ep_tspc_dff (
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.497) begin
+        if ($realtime - CLK_fall_at < 0.498) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
         CLK_rise_at = $realtime;
     end
     always @(negedge CLK) begin
-        if ($realtime - CLK_rise_at < 0.192) begin
+        if ($realtime - CLK_rise_at < 0.193) begin
             $display("%m: $width(posedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -74,7 +74,7 @@ module ep_tspc_dff (
         (posedge CLK => (Q_N -: D)) = (0.439, 0.296);
         $setuphold(posedge CLK, posedge D, 0.066, 0.060, notifier);
         $setuphold(posedge CLK, negedge D, 0.186, -0.115, notifier);
-        $width(posedge CLK, 0.192, 0, notifier);
-        $width(negedge CLK, 0.497, 0, notifier);
+        $width(posedge CLK, 0.193, 0, notifier);
+        $width(negedge CLK, 0.498, 0, notifier);
     endspecify
 endmodule

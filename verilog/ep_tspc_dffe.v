@@ -52,7 +52,7 @@ module ep_tspc_dffe (
             $display("%m: $setuphold(posedge CLK, negedge E) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.483) begin
+        if ($realtime - CLK_fall_at < 0.484) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -98,6 +98,6 @@ module ep_tspc_dffe (
         $hold(negedge CLK, posedge E, 0.000, notifier);
         $setuphold(posedge CLK, negedge E, 0.022, 0.115, notifier);
         $width(posedge CLK, 0.212, 0, notifier);
-        $width(negedge CLK, 0.483, 0, notifier);
+        $width(negedge CLK, 0.484, 0, notifier);
     endspecify
 endmodule
