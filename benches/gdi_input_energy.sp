@@ -24,11 +24,19 @@ meas tran yhigh find v(y) at=11.9n
 meas tran evdd integ pvdd from=1.9n to=11.9n
 meas tran eb integ pb from=1.9n to=11.9n
 meas tran ea integ pa from=1.9n to=11.9n
+
+* measure A's delivered charge
+* A real driver draws it from its own supply at VDD, which is how the
+* library counts a rising input.
+let ia = -i(va)
+meas tran qa integ ia from=1.9n to=11.9n
+
 let load_charge_fc = 10 * (yhigh - ylow)
 let source_energy_fj = load_charge_fc * 3.3
 let vdd_energy_fj = evdd * 1e15
 let b_energy_fj = eb * 1e15
 let a_energy_fj = ea * 1e15
-print ylow yhigh vdd_energy_fj b_energy_fj a_energy_fj load_charge_fc source_energy_fj
+let a_charge_fc = qa * 1e15
+print ylow yhigh vdd_energy_fj b_energy_fj a_energy_fj a_charge_fc load_charge_fc source_energy_fj
 .endc
 .end
