@@ -297,19 +297,21 @@ names the part that is built now, or the open item that stands for the rest.
        (about 27 fJ from the 3.3 V supply by the second reading's
        estimate), which flatters GDI against static CMOS.
      - Medium
-     - For GDI cells the characteriser adds the energy drawn from VDD and
-       from each input source, and subtracts only leakage and what the power
-       tool itself adds for the load and the switching input pins.
-     - The characteriser counts the energy of VDD and every input source
-       for the GDI cells (doc/liberty.md), and the power test in
-       tests/test_char_hand.tcl compares each GDI arc at one grid point with
-       C VDD dV and the A arc of ep_gdi_and2 with this study. The block's
-       power, ``plan:spec:energy``, is not built. ``make study-gdi-energy``
-       simulates the extracted ep_gdi_and2 at tt in this set-up. Y rises from
-       0.87 V to 2.24 V, the source on B delivers 41.6 fJ, the cell's VDD
-       supply delivers -6.3 fJ and the source on A delivers 9.7 fJ into the
-       gate. The charge on 10 fF times 3.3 V gives 45.1 fJ, 8 % above the
-       simulated energy on B.
+     - For GDI cells the characteriser counts VDD and each input's charge at
+       the rail on which its driver ends the edge, and subtracts only
+       leakage and what the power tool itself adds for the load and the
+       switching input pins.
+     - doc/liberty.md, Energy. tests/test_gdi_drivers.tcl compares one point
+       of each GDI arc, driven by inverters, with the Liberty energy plus
+       the power tool's terms, and tests/test_char_hand.tcl compares each
+       GDI arc at one grid point with a hand sum of the charge delivered at
+       VDD and the A arc of ep_gdi_and2 with this study. ``make
+       study-gdi-energy`` simulates the extracted ep_gdi_and2 at tt in this
+       set-up. Y rises from 0.87 V to 2.24 V, the source on B delivers
+       41.6 fJ, the cell's VDD supply delivers -6.3 fJ and the source on A
+       delivers 6.87 fC into the gate, 22.7 fJ at VDD from a real driver.
+       The routed block's power from OpenSTA is not compared with these
+       figures yet.
 
 Review after the first cells: netlists that the project did not write
 -----------------------------------------------------------------------
@@ -545,3 +547,58 @@ Review of the characterisation plan
        1.43 V against 0.62 V simulated) is a listed miss. The limit holds
        the 2/3 stage to 12.0 MHz and above at sf and 100 C
        (``plan:case:stage_lowest_frequency``).
+
+Review of the constraint checks and the GDI energy
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan or design
+     - Covered by
+   * - Finding 32, a 30 % short constraint near zero
+     - The D hold (fall) of ep_tspc_dffe is -0.4 ps at the first grid
+       point. 30 % of it lies inside a search step, and 0.7 times a
+       negative figure moves to the safe side, so a check that shortens by
+       30 % cannot tell a right figure from a wrong one.
+     - Low
+     - Each constraint is shortened by the larger of 30 % of its magnitude
+       and three search steps, toward the failing side, at the first grid
+       point at least 20 ps from zero. signoff does not simulate the
+       constraints of ep_tspc_dffe, which runs its logic on its own
+       vectors, or any pulse width, so the project's test judges them.
+     - Tests ``seq_hand_dffe_d_setup_rise`` and ``_fall``,
+       ``seq_hand_dffe_d_hold_rise`` and ``_fall``,
+       ``seq_hand_dffe_e_setup_rise`` and ``_fall``,
+       ``seq_hand_dffe_e_hold_falling_rise``,
+       ``seq_hand_dffe_e_hold_fall``, ``seq_hand_dff_width_high`` and
+       ``_low``, ``seq_hand_dffe_width_high`` and ``_low`` and
+       ``seq_hand_latch_width_low`` in tests/test_seq_hand.tcl, with the
+       choice of point and shortening in ``seq_hand_point_past_limit``,
+       ``seq_hand_point_inside_limit``, ``seq_hand_shorten_share``,
+       ``seq_hand_shorten_steps`` and ``seq_hand_shorten_negative``. The
+       test found ``min_pulse_width_low`` of ep_tspc_dff stated below the
+       bisection's passing end, because the Liberty writer rounded to the
+       nearest picosecond. Constraints and pulse widths are now rounded up
+       (``char_rounded_up_past`` in tests/test_char.tcl).
+   * - Finding 33, GDI energy less than half of what the cell draws
+     - Each input of a GDI arc counted as its ideal source's exchange, so a
+       falling input handed back the energy that it stored on the rise. For
+       ep_gdi_and2 at tt (A switching, B = 1, 5 fF) a power tool reported
+       19.8 fJ a cycle from Liberty, while the cell and real drivers draw
+       about 45 fJ.
+     - High
+     - Each input counts its charge times the rail on which its driver ends
+       the edge, so a rising input counts at VDD and a falling one counts
+       nothing. Liberty still subtracts what a power tool adds for the load
+       and each switching pin.
+     - Tests ``drivers_and2_A`` to ``drivers_mux2_S`` in
+       tests/test_gdi_drivers.tcl, one point of each GDI arc with inverter
+       drivers within 10 %, and ``drivers_planted_ideal_exchange``, which
+       characterises ep_gdi_and2 in a copy with the old rule and must see
+       the comparison fail. The energy comparisons with hand figures in
+       tests/test_char_hand.tcl count the inputs in the same way.

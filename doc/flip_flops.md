@@ -36,7 +36,7 @@ ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt
 
 ## Liberty figures
 
-The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. The CLK energy is that of a CLK edge that changes no output, at the same slew, with E = 1 for ep_tspc_dffe. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
+The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. The least CLK phases are from `make liberty` at commit 0721db9, which writes constraints and pulse widths rounded up to the next 0.1 ps and 1 ps, toward the side on which the cell passes. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. The CLK energy is that of a CLK edge that changes no output, at the same slew, with E = 1 for ep_tspc_dffe. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
 
 | figure | ep_tspc_dff tt | ep_tspc_dff ss | ep_tspc_dffe tt | ep_tspc_dffe ss | dfxtp_1 tt | dfxtp_1 ss |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from the committed Liberty, which `tclsh char/characteris
 | CLK to Q_N (ps) | 431 / 275 | 604 / 381 | 460 / 286 | 648 / 398 | | |
 | setup of D (ps) | 66 / 186 | 81 / 238 | 32 / 142 | 36 / 183 | | |
 | hold of D (ps) | 60 / -115 | 84 / -153 | 41 / 8 | 55 / -4 | | |
-| least CLK high / low (ns) | 0.192 / 0.497 | 0.320 / 0.528 | 0.212 / 0.483 | 0.354 / 0.510 | | |
+| least CLK high / low (ns) | 0.193 / 0.498 | 0.320 / 0.528 | 0.212 / 0.484 | 0.355 / 0.511 | | |
 | capacitance of CLK / D (fF) | 9.19 / 4.62 | 9.04 / 4.56 | 9.92 / 4.91 | 9.74 / 4.82 | | |
 | CLK energy, rise / fall, holding 0 (fJ) | 44.0 / 108.6 | 36.8 / 89.5 | 55.0 / 110.2 | 48.0 / 90.6 | | |
 | CLK energy, rise / fall, holding 1 with D = 1 (fJ) | -31.0 / 30.0 | -25.4 / 24.8 | -51.3 / 50.7 | -41.4 / 41.4 | | |

@@ -7,7 +7,7 @@ The library has two Liberty files at each corner, because the GDI cells need sle
 | library | cells | slew thresholds | energy counted from | files |
 |---|---|---|---|---|
 | ep_weave | ep_tspc_dff, ep_tspc_dffe, ep_tspc_latch, ep_fill_1, ep_fill_2, ep_fill_4 | 20 and 80 % of VDD | the supply | `lib/ep_weave__tt.lib`, `lib/ep_weave__ss.lib`, `lib/corners/ep_weave__{ff,sf,fs}.lib` |
-| ep_weave_gdi | ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2 | 45 and 60 % of VDD | the supply and every input source | `lib/ep_weave_gdi__tt.lib`, `lib/ep_weave_gdi__ss.lib`, `lib/corners/ep_weave_gdi__{ff,sf,fs}.lib` |
+| ep_weave_gdi | ep_gdi_and2, ep_gdi_mux2a, ep_gdi_mux2 | 45 and 60 % of VDD | the supply and each input at the rail its driver ends on | `lib/ep_weave_gdi__tt.lib`, `lib/ep_weave_gdi__ss.lib`, `lib/corners/ep_weave_gdi__{ff,sf,fs}.lib` |
 
 Both libraries measure delays at 50 % of VDD on input and output. The corners are those of the specification. CI characterises tt and ss on every run. `make corners` characterises ff, sf and fs into `lib/corners/`, and `doc/corners.md` records the digest of each of those files, of the netlists they came from and of the characteriser's sources, which CI compares with its own.
 
@@ -87,11 +87,28 @@ Leakage is the power that every source delivers at the DC operating point of eac
 
 ## Energy
 
-A GDI cell draws its output charge through its diffusion inputs rather than its VDD pin. With B = 1 and A rising, ep_gdi_and2 charges Y from the driver of B while its own supply current is near zero. The energy of a transition in ep_weave_gdi is therefore the energy delivered by VDD and every input source over the run, less the leakage over the run, less what a power tool adds by itself, which is half C V^2 for the load and half C V^2 for the capacitance of each input pin that switches. The result is often negative, because a reduced-swing output swings less than the full VDD that the power tool charges it with. The sum of the cell's energy and the power tool's terms is the energy that the cell really draws.
+A GDI cell draws its output charge through its diffusion inputs rather than its VDD pin. With B = 1 and A rising, ep_gdi_and2 charges Y from the driver of B while its own supply current is near zero. The energy of a transition in ep_weave_gdi is therefore counted where a real driver of each input takes it from a supply. The VDD pin counts in full. Each input counts its charge times the rail on which its driver sits at the end of the edge, so a rising or held-high input counts its charge at VDD, and a falling or held-low input counts nothing, because its driver sinks the charge to ground. An ideal source would take back on a falling edge the energy that it stored on the rising one, and that exchange is never counted. From the sum the library subtracts the leakage over the run and what a power tool adds by itself, which is half C V^2 for the load and half C V^2 for each input pin that switches, at the pin's stated capacitance.
 
-The static library ep_weave counts the supply alone, less leakage and less C V^2 of the load on a rising output, which is the sign-off's own definition.
+In a power tool this works out as follows. For each transition the tool adds the Liberty energy of the cell, half C V^2 of the load and half C V^2 of each switching input. That sum is what the cell and the drivers of its inputs draw from their supplies, less the drivers' own internal energy, which the tool takes from the drivers' Liberty. The Liberty figure alone is often negative, because a reduced-swing output swings less than the full VDD with which the power tool charges it, and the pins' stated capacitance is the greatest of any input state. Keep the negative entries as they are.
 
-The sign-off compares energy from the supplies only, which cannot describe a GDI cell, so the configuration puts energy under `[models] differs` with that reason, and signoff prints energy as not compared for every cell. The check of energy is the project's power test, described under Second opinions.
+tests/test_gdi_drivers.tcl checks this for one point of every GDI arc at tt. Each input of the cell is driven by a thick-oxide inverter (N 0.42 um, P 0.84 um, L 2 um) from a supply of its own, with 0.1 ns ramps at the inverters' inputs and 5 fF on Y, for one cycle of the switching input (rise at 1 ns, fall at 11 ns, 10 ns to settle after each). The drivers' own energy comes from a separate run of the same inverters loaded by capacitors of the pins' stated capacitance, as the supply energy less C V^2 of that capacitor. The weak inverter puts each pin's 45 to 60 % transition inside the table's index, and the Liberty entries are read at the measured transitions of both edges. Liberty states the greatest energy of the side states, so it is compared with the greatest drawn. The bound is 10 %. A run of the test at commit d14a3a4 gave:
+
+| cell | arc | drawn by the cell and its drivers, less the drivers' own (fJ) | power tool: Liberty plus its terms (fJ) | difference |
+|---|---|---|---|---|
+| ep_gdi_and2 | A to Y | 49.2 | 45.0 | -8.4 % |
+| ep_gdi_and2 | B to Y | 69.0 | 69.7 | +0.9 % |
+| ep_gdi_mux2a | A0 to Y | 122.9 | 122.1 | -0.6 % |
+| ep_gdi_mux2a | A1 to Y | 121.7 | 119.8 | -1.5 % |
+| ep_gdi_mux2a | S and S_N to Y | 174.3 | 184.7 | +6.0 % |
+| ep_gdi_mux2 | A0 to Y | 73.9 | 73.1 | -1.1 % |
+| ep_gdi_mux2 | A1 to Y | 68.7 | 70.7 | +2.8 % |
+| ep_gdi_mux2 | S to Y | 135.1 | 136.3 | +0.9 % |
+
+The side states of an S arc differ widely. In ep_gdi_mux2 a cycle of S draws 43.2 fJ with A0 = 0 and A1 = 1 and 135.1 fJ with A0 = 1 and A1 = 0, and a power tool charges the greater for both. Counting each input as its ideal source's exchange instead gives a power tool 19.8 fJ for the A arc of ep_gdi_and2, 0.40 of what the cell and its drivers draw. The test characterises ep_gdi_and2 again in a copy of the characteriser with that rule planted and must see the comparison fail.
+
+The static library ep_weave counts the supply alone, less leakage and less C V^2 of the load on a rising output, which is the sign-off's own definition. Its cells' inputs are gates, whose charge a power tool accounts as the driver's load.
+
+The sign-off compares energy from the supplies only, which cannot describe a GDI cell, so the configuration puts energy under `[models] differs` with that reason, and signoff prints energy as not compared for every cell. The check of energy is the project's power tests, this one and those described under Second opinions.
 
 ## Flip-flops and latch
 
@@ -119,7 +136,9 @@ Pin CLK carries its own `internal_power` for edges that change no output, one gr
 
 The leakage of a sequential cell is taken in each state with CLK low and high. A stored state has no operating point of its own, so each state's operating point starts from the node voltages at the end of a run that stores it. Pin capacitance is the greatest charge over swing of any input edge in the runs at the least slew and load. Energy is that of the supply, less leakage and less C V^2 of every output load that rises, Q and Q_N alike.
 
-signoff's arcs check simulates the setup and hold items at one grid point of each table, with its own definition of a disturbed cell. It does not simulate hold_falling of E, since its own input sequences never move E there, or the pulse widths. The project's checks of these are the pass-rule and bisection tests in tests/test_seq.tcl and the sweep of the latch in tests/test_seq_hand.tcl. signoff's logic check walks E of ep_tspc_dffe while CLK is high, which the cell forbids, so those items stand in signoff/pending with that reason.
+signoff's logic check runs ep_tspc_dffe on a sequence of its own (`vectors` in signoff/ep_weave.toml), because its own walk would move E while CLK is high, which the cell forbids. The sequence reaches every state of Q, D and E, moves D in both CLK phases and moves E, both ways, only while CLK is low. With that sequence signoff does not simulate the cell's constraints, and it simulates the pulse widths of no cell. It still simulates the setup and hold items of ep_tspc_dff and ep_tspc_latch at one grid point of each table, with its own definition of a disturbed cell. The project's checks of the rest are in tests/test_seq_hand.tcl, described under Second opinions, beside the pass-rule and bisection tests in tests/test_seq.tcl.
+
+Constraints and pulse widths are written rounded up, to 0.1 ps and 1 ps, because a smaller figure is the failing side of every check and a figure rounded to the nearest step could lie below the bisection's passing end.
 
 ## Verilog models
 
@@ -129,33 +148,36 @@ The sequential models take their setup, hold and pulse-width checks from the mid
 
 ## Second opinions
 
-tests/test_char_hand.tcl reads `lib/ep_weave_gdi__tt.lib` and compares figures with hand calculations. The device currents, thresholds and operating points that it uses were read once from ngspice with the decks in tests/cases/char_hand/, and are stated in the test.
+tests/test_char_hand.tcl reads `lib/ep_weave_gdi__tt.lib` and compares figures with hand calculations. The device currents, thresholds, operating points and wiring capacitors that it uses were read once from ngspice with the decks in tests/cases/char_hand/, and are stated in the test.
 
 | figure | hand calculation | hand | Liberty | tolerance |
 |---|---|---|---|---|
 | ep_gdi_and2 B to Y fall, 0.025 ns, 20 fF | the saturated NMOS, its gate at VDD, discharges Y (load, wiring, junctions and overlaps) from its DC level of 2.665 V to VDD/2 | 105.6 ps | 105.8 ps | 25 % |
 | ep_gdi_and2 pin A | gate capacitance from the model's oxide thickness, overlaps, wiring and the Miller share of the gate-drain overlap in the state of the figure | 3.33 fF | 3.17 fF | 20 % |
-| ep_gdi_and2 A to Y rise energy, 0.025 ns, 10 fF | C VDD dV of the load and Y's own capacitance | 45.5 fJ | 42.9 fJ drawn | 25 % |
-| the same arc | the study of GDI input energy (`make study-gdi-energy`), whose sources deliver 41.6 fJ on B, 9.7 fJ on A and -6.3 fJ from VDD over 10 ns | 45.0 fJ | 42.9 fJ drawn | 10 % |
+| ep_gdi_and2 A to Y rise energy, 0.025 ns, 10 fF | charge delivered at VDD, which is C VDD dV of the load and of Y's capacitance to nodes at 0, and C VDD^2 of A's capacitance to nodes at 0 | 51.6 fJ | 55.8 fJ drawn | 25 % |
+| the same arc | the study of GDI input energy (`make study-gdi-energy`), whose sources deliver 41.6 fJ on B and -6.3 fJ from VDD over 10 ns, with A's 6.87 fC counted at VDD | 57.9 fJ | 55.8 fJ drawn | 10 % |
+| ep_gdi_and2 A to Y fall energy, 0.025 ns, 10 fF | charge delivered at VDD into the coupling to Y and A, into Y's p-type drain and, at most, into the depletion layer of the PMOS | 7.1 to 25.0 fJ | 10.2 fJ drawn | bounds |
 
-The power test rebuilds the energy drawn from all sources for every arc of the three GDI cells at 0.025 ns and 10 fF, by adding the power tool's terms back to the Liberty energy. A rise fed from an input that does not switch is compared with C VDD dV. A rise fed through the switching diffusion input costs less, because that input delivers Y's charge while its ramp is still below VDD, so its hand figure is a ramp charging C through the resistance of the pass path. A fall returns Y's charge to VSS or to the falling input, and its drawn energy must lie between the load's energy returned into a falling input and the charge of the rising pins at VDD. Every rise lies above every fall's upper bound, so swapped edges fail. The run of the test in `make test` names each figure.
+The power test rebuilds the energy drawn from all sources for every arc of the three GDI cells at 0.025 ns and 10 fF, by adding the power tool's terms back to the Liberty energy. The library counts each input at the rail on which its driver ends the edge. The drawn energy is therefore VDD times the net charge delivered by VDD, by every input that ends the edge at VDD and, on a rise, by the input that charges Y. The hand model takes every capacitor of the cell (the load, the wiring of the extracted netlist, the gate overlaps and the diffusion junctions). It counts the charge that these sources put on their side of each capacitor that joins them to a node at 0. A rise therefore costs C VDD dV of the load and of Y's capacitance to nodes at 0, whichever input delivers it. It also costs C VDD^2 of a rising input's capacitance to nodes at 0. Y's p-type drain and its coupling to VDD or to an input at VDD cost nothing, because VDD or that input takes the charge back. A channel that fills under a gate at the other rail adds its inversion charge, and one that empties between an input at VDD and a node at 0 adds half of it. A rise must lie within 25 % of its hand figure. A falling input costs nothing, because its driver sinks the charge to ground. A fall therefore draws only what VDD and the inputs at VDD put into their coupling to Y and to the falling inputs, into Y's p-type drain and into a rising input's pin. The lower bound of a fall counts these alone, with Y's highest end level and the least junction capacitance. The upper bound takes Y's lowest end level and the greatest junction capacitance. It adds the inversion charge of every channel that passes charge between the two groups, and Cox VDD for each PMOS whose well supplies a depletion layer. Every arc's fall draws less than half of its rise, and every upper bound lies below the rise of its arc. The test also shows for each arc that the swapped edges fail. The run of the test in `make test` names each figure.
+
+tests/test_seq_hand.tcl checks the constraints of ep_tspc_dffe and the CLK pulse widths of the sequential cells in decks of its own in tests/cases/seq_hand/, which build their sources without the characteriser's run builder. For each of the eight constraint tables of ep_tspc_dffe, the test takes the first entry, row by row, that lies at least 20 ps from zero and simulates that point three times, at a relaxed value of 2 ns, at the stated value and at a shortened value. The shortened value is the stated one less 30 % of its magnitude or three steps of the bisection's resolution, whichever is more, so a negative figure moves further from zero. A point holds when the stated run passes and the shortened run fails by the characteriser's pass rule, with the delay of the relaxed run as the bound. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of ep_tspc_dff and ep_tspc_dffe and `min_pulse_width_low` of ep_tspc_latch are run in the same way, with a relaxed width of 4 ns, at the three constraint slews and both stored values. Every stated run must pass and at least one shortened run must fail, and the test names the runs that fail. The latch states no high width, because it only holds while CLK is high. The runs of each cell share one ngspice process, and the test prints each point with its values, verdicts and delays.
 
 ## Figures at 0.1 ns and 5 fF
 
-The figures below are table entries of `lib/ep_weave_gdi__tt.lib` and `lib/ep_weave_gdi__ss.lib` at input transition 0.1 ns and load 5 fF, from `make liberty` at commit c2f2d7c. The CI run of the same code rebuilt identical files (signoff's rebuilt items). Transitions are between 45 and 60 % of VDD. Energy is the library's definition above, so it is negative where the cell draws less than the power tool charges for the load and the switching inputs. The kit rows give the delays of the kit's thick-oxide library sky130_fd_sc_hvl at the same point (tt_025C_3v30 and ss_100C_3v00). That library is not installed on this machine, so its figures were not read from its files here.
+The figures below are table entries of `lib/ep_weave_gdi__tt.lib` and `lib/ep_weave_gdi__ss.lib` at input transition 0.1 ns and load 5 fF. Delays, transitions and pin capacitances are from `make liberty` at commit c2f2d7c, whose CI run rebuilt identical files (signoff's rebuilt items). The energies are from `make liberty` at commit d14a3a4, which changed no other entry of these files. Transitions are between 45 and 60 % of VDD. Energy is the library's definition above, so it is negative where the cell draws less than the power tool charges for the load and the switching inputs. The kit rows give the delays of the kit's thick-oxide library sky130_fd_sc_hvl at the same point (tt_025C_3v30 and ss_100C_3v00). That library is not installed on this machine, so its figures were not read from its files here.
 
 At tt, 3.3 V, 25 C:
 
 | cell | arc | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) | input pin capacitance (fF) |
 |---|---|---|---|---|---|
-| ep_gdi_and2 | A to Y | 295 / 433 | 177 / 334 | -22.1 / -46.7 | 3.17 |
-| ep_gdi_and2 | B to Y | 51 / 92 | 228 / 46 | -38.5 / -53.0 | 3.94 |
-| ep_gdi_mux2a | A0 to Y | 49 / 64 | 133 / 73 | -29.0 / -85.9 | 7.03 |
-| ep_gdi_mux2a | A1 to Y | 49 / 64 | 133 / 73 | -31.4 / -82.7 | 6.88 |
-| ep_gdi_mux2a | S to Y | 191 / 86 | 47 / 30 | 15.8 / -51.1 | 5.17 (S_N 4.68) |
-| ep_gdi_mux2 | A0 to Y | 177 / 213 | 64 / 355 | -0.8 / -70.2 | 3.69 |
-| ep_gdi_mux2 | A1 to Y | 51 / 92 | 228 / 46 | -38.6 / -51.1 | 3.90 |
-| ep_gdi_mux2 | S to Y | 294 / 432 | 177 / 333 | 28.8 / -25.8 | 4.30 |
+| ep_gdi_and2 | A to Y | 295 / 433 | 177 / 334 | -9.7 / -34.2 | 3.17 |
+| ep_gdi_and2 | B to Y | 51 / 92 | 228 / 46 | 0.5 / -28.2 | 3.94 |
+| ep_gdi_mux2a | A0 to Y | 49 / 64 | 133 / 73 | 23.7 / -32.6 | 7.03 |
+| ep_gdi_mux2a | A1 to Y | 49 / 64 | 133 / 73 | 20.6 / -30.1 | 6.88 |
+| ep_gdi_mux2a | S to Y | 191 / 86 | 47 / 30 | 53.4 / -13.1 | 5.17 (S_N 4.68) |
+| ep_gdi_mux2 | A0 to Y | 177 / 213 | 64 / 355 | 15.4 / -36.9 | 3.69 |
+| ep_gdi_mux2 | A1 to Y | 51 / 92 | 228 / 46 | 0.2 / -26.5 | 3.90 |
+| ep_gdi_mux2 | S to Y | 294 / 432 | 177 / 333 | 49.1 / -3.1 | 4.30 |
 | sky130_fd_sc_hvl__and2_1 | A to X | 226 / 287 |  |  |  |
 | sky130_fd_sc_hvl__mux2_1 | S to X | 252 / 549 |  |  |  |
 
@@ -163,14 +185,14 @@ At ss, 3.0 V, 100 C:
 
 | cell | arc | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) | input pin capacitance (fF) |
 |---|---|---|---|---|---|
-| ep_gdi_and2 | A to Y | 334 / 542 | 410 / 522 | -16.2 / -37.5 | 2.96 |
-| ep_gdi_and2 | B to Y | 96 / 140 | 457 / 45 | -31.3 / -42.8 | 4.12 |
-| ep_gdi_mux2a | A0 to Y | 85 / 103 | 146 / 73 | -21.8 / -68.6 | 7.14 |
-| ep_gdi_mux2a | A1 to Y | 84 / 103 | 146 / 73 | -23.8 / -66.0 | 6.98 |
-| ep_gdi_mux2a | S to Y | 225 / 128 | 57 / 35 | 3.5 / -45.2 | 5.09 (S_N 4.60) |
-| ep_gdi_mux2 | A0 to Y | 283 / 326 | 64 / 529 | 10.8 / -59.1 | 4.44 |
-| ep_gdi_mux2 | A1 to Y | 96 / 141 | 458 / 45 | -31.4 / -41.2 | 4.08 |
-| ep_gdi_mux2 | S to Y | 334 / 540 | 410 / 520 | 20.3 / -24.3 | 4.22 |
+| ep_gdi_and2 | A to Y | 334 / 542 | 410 / 522 | -5.9 / -27.2 | 2.96 |
+| ep_gdi_and2 | B to Y | 96 / 140 | 457 / 45 | -0.4 / -24.0 | 4.12 |
+| ep_gdi_mux2a | A0 to Y | 85 / 103 | 146 / 73 | 19.8 / -27.2 | 7.14 |
+| ep_gdi_mux2a | A1 to Y | 84 / 103 | 146 / 73 | 17.2 / -25.1 | 6.98 |
+| ep_gdi_mux2a | S to Y | 225 / 128 | 57 / 35 | 34.2 / -14.3 | 5.09 (S_N 4.60) |
+| ep_gdi_mux2 | A0 to Y | 283 / 326 | 64 / 529 | 23.4 / -33.3 | 4.44 |
+| ep_gdi_mux2 | A1 to Y | 96 / 141 | 458 / 45 | -0.7 / -22.5 | 4.08 |
+| ep_gdi_mux2 | S to Y | 334 / 540 | 410 / 520 | 36.5 / -6.4 | 4.22 |
 | sky130_fd_sc_hvl__and2_1 | A to X | 394 / 485 |  |  |  |
 | sky130_fd_sc_hvl__mux2_1 | S to X | 447 / 1026 |  |  |  |
 
@@ -184,13 +206,14 @@ If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures
 |---|---|
 | signoff liberty | OpenSTA and Yosys read both files at tt and ss without warning, and pins, area, conditions and arcs agree with the other views |
 | signoff arcs | delays and transitions at sampled grid points within 5 % or 2 ps of a fresh ngspice run, pin capacitance and leakage within a factor of 1.35 |
-| signoff arcs, sequential cells | each setup and hold at one grid point: the cell works at the stated value and is disturbed when it is shortened |
-| signoff logic | the generated models against the transistors at tt and ss |
+| signoff arcs, sequential cells | each setup and hold of ep_tspc_dff and ep_tspc_latch at one grid point: the cell works at the stated value and is disturbed when it is shortened |
+| signoff logic | the generated models against the transistors at tt and ss, ep_tspc_dffe on its own vector sequence |
 | signoff rebuilt | the committed Liberty and models equal the ones just built |
 | tests/test_char.tcl | deck, measurement reading, worst side state, Liberty writer and reader, Verilog generator, slew thresholds |
 | tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 against hand calculations, and the power test of the GDI cells |
 | tests/test_seq.tcl | the pass rule of a constraint, the bisection, waveform reading and the runs' sources |
-| tests/test_seq_hand.tcl | CLK to Q of ep_tspc_dff against a deck derived from the capture bench, and the latch's setup against a sweep |
+| tests/test_seq_hand.tcl | CLK to Q of ep_tspc_dff against a deck derived from the capture bench, the latch's setup against a sweep, one point of each constraint of ep_tspc_dffe and each CLK pulse width of the sequential cells at its stated and shortened value |
+| tests/test_gdi_drivers.tcl | the energy of every GDI arc plus a power tool's terms against the cell driven by inverters, and the same comparison caught with the ideal sources' exchange planted in a copy |
 | tests/test_seq_power.tcl | the energy of the three sequential cells against a second simulation and a hand sum of C V^2 |
 | tests/test_verilog_seq.tcl | the sequential models in Icarus Verilog: capture, violations, the E rule and the dynamic hold |
 | tests/test_hold.tcl, tests/test_hold_hand.tcl | the dynamic hold report and reader, and hand figures of the nodes that lose the state |
