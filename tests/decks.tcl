@@ -20,3 +20,15 @@ proc deck_wave {path} {
     }
     return $wave
 }
+
+# Waveform of Q from pairs of ns and volts. Times are divided rather
+# than multiplied, so that 3 ns is the same double as 3e-9.
+proc deck_trace {points} {
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times [expr {$time / 1e9}]
+        lappend values $value
+    }
+    return [dict create time $times v(q) $values]
+}

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] harness.tcl]
 foreach part {setup logic deck results wave sequential} {
     source [file join $::harness_root char $part.tcl]
 }
+source [file join $::harness_root tests decks.tcl]
 
 set cases [file join $::harness_root tests cases seq]
 
@@ -16,24 +17,12 @@ proc test_match {name script pattern} {
     harness_result $name [string match $pattern $got] "got {$got}, expected a match of {$pattern}"
 }
 
-# Waveform of Q from pairs of ns and volts. Times are divided rather
-# than multiplied, so that 3 ns is the same double as 3e-9.
-proc trace {points} {
-    set times {}
-    set values {}
-    foreach {time value} $points {
-        lappend times [expr {$time / 1e9}]
-        lappend values $value
-    }
-    return [dict create time $times v(q) $values]
-}
-
 # Q moving through the middle at a time in ns, with a 0.2 ns ramp
 proc rise_through {middle} {
-    trace [list 0 0 [expr {$middle - 0.1}] 0 [expr {$middle + 0.1}] 3.3 13 3.3]
+    deck_trace [list 0 0 [expr {$middle - 0.1}] 0 [expr {$middle + 0.1}] 3.3 13 3.3]
 }
 proc fall_through {middle} {
-    trace [list 0 3.3 [expr {$middle - 0.1}] 3.3 [expr {$middle + 0.1}] 0 13 0]
+    deck_trace [list 0 3.3 [expr {$middle - 0.1}] 3.3 [expr {$middle + 0.1}] 0 13 0]
 }
 
 # pass rule of a rising Q at a CLK edge at 9 ns, keys replaced by arguments
@@ -99,13 +88,13 @@ proc run_bisect {brackets limits resolution steps {evaluator threshold_verdicts}
 puts "pass rule of a constraint point"
 test seq_judge_rise {outcome [rise_through 9.2] [rule]} {pass 200.0}
 test seq_judge_fall {outcome [fall_through 9.2] [rule old 1 new 0]} {pass 200.0}
-test_match seq_judge_stalls_at_middle {outcome [trace {0 0 9.1 0 9.3 1.65 13 1.65}] [rule]} \
+test_match seq_judge_stalls_at_middle {outcome [deck_trace {0 0 9.1 0 9.3 1.65 13 1.65}] [rule]} \
     "fail {1.650 V at the end of the phase, not within 10 % of 3.3 V}"
-test_match seq_judge_stalls_below_middle {outcome [trace {0 0 9.1 0 9.3 1.6 13 1.6}] [rule]} \
+test_match seq_judge_stalls_below_middle {outcome [deck_trace {0 0 9.1 0 9.3 1.6 13 1.6}] [rule]} \
     "fail {no last crossing of the middle towards the new value}"
-test_match seq_judge_unsettled {outcome [trace {0 0 9.1 0 12.9 2.8 13 2.8}] [rule]} \
+test_match seq_judge_unsettled {outcome [deck_trace {0 0 9.1 0 12.9 2.8 13 2.8}] [rule]} \
     "fail {2.800 V at the end of the phase*}"
-test seq_judge_settled_inside_band {lindex [outcome [trace {0 0 9.1 0 9.3 3.0 13 3.0}] [rule]] 0} pass
+test seq_judge_settled_inside_band {lindex [outcome [deck_trace {0 0 9.1 0 9.3 3.0 13 3.0}] [rule]] 0} pass
 
 # relaxed delay of 200 ps, so 220 ps at most
 test seq_judge_push_out_over {lindex [outcome [rise_through 9.2205] [rule relaxed 200e-12]] 0} fail
@@ -116,16 +105,16 @@ test seq_judge_relaxed_empty {outcome [rise_through 9.5] [rule relaxed {}]} {pas
 
 # A window input such as E of ep_tspc_dffe can drop Q while CLK is high;
 # the run then ends at the captured 0 in time but must still fail.
-test_match seq_judge_drop_before_edge {outcome [trace {0 3.3 5.0 3.3 5.2 0 13 0}] [rule old 1 new 0]} \
+test_match seq_judge_drop_before_edge {outcome [deck_trace {0 3.3 5.0 3.3 5.2 0 13 0}] [rule old 1 new 0]} \
     "fail {left the old rail by 3.300 V before 9 ns}"
 test_match seq_judge_glitch_before_edge {
-    outcome [trace {0 3.3 5.0 3.3 5.2 0 6.0 0 6.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]
+    outcome [deck_trace {0 3.3 5.0 3.3 5.2 0 6.0 0 6.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]
 } "fail {left the old rail by 3.300 V before 9 ns}"
-test_match seq_judge_drop_between_samples {outcome [trace {0 3.3 8.5 3.3 10.1 0 13 0}] [rule old 1 new 0]} \
+test_match seq_judge_drop_between_samples {outcome [deck_trace {0 3.3 8.5 3.3 10.1 0 13 0}] [rule old 1 new 0]} \
     "fail {left the old rail by * V before 9 ns}"
-test seq_judge_first_store_skipped {outcome [trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]} {pass 200.0}
+test seq_judge_first_store_skipped {outcome [deck_trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [rule old 1 new 0]} {pass 200.0}
 test_match seq_judge_first_store_kept {
-    outcome [trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [dict remove [rule old 1 new 0] keep_from]
+    outcome [deck_trace {0 0 1.0 0 1.2 3.3 9.1 3.3 9.3 0 13 0}] [dict remove [rule old 1 new 0] keep_from]
 } "fail {left the old rail by 3.300 V before 9 ns}"
 
 # A flip-flop's old value must hold until its capturing edge begins: a
@@ -143,18 +132,18 @@ test seq_keep_latch {
 # Q that starts to rise 0.1 ns before the middle of a slow edge (0.8 V at
 # 9 ns) answers the edge: it passes when the old value must hold until
 # the edge begins, and fails when it must hold until the edge's middle.
-set early [trace {0 0 8.9 0 9.0 0.8 9.2 3.3 13 3.3}]
+set early [deck_trace {0 0 8.9 0 9.0 0.8 9.2 3.3 13 3.3}]
 test seq_judge_early_answer {outcome $early [rule keep_until 8.333e-9]} {pass 68.0}
 test_match seq_judge_early_answer_middle {outcome $early [rule]} "fail {left the old rail by 0.800 V before 9 ns}"
 # a drop that starts before the edge begins still fails
-test_match seq_judge_drop_before_slow_edge {outcome [trace {0 3.3 8.2 3.3 8.3 2.8 8.4 0 13 0}] [rule old 1 new 0 keep_until 8.333e-9]} \
+test_match seq_judge_drop_before_slow_edge {outcome [deck_trace {0 3.3 8.2 3.3 8.3 2.8 8.4 0 13 0}] [rule old 1 new 0 keep_until 8.333e-9]} \
     "fail {left the old rail by * V before 8.333 ns}"
 
 # last crossing of the middle
-test_match seq_judge_crosses_back {outcome [trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 13 0}] [rule]} \
+test_match seq_judge_crosses_back {outcome [deck_trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 13 0}] [rule]} \
     "fail {no last crossing of the middle towards the new value}"
 test seq_judge_crosses_back_and_forth {
-    outcome [trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 10.4 0 10.6 3.3 13 3.3}] [rule]
+    outcome [deck_trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 10.4 0 10.6 3.3 13 3.3}] [rule]
 } {pass 1500.0}
 
 # every key but keep_from and relaxed is needed
@@ -235,7 +224,7 @@ test_error seq_read_wave_header_only {char::read_wave [file join $cases header_o
 test_error seq_read_wave_missing_file {char::read_wave [file join $cases nowhere.txt]} "cannot read the waveform *nowhere.txt"
 
 puts "crossings, values, integrals and departures"
-set zigzag [trace {0 0 1 3.3 2 0 3 3.3}]
+set zigzag [deck_trace {0 0 1 3.3 2 0 3 3.3}]
 
 # crossings with times in ns
 proc crossing_ns {found} {
@@ -244,8 +233,8 @@ proc crossing_ns {found} {
 test seq_crossings {crossing_ns [char::crossings $zigzag q 1.65]} {{0.5 rise} {1.5 fall} {2.5 rise}}
 test seq_crossings_after {crossing_ns [char::crossings $zigzag q 1.65 1e-9]} {{1.5 fall} {2.5 rise}}
 test seq_crossings_other_level {crossing_ns [char::crossings $zigzag q 0.33 2e-9]} {{2.1 rise}}
-test seq_crossings_sample_on_level {crossing_ns [char::crossings [trace {0 0 1 1.65 2 3.3}] q 1.65]} {{1 rise}}
-test seq_crossings_none {char::crossings [trace {0 0 1 1.0 2 0.5}] q 1.65} {}
+test seq_crossings_sample_on_level {crossing_ns [char::crossings [deck_trace {0 0 1 1.65 2 3.3}] q 1.65]} {{1 rise}}
+test seq_crossings_none {char::crossings [deck_trace {0 0 1 1.0 2 0.5}] q 1.65} {}
 test seq_value_at_sample {char::value_at $zigzag q 1e-9} 3.3
 test seq_value_at_between {format %.4f [char::value_at $zigzag q 1.25e-9]} 2.4750
 test seq_value_at_end {char::value_at $zigzag q 3e-9} 3.3
@@ -259,7 +248,7 @@ test seq_integral_middle {format %.6e [char::integral $triangle i(vvdd) 0.5e-9 1
 test seq_integral_first_half {format %.6e [char::integral $triangle i(vvdd) -1e-9 1e-9]} 1.000000e-12
 test seq_integral_empty_span {char::integral $triangle i(vvdd) 3e-9 4e-9} 0.0
 
-set drift [trace {0 3.3 1 3.1 2 2.9 3 0.2}]
+set drift [deck_trace {0 3.3 1 3.1 2 2.9 3 0.2}]
 test seq_departure {format %.3f [char::departure $drift q 3.3 0 3e-9]} 3.100
 test seq_departure_span {format %.3f [char::departure $drift q 3.3 0 2e-9]} 0.400
 test seq_departure_none {char::departure $drift q 3.3 4e-9 5e-9} 0.0

@@ -598,18 +598,6 @@ proc seq_hand_words {verdict} {
     return $words
 }
 
-# Waveform of Q from pairs of ns and volts. Times are divided rather
-# than multiplied, so that 3 ns is the same double as 3e-9.
-proc seq_hand_trace {points} {
-    set times {}
-    set values {}
-    foreach {time value} $points {
-        lappend times [expr {$time / 1e9}]
-        lappend values $value
-    }
-    return [dict create time $times v(q) $values]
-}
-
 # write a waveform as ngspice's wrdata does
 proc seq_hand_write_wave {path wave} {
     set names [dict keys $wave]
@@ -670,18 +658,18 @@ test seq_hand_pulse_triangle {seq_hand_rounded [seq_hand_pulse {{0.0 0}} 0 2.0 0
 
 # pass rule on made-up waveforms of Q rising at a CLK edge at 9 ns
 set rule {vdd 3.3 old 0 new 1 reference 9e-9 keep_from 3e-9 keep_until 8.9e-9 end 12.9e-9 relaxed {}}
-set rising [seq_hand_trace {0 0 9.1 0 9.3 3.3 13 3.3}]
+set rising [deck_trace {0 0 9.1 0 9.3 3.3 13 3.3}]
 test seq_hand_rule_pass {format %.1f [expr {[dict get [seq_hand_verdict $rising v(q) $rule] delay] * 1e12}]} 200.0
 test seq_hand_rule_push_out {dict get [seq_hand_verdict $rising v(q) [dict replace $rule relaxed 150e-12]] pass} 0
-test seq_hand_rule_early {dict get [seq_hand_verdict [seq_hand_trace {0 0 8.0 0 8.2 3.3 13 3.3}] v(q) $rule] pass} 0
-test seq_hand_rule_direction {dict get [seq_hand_verdict [seq_hand_trace {0 0 9.1 0 9.3 3.3 9.6 3.3 9.8 0 13 0}] v(q) $rule] pass} 0
-test seq_hand_rule_unsettled {dict get [seq_hand_verdict [seq_hand_trace {0 0 9.1 0 9.3 2.5 13 2.5}] v(q) $rule] pass} 0
+test seq_hand_rule_early {dict get [seq_hand_verdict [deck_trace {0 0 8.0 0 8.2 3.3 13 3.3}] v(q) $rule] pass} 0
+test seq_hand_rule_direction {dict get [seq_hand_verdict [deck_trace {0 0 9.1 0 9.3 3.3 9.6 3.3 9.8 0 13 0}] v(q) $rule] pass} 0
+test seq_hand_rule_unsettled {dict get [seq_hand_verdict [deck_trace {0 0 9.1 0 9.3 2.5 13 2.5}] v(q) $rule] pass} 0
 test_error seq_hand_rule_no_column {seq_hand_verdict [dict create time [dict get $rising time]] v(q) $rule} "*no column v(q)*"
 test_error seq_hand_rule_garbled {seq_hand_verdict [dict replace $rising v(q) [lreplace [dict get $rising v(q)] 2 2 nan]] v(q) $rule} \
     "*'nan' in column v(q) is not a number*"
 test_error seq_hand_rule_short_column {seq_hand_verdict [dict replace $rising v(q) [lrange [dict get $rising v(q)] 0 end-1]] v(q) $rule} \
     "*samples for*"
-test_error seq_hand_rule_ends_early {seq_hand_verdict [seq_hand_trace {0 0 9.1 0 9.3 3.3 10 3.3}] v(q) $rule} "*outside the waveform*"
+test_error seq_hand_rule_ends_early {seq_hand_verdict [deck_trace {0 0 9.1 0 9.3 3.3 10 3.3}] v(q) $rule} "*outside the waveform*"
 
 # Judge a point from files. A shortened waveform that is missing or
 # unreadable must be an error, never a failing run that passes the check.
@@ -695,7 +683,7 @@ char::spill [file join $rule_folder shortened.txt] "time v(q)\n0 0\n1e-9 abc\n2e
 test_error seq_hand_point_garbled_wave {seq_hand_judge_point $rule_folder $trial_cases} "*'abc' in column v(q)*"
 seq_hand_write_wave [file join $rule_folder shortened.txt] [dict create time [dict get $rising time]]
 test_error seq_hand_point_missing_column {seq_hand_judge_point $rule_folder $trial_cases} "*no column v(q)*"
-seq_hand_write_wave [file join $rule_folder shortened.txt] [seq_hand_trace {0 0 13 0}]
+seq_hand_write_wave [file join $rule_folder shortened.txt] [deck_trace {0 0 13 0}]
 test seq_hand_point_read {seq_hand_decide [seq_hand_judge_point $rule_folder $trial_cases]} {1 {}}
 file delete [file join $rule_folder relaxed.txt]
 test_error seq_hand_point_missing_relaxed {seq_hand_judge_point $rule_folder $trial_cases} "cannot read the waveform*relaxed.txt"
