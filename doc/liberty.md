@@ -42,7 +42,7 @@ A sequential cell takes far longer than a combinational one, because every const
 | the three GDI cells | 87 | 106 |
 | the three fill cells | 18 | 29 |
 
-A whole `.ci/run` of a clean clone of commit a6bb5a8 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 31 min 8 s. On that run ep_tspc_dffe took 405 s at tt and 380 s at ss, ep_tspc_dff 170 s and 193 s, ep_tspc_latch 146 s and 107 s, and signoff's spec check 417 s. The spec check runs the divider, chain, toggle-rate and energy benches at tt and ss and the 20 mismatch samples of the divider and energy benches. The same run of commit 2e8da56, before the toggle-rate and energy benches, took 20 min 52 s, with the spec check at 161 s and ep_tspc_dffe at 338 and 343 s. A machine that runs ngspice at half this speed would take about 62 min, over CI's limit of 60 min on two cores, so signoff/pending keeps the budget open. The sequential characterisation is the largest part.
+A whole `.ci/run` of a clean clone of commit 7dc8058 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 27 min 54 s. On that run ep_tspc_dffe took 352 s at tt and 361 s at ss, ep_tspc_dff 164 s and 173 s, ep_tspc_latch 103 s and 98 s, signoff's spec check 368 s and its logic check 189 s. The spec check runs the divider, chain, toggle-rate and energy benches at tt and ss and the 20 mismatch samples of the divider and energy benches. `make test` includes tests/test_gdi_drivers.tcl and tests/test_seq_hand.tcl, which take about 45 s each alone on this machine. The same pinned run of commit a6bb5a8, before these tests, took 31 min 8 s, with the spec check at 417 s and ep_tspc_dffe at 405 and 380 s, so the time varies by about a tenth from run to run. A machine that runs ngspice at half this speed, as another machine measured for the sequential characterisation, would take 56 to 62 min against CI's limit of 60 min on two cores, so signoff/pending keeps the budget open. The sequential characterisation is the largest part.
 
 ## Tables
 
