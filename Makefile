@@ -25,7 +25,7 @@ MODELS = $(foreach cell,$(GDI_CELLS) $(SEQ_CELLS),$(ROOT)verilog/$(cell).v)
 
 .SECONDEXPANSION:
 
-.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners corners-liberty mc bench-synth bench-tspc swing-check study-gdi-energy clean
+.PHONY: all views site extract block liberty models gdi-levels dynamic-hold test signoff cases corners corners-liberty mc bench-synth bench-tspc swing-check study-gdi-energy sta-stage clean
 
 all: views extract block liberty models
 
@@ -74,10 +74,23 @@ extract: views
 # the netlists that make extract writes
 $(foreach cell,$(CELLS),build/extracted/$(cell).spice): extract
 
-# characterise one cell at one corner, each in a run folder of its own
-build/char/%.dict: build/extracted/$$(notdir $$*).spice $(CHAR)
+# Characterise one cell at one corner in a run folder of its own. A
+# sequential cell runs as several jobs, one for its delay tables, one for
+# each constrained input and one for the CLK pulse widths, which a last
+# step merges.
+PARTS_ep_tspc_dff = delays D CLK
+PARTS_ep_tspc_dffe = delays D E CLK
+PARTS_ep_tspc_latch = delays D CLK
+
+.PRECIOUS: build/char/%.part build/char/%.dict
+
+build/char/%.part: build/extracted/$$(firstword $$(subst ., ,$$(notdir $$*))).spice $(CHAR)
 	@mkdir -p $(dir $@)
-	tclsh char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
+	tclsh char/characterise.tcl $(firstword $(subst ., ,$(notdir $*))) $(patsubst %/,%,$(dir $*)) $(lastword $(subst ., ,$(notdir $*)))
+
+build/char/%.dict: $$(if $$(PARTS_$$(notdir $$*)),$$(foreach part,$$(PARTS_$$(notdir $$*)),build/char/$$*.$$(part).part),build/extracted/$$(notdir $$*).spice) $(CHAR)
+	@mkdir -p $(dir $@)
+	tclsh char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $(if $(PARTS_$(notdir $*)),merge)
 
 # Liberty of the CI corners
 liberty: $(LIBERTY)
@@ -156,8 +169,8 @@ bench-synth: | build
 	EP_OUT=build/bench EP_CELLS="$(CELLS)" $(MAGIC) synth/batch.tcl 2>&1 | grep "^time:"
 	tclsh tools/bench_plan.tcl
 
-# schematic benches of the flip-flops, the latch and the corners' drive currents, best run with -j3
-BENCH_CORNERS = tt ss sf fs
+# schematic benches of the flip-flops, the latch and the corners' drive currents, a make job a deck
+BENCH_CORNERS = tt ss ff sf fs
 BENCH_DECKS = tspc_capture tspc_levels tspc_idle tspc_latch corner_currents
 BENCH_RUNS = $(foreach corner,$(BENCH_CORNERS),$(foreach deck,$(BENCH_DECKS),build/benches/$(corner)/$(deck).txt))
 
@@ -180,3 +193,8 @@ study-gdi-energy: extract
 
 clean:
 	rm -rf build
+
+# ngspice sweep of DFF2's setup in the extracted stage, then OpenSTA of the stage with its check of every table index
+sta-stage:
+	tclsh benches/stage_setup.tcl -corner $(or $(STAGE_CORNER),tt) -lib $(ROOT)lib
+	tclsh tools/sta_stage.tcl -corner $(or $(STAGE_CORNER),tt) -lib $(ROOT)lib

@@ -7,9 +7,13 @@ namespace eval bench {
 
     # model section, VDD, temperature, and the GDI AND's low and high
     # levels of the level table in the architecture's Circuits section
+    # The ff levels come from tests/cases/benches/gdi_and_levels.sp at ff
+    # (1.377 and 2.436 V), a deck that reads the other corners' levels to
+    # within 7 mV.
     variable corners {
         tt {section tt vdd 3.3 temp 25 and_low 1.33 and_high 2.16}
         ss {section ss vdd 3.0 temp 100 and_low 1.26 and_high 1.88}
+        ff {section ff vdd 3.6 temp -40 and_low 1.38 and_high 2.44}
         sf {section sf vdd 3.3 temp 25 and_low 1.42 and_high 2.27}
         fs {section fs vdd 3.3 temp 25 and_low 1.23 and_high 2.04}
     }

@@ -37,25 +37,50 @@ proc char::run {cell corner folder} {
     return [collect $cell $corner $jobs $output]
 }
 
-# characterise and write the results as a Tcl dict
-proc char::main {arguments} {
-    variable root
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh char/characterise.tcl CELL CORNER"
-        exit 2
-    }
-    lassign $arguments cell corner
-    set folder [file join $root build char $corner $cell]
-    set started [clock milliseconds]
-    puts "char: $cell at $corner"
-    if {[catch {run $cell $corner $folder} results]} {
-        puts stderr "char: error: $results"
-        exit 1
-    }
-    set target [file join $root build char $corner $cell.dict]
+# write a result dict through a temporary file
+proc char::write_results {target results} {
     spill $target.part "$results\n"
     file rename -force $target.part $target
-    puts "char: $cell at $corner written to build/char/$corner/$cell.dict in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+}
+
+# Characterise and write the results as a Tcl dict. A sequential cell
+# may run one part at a time into CELL.PART.part, and merge then joins
+# the parts into CELL.dict.
+proc char::main {arguments} {
+    variable root
+    if {[llength $arguments] ni {2 3}} {
+        puts stderr "usage: tclsh char/characterise.tcl CELL CORNER ?PART|merge?"
+        exit 2
+    }
+    lassign $arguments cell corner part
+    set started [clock milliseconds]
+    set base [file join $root build char $corner]
+    if {[catch {
+        if {$part eq ""} {
+            puts "char: $cell at $corner"
+            set results [run $cell $corner [file join $base $cell]]
+            set written $cell.dict
+        } elseif {$part eq "merge"} {
+            set parts {}
+            foreach name [seq_parts $cell] {
+                dict set parts $name [slurp [file join $base $cell.$name.part] "the part $name of $cell at $corner,"]
+            }
+            set results [seq_merge $cell $corner $parts]
+            set written $cell.dict
+        } else {
+            if {[dict get [char::cell $cell] kind] eq "combinational"} {
+                error "$cell is combinational and has no parts"
+            }
+            puts "char: $cell at $corner, part $part"
+            set results [seq_characterise $cell $corner [file join $base $cell.$part] $part]
+            set written $cell.$part.part
+        }
+        write_results [file join $base $written] $results
+    } message]} {
+        puts stderr "char: error: $message"
+        exit 1
+    }
+    puts "char: $cell at $corner written to build/char/$corner/$written in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

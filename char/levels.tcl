@@ -57,6 +57,106 @@ proc char::check_slew_pair {pair levels} {
     return $pair
 }
 
+# Slew thresholds of a Liberty library in %, as {lower upper}
+proc char::library_thresholds {library} {
+    set pair {}
+    foreach name {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
+        set value [attribute $library $name]
+        if {![string is double -strict $value]} {
+            error "$name of [lindex [dict get $library arguments] 0] is '$value', not a number"
+        }
+        lappend pair $value
+    }
+    return $pair
+}
+
+# Greatest output transition of a library's cells at each cell's rated
+# load (its max_capacitance), scaled as OpenSTA scales a slew that enters
+# a library with other thresholds: by the ratio of the threshold spans.
+# Returns {slew cell output related edge}.
+proc char::converted_reach {library thresholds} {
+    lassign [library_thresholds $library] low high
+    lassign $thresholds target_low target_high
+    set factor [expr {($target_high - $target_low) / double($high - $low)}]
+    set best {}
+    foreach cell [children $library cell] {
+        set cell_name [lindex [dict get $cell arguments] 0]
+        foreach pin [children $cell pin] {
+            if {[attribute $pin direction] ne "output"} continue
+            set pin_name [lindex [dict get $pin arguments] 0]
+            set rated [attribute $pin max_capacitance]
+            foreach timing [children $pin timing] {
+                foreach edge {rise fall} {
+                    set tables [children $timing ${edge}_transition]
+                    if {[llength $tables] != 1} {
+                        error "$cell_name $pin_name: the arc from [attribute $timing related_pin] has no ${edge}_transition table"
+                    }
+                    set table [lindex $tables 0]
+                    set loads [lindex [table_values $table index_2] 0]
+                    set column [lsearch -exact -real $loads $rated]
+                    if {$column < 0} {
+                        error "$cell_name $pin_name: the ${edge}_transition table from [attribute $timing related_pin] has no column at the rated load $rated"
+                    }
+                    foreach row [table_values $table values] {
+                        set slew [expr {[lindex $row $column] * $factor}]
+                        if {![llength $best] || $slew > [lindex $best 0]} {
+                            set best [list $slew $cell_name $pin_name [attribute $timing related_pin] $edge]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "[lindex [dict get $library arguments] 0] has no output transition table"
+    }
+    return $best
+}
+
+# Least end of the indices of a pin's tables that take its slew: the
+# constrained index of each constraint on the pin and the input index of
+# each delay arc from it. Returns {slew what}.
+proc char::pin_reach {library cell_name pin_name} {
+    set cell [named $library cell $cell_name]
+    set least {}
+    set found 0
+    foreach pin [children $cell pin] {
+        set name [lindex [dict get $pin arguments] 0]
+        foreach timing [children $pin timing] {
+            set related [attribute $timing related_pin]
+            foreach {table index} {rise_constraint index_2 fall_constraint index_2 cell_rise index_1 cell_fall index_1 rise_transition index_1 fall_transition index_1} {
+                if {($index eq "index_2") != ($name eq $pin_name)} continue
+                if {$index eq "index_1" && $related ne $pin_name} continue
+                foreach group [children $timing $table] {
+                    set end [lindex [table_values $group $index] 0 end]
+                    incr found
+                    if {![llength $least] || $end < [lindex $least 0]} {
+                        set least [list $end "$table of $name from $related"]
+                    }
+                }
+            }
+        }
+    }
+    if {!$found} {
+        error "$cell_name has no table that takes the slew of $pin_name"
+    }
+    return $least
+}
+
+# Refuse a library whose tables of pins that a GDI output may drive stop
+# short of the GDI library's converted reach.
+proc char::check_reach {library gdi_library pins} {
+    lassign [converted_reach $gdi_library [library_thresholds $library]] reach cell output related edge
+    foreach entry $pins {
+        lassign $entry cell_name pin_name
+        lassign [pin_reach $library $cell_name $pin_name] end what
+        if {$end < $reach} {
+            error "$cell_name $pin_name: the $what ends at $end ns, short of [format %.3f $reach] ns, the $edge transition of $cell $output from $related at its rated load"
+        }
+    }
+    return $reach
+}
+
 # levels table of a report: {cell/corner low% high%} rows
 proc char::read_levels {text} {
     set rows {}

@@ -237,13 +237,14 @@ proc char::cell_group {results lef} {
         foreach constraint [expr {[dict exists $results constraints] ? [dict get $results constraints] : {}}] {
             if {[dict get $constraint pin] ne $pin} continue
             set slews [dict get $constraint slews]
+            set related_slews [dict get $constraint related_slews]
             lappend lines "${pad}    timing () \{"
             lappend lines "${pad}        related_pin : \"[dict get $constraint related]\";"
             lappend lines "${pad}        timing_type : [dict get $constraint type];"
             foreach name {rise_constraint fall_constraint} {
                 if {[dict exists $constraint $name]} {
                     set rows [lmap row [dict get $constraint $name] {lmap value $row {rounded_up $value 4}}]
-                    lappend lines [table $name constraint_template $slews $slews $rows [expr {[string length $pad] + 8}]]
+                    lappend lines [table $name constraint_template $related_slews $slews $rows [expr {[string length $pad] + 8}]]
                 }
             }
             lappend lines "${pad}    \}"

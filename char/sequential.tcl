@@ -2,8 +2,11 @@
 
 namespace eval char {
     # Longest time step. A 20 ps step puts a 20 to 80 % transition 5 %
-    # high and a pushed-out delay 4 ps short.
+    # high and a pushed-out delay 4 ps short. A constraint run is judged
+    # by its delay alone, which moves by under 0.3 ps between steps of 5
+    # and 10 ps, so those runs take the longer step and half the time.
     variable step 5p
+    variable judged_step 10p
 
     # first storing CLK edge, in ns
     variable first_edge 1.0
@@ -79,21 +82,32 @@ proc char::pulse_points {points base middle width ramp} {
     return $points
 }
 
+# length of each CLK phase of a run whose data edge has this ramp, ns
+proc char::run_phase {library ramp} {
+    return [expr {max([dict get $library phase], 0.5 * $ramp + 1.25)}]
+}
+
 # a run of a sequential cell: sources, loads, the span of time and how
 # the run is judged
 proc char::seq_run {cell kind args} {
     set settings [char::cell $cell]
     set library [library [dict get $settings library]]
-    set phase [dict get $library phase]
     set fast [ramp [lindex [dict get $library slews] 0] [dict get $library slew]]
     variable first_edge
     set t1 $first_edge
-    set t [expr {$t1 + 2 * $phase}]
     set clock [dict get $settings clock]
     set options [dict merge {slew 0 data_slew 0 load 0 output {} from {} to {} value 0 pin {} after {}} $args]
     dict with options {}
     set ramp [ramp $slew [dict get $library slew]]
     set data_ramp [ramp $data_slew [dict get $library slew]]
+
+    # A slow data edge lengthens the phases, and a hold run moves the
+    # captured level in that much earlier, so that the ramp never starts
+    # before the storing edge or before the captured level has arrived.
+    set moving [expr {$kind in {setup hold hold_falling} ? $data_ramp : ($kind eq "arc" && $pin ne $clock ? $ramp : 0.0)}]
+    set phase [run_phase $library $moving]
+    set lead [expr {max(0.75 * $phase, $moving + 0.75)}]
+    set t [expr {$t1 + 2 * $phase}]
     set run [dict create cell $cell kind $kind options $options]
     set sources {}
 
@@ -117,7 +131,7 @@ proc char::seq_run {cell kind args} {
                     if {$name eq $pin && $kind eq "setup"} {
                         lappend edges [list [expr {$t - $value}] $data_ramp [dict get $to $name]]
                     } elseif {$name eq $pin && $kind eq "hold"} {
-                        lappend edges [list [expr {$t - 0.75 * $phase}] $fast [dict get $to $name]]
+                        lappend edges [list [expr {$t - $lead}] $fast [dict get $to $name]]
                         lappend edges [list [expr {$t + $value}] $data_ramp [dict get $after $name]]
                     } elseif {$name eq $pin && $kind eq "hold_falling"} {
                         lappend edges [list [expr {$t1 + $phase + $value}] $data_ramp [dict get $to $name]]
@@ -192,7 +206,10 @@ proc char::seq_run {cell kind args} {
                         dict set sources $name [source_points [dict get $from $name] [list [list $t $edge_ramp [dict get $to $name]]]]
                     }
                 }
-                set keep $reference
+
+                # The output answers a slow edge once it passes the switching
+                # point, which may come before the edge's middle.
+                set keep [expr {$reference - $ramp / 2.0}]
             }
             setup - hold {
                 set clock_points [source_points 0 [list [list $t $ramp 1]]]
@@ -202,14 +219,14 @@ proc char::seq_run {cell kind args} {
                         set reference [expr {$t - $value}]
                         set edges [list [list $reference $data_ramp [dict get $to $name]]]
                     } elseif {$name eq $pin} {
-                        set reference [expr {$t - 0.75 * $phase}]
+                        set reference [expr {$t - $lead}]
                         set edges [list [list $reference $fast [dict get $to $name]] [list [expr {$t + $value}] $data_ramp [dict get $after $name]]]
                     } else {
                         set edges {}
                     }
                     dict set sources $name [source_points [dict get $from $name] $edges]
                 }
-                set keep $reference
+                set keep [expr {$reference - ($kind eq "setup" ? $data_ramp : $fast) / 2.0}]
             }
             pulse_low {
                 set clock_points [source_points 0 [list [list $t1 $fast 1]]]
@@ -310,6 +327,7 @@ proc char::seq_circuit {cell corner} {
 # arcs and leakage keep every figure, other runs the watched output alone
 proc char::seq_commands {cell corner run name} {
     variable step
+    variable judged_step
     set vdd [dict get [char::corner $corner] vdd]
     set pins [pins $cell]
     set power [dict get $pins power]
@@ -327,7 +345,8 @@ proc char::seq_commands {cell corner run name} {
     dict for {pin load} [dict get $run loads] {
         lappend lines "alter cl_$pin = [format %.6e [expr {$load * 1e-12}]]"
     }
-    lappend lines "tran 5p [spice [dict get $run end]]n 0 $step"
+    set longest [expr {[dict get $run kind] in {arc leak clock} ? $step : $judged_step}]
+    lappend lines "tran $longest [spice [dict get $run end]]n 0 $longest"
     if {[dict get $run kind] in {arc leak clock}} {
         set every [join [concat [list "v($power)*i(v$power)"] [lmap pin $inputs {string cat "v($pin)*i(v$pin)"}]] " + "]
         lappend lines "let supply = -(v($power)*i(v$power))" "let every = -($every)"
@@ -455,7 +474,7 @@ proc char::run_spec {cell run vdd {relaxed {}}} {
         old [output_level $settings $output [dict get $run stored]] \
         new [output_level $settings $output [dict get $run captured]] \
         reference [expr {[dict get $run reference] * 1e-9}] \
-        keep_from [expr {([dict get $run first] + 0.5 * [dict get $run phase]) * 1e-9}] \
+        keep_from [expr {min([dict get $run first] + 0.5 * [dict get $run phase], [dict get $run keep]) * 1e-9}] \
         keep_until [expr {[dict get $run keep] * 1e-9}] \
         phase_end [expr {[dict get $run end] * 1e-9}] relaxed $relaxed]
 }
@@ -522,9 +541,10 @@ proc char::seq_arcs {cell} {
                         set to [dict merge $side [list $pin [expr {$edge eq "rise"}]]]
                         set level [output_level $settings $output [next_value $settings $to]]
                         set out_edge [expr {$level ? "rise" : "fall"}]
-                        for {set i 0} {$i < [llength $slews]} {incr i} {
+                        set pin_slews [pin_slews $cell $pin arc]
+                        for {set i 0} {$i < [llength $pin_slews]} {incr i} {
                             for {set j 0} {$j < [llength $loads]} {incr j} {
-                                set run [seq_run $cell arc pin $pin output $output slew [lindex $slews $i] \
+                                set run [seq_run $cell arc pin $pin output $output slew [lindex $pin_slews $i] \
                                     load [lindex $loads $j] from $from to $to]
                                 dict set run place [dict create pin $pin output $output out_edge $out_edge \
                                     side [condition $side] i $i j $j load [lindex $loads $j]]
@@ -613,42 +633,98 @@ proc char::clock_energies {cell corner run wave vdd library} {
         fall [integral $wave supply $fall $end] fall_span [expr {$end - $fall}]]
 }
 
-# constraint and pulse-width problems, each a bracket to bisect
+# Slews of a pin's tables: the delay index (arc) or the constrained
+# index (constraint). An input that a GDI output may drive takes the
+# wider index, which reaches the GDI outputs' slews at their rated load
+# once they are scaled to this library's thresholds.
+proc char::pin_slews {cell pin use} {
+    set settings [char::cell $cell]
+    set library [library [dict get $settings library]]
+    if {$pin in [dict get $settings gdi_inputs]} {
+        return [dict get $library gdi_slews]
+    }
+    return [dict get $library [expr {$use eq "arc" ? "slews" : "constraint_slews"}]]
+}
+
+# The row of a problem's relaxed run and the grid point of that run.
+# Setup and hold of a flip-flop measure the same delay from the CLK edge,
+# which depends on its slew and on the stored and captured states alone,
+# so they share one run. A latch's setup runs from the data edge, and its
+# hold from a fast data edge long before CLK. A pulse width keeps a run
+# of its own kind, because a wide low pulse moves the data 6 ns before
+# the edge, where the others move it 2 ns before, and that alone moves
+# the delay by up to 13 ps.
+proc char::relaxed_row {settings kind from to i j} {
+    set states [list [condition $from] [condition $to]]
+    if {[string match pulse_* $kind]} {
+        return [list row [list $kind {*}$states i $i] relaxed_point [list $i 0]]
+    }
+    if {[dict get $settings kind] eq "latch" && $kind eq "setup"} {
+        return [list row [list setup {*}$states j $j] relaxed_point [list 0 $j]]
+    }
+    if {[dict get $settings kind] eq "latch" && $kind eq "hold"} {
+        return [list row [list hold {*}$states] relaxed_point {0 0}]
+    }
+    return [list row [list clock {*}$states i $i] relaxed_point [list $i 0]]
+}
+
+# Constraint and pulse-width problems: a table, a grid point, cold ends
+# and the row whose relaxed run bounds the delay. The cold ends leave a
+# slow data edge room to finish before or start after the CLK edge.
 proc char::seq_problems {cell} {
     set settings [char::cell $cell]
     set library [library [dict get $settings library]]
     set phase [dict get $library phase]
     set clock [dict get $settings clock]
-    set slews [dict get $library constraint_slews]
+    set clock_slews [dict get $library constraint_slews]
     set output [lindex [dict get [pins $cell] outputs] 0]
     set window [expr {[dict exists $settings window] ? [dict get $settings window] : ""}]
     set problems {}
 
     foreach pin [data_inputs $cell] {
+        set data_slews [pin_slews $cell $pin constraint]
         foreach side [sensitising $cell $pin] {
             foreach edge {rise fall} {
                 set new [expr {$edge eq "rise"}]
                 set base [dict create pin $pin side [condition $side] edge $edge watch $output]
 
                 # setup: the pin moves to its new level before the edge
-                set checks [list [list setup_rising setup [dict merge $side [list $pin [expr {!$new}]]] [dict merge $side [list $pin $new]] {} [expr {0.5 * $phase}] -1.0]]
+                set checks [list [list setup_rising setup [dict merge $side [list $pin [expr {!$new}]]] [dict merge $side [list $pin $new]] {}]]
 
                 # hold: the captured level leaves after the edge
                 if {!($pin eq $window && $edge eq "rise")} {
-                    lappend checks [list hold_rising hold [dict merge $side [list $pin $new]] [dict merge $side [list $pin [expr {!$new}]]] [dict merge $side [list $pin $new]] [expr {0.5 * $phase}] -1.5]
+                    lappend checks [list hold_rising hold [dict merge $side [list $pin $new]] [dict merge $side [list $pin [expr {!$new}]]] [dict merge $side [list $pin $new]]]
                 }
 
                 # window: the pin may rise only once CLK has fallen
                 if {$pin eq $window && $edge eq "rise"} {
-                    lappend checks [list hold_falling hold_falling [dict merge $side [list $pin 0]] [dict merge $side [list $pin 1]] {} [expr {0.5 * $phase}] [expr {-0.5 * $phase}]]
+                    lappend checks [list hold_falling hold_falling [dict merge $side [list $pin 0]] [dict merge $side [list $pin 1]] {}]
                 }
                 foreach check $checks {
-                    lassign $check type kind from to after passing failing
-                    for {set i 0} {$i < [llength $slews]} {incr i} {
-                        for {set j 0} {$j < [llength $slews]} {incr j} {
+                    lassign $check type kind from to after
+                    set table [list $type $pin $edge [condition $side]]
+                    for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+                        for {set j 0} {$j < [llength $data_slews]} {incr j} {
+                            set half [expr {0.5 * [ramp [lindex $data_slews $j] [dict get $library slew]]}]
+                            switch -- $kind {
+                                setup {
+                                    set passing [expr {max(0.5 * $phase, $half + 1.0)}]
+                                    set failing [expr {-max(1.0, $half + 0.25)}]
+                                }
+                                hold {
+                                    set passing [expr {max(0.5 * $phase, $half + 1.0)}]
+                                    set failing [expr {-max(1.5, $half + 0.5)}]
+                                }
+                                hold_falling {
+                                    set passing [expr {0.5 * $phase}]
+                                    set failing [expr {-0.5 * $phase}]
+                                }
+                            }
+
+                            set relaxed [relaxed_row $settings $kind $from $to $i $j]
                             lappend problems [dict merge $base [dict create type $type kind $kind \
-                                from $from to $to after $after i $i j $j \
-                                slew [lindex $slews $i] data_slew [lindex $slews $j] \
+                                from $from to $to after $after i $i j $j table $table {*}$relaxed \
+                                slew [lindex $clock_slews $i] data_slew [lindex $data_slews $j] \
                                 passing $passing failing $failing]]
                         }
                     }
@@ -663,12 +739,16 @@ proc char::seq_problems {cell} {
     set side [lindex [sensitising $cell $pin] 0]
     foreach type $pulses {
         foreach new {1 0} {
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set ramp [ramp [lindex $slews $i] [dict get $library slew]]
+            set edge [expr {$new ? "rise" : "fall"}]
+            set table [list $type $clock $edge [condition $side]]
+            set from [dict merge $side [list $pin [expr {!$new}]]]
+            set to [dict merge $side [list $pin $new]]
+            for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+                set ramp [ramp [lindex $clock_slews $i] [dict get $library slew]]
                 lappend problems [dict create type $type kind $type pin $clock side [condition $side] \
-                    edge [expr {$new ? "rise" : "fall"}] watch $output \
-                    from [dict merge $side [list $pin [expr {!$new}]]] to [dict merge $side [list $pin $new]] after {} \
-                    i $i j 0 slew [lindex $slews $i] data_slew [lindex $slews 0] \
+                    edge $edge watch $output from $from to $to after {} \
+                    i $i j 0 table $table {*}[relaxed_row $settings $type $from $to $i 0] \
+                    slew [lindex $clock_slews $i] data_slew [lindex [pin_slews $cell $pin constraint] 0] \
                     passing $phase failing [expr {-$ramp}]]
             }
         }
@@ -700,7 +780,7 @@ proc char::arc_figures {cell corner run wave vdd library} {
     set second [expr {($new ? $high : $low) / 100.0 * $vdd}]
     set times {}
     foreach level [list $first $second] {
-        set found [crossings $wave $output $level $reference]
+        set found [crossings $wave $output $level [expr {[dict get $run keep] * 1e-9}]]
         if {![llength $found] || [lindex $found end 1] ne $edge} {
             error "$cell at $corner, arc [dict get $run place pin] to $output: no $edge through [format %.3g $level] V"
         }
@@ -739,41 +819,183 @@ proc char::edge_charges {run wave vdd} {
     return $found
 }
 
-# evaluate runs of problems at values; the first run of each problem at
-# its passing end sets the relaxed delay
-proc char::seq_evaluate {cell corner trials} {
+# Evaluate runs of the problems of a wave at values, each judged against
+# the relaxed delay of its row.
+proc char::seq_evaluate {cell corner members trials} {
     variable problems
     variable relaxed
     variable step_count
     variable session
-    set conditions [char::corner $corner]
-    set vdd [dict get $conditions vdd]
+    set vdd [dict get [char::corner $corner] vdd]
     set runs [lmap trial $trials {
-        lassign $trial index value
-        problem_run $cell [lindex $problems $index] $value
+        lassign $trial member value
+        problem_run $cell [lindex $problems [lindex $members $member]] $value
     }]
     set waves [seq_simulate session $runs "step$step_count"]
     incr step_count
-
-    # relaxed delays first
-    foreach trial $trials run $runs wave $waves {
-        lassign $trial index value
-        set problem [lindex $problems $index]
-        if {$value == [dict get $problem passing] && ![dict exists $relaxed $index]} {
-            set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd]]
-            if {![dict get $verdict pass]} {
-                error "$cell at $corner, [describe_problem $problem]: the relaxed run fails ([dict get $verdict reason])"
-            }
-            dict set relaxed $index [dict get $verdict delay]
-        }
-    }
     set verdicts {}
     foreach trial $trials run $runs wave $waves {
-        lassign $trial index value
-        set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd [dict get $relaxed $index]]]
+        set problem [lindex $problems [lindex $members [lindex $trial 0]]]
+        if {![dict exists $relaxed [dict get $problem row]]} {
+            error "$cell at $corner, [describe_problem $problem]: its row has no relaxed run"
+        }
+        set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd [dict get $relaxed [dict get $problem row]]]]
         lappend verdicts [dict get $verdict pass]
     }
     return $verdicts
+}
+
+# Relaxed runs of the rows of some problems that have none yet, each at
+# its row's point and at the cold passing end, where it must pass.
+proc char::seq_relax {cell corner members} {
+    variable problems
+    variable relaxed
+    variable relaxed_runs
+    variable points
+    variable step_count
+    variable session
+    set vdd [dict get [char::corner $corner] vdd]
+    set rows {}
+    foreach index $members {
+        set problem [lindex $problems $index]
+        set row [dict get $problem row]
+        if {[dict exists $relaxed $row] || [dict exists $rows $row]} continue
+        if {![dict exists $points [dict get $problem table] [dict get $problem relaxed_point]]} {
+            error "[describe_problem $problem]: its table has no point [dict get $problem relaxed_point] for the relaxed run"
+        }
+        dict set rows $row [dict get $points [dict get $problem table] [dict get $problem relaxed_point]]
+    }
+    if {![dict size $rows]} return
+    set runs [lmap point [dict values $rows] {
+        set problem [lindex $problems $point]
+        problem_run $cell $problem [dict get $problem passing]
+    }]
+    set waves [seq_simulate session $runs "relaxed$step_count"]
+    incr step_count
+    foreach row [dict keys $rows] point [dict values $rows] run $runs wave $waves {
+        set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd]]
+        if {![dict get $verdict pass]} {
+            error "$cell at $corner, [describe_problem [lindex $problems $point]]: the relaxed run fails ([dict get $verdict reason])"
+        }
+        dict set relaxed $row [dict get $verdict delay]
+        incr relaxed_runs
+    }
+}
+
+# A warm start from the solved points before a problem in its table,
+# with a first step that follows how far such a guess is usually off.
+# Inside the table the step from the point before it along the data
+# slews is taken over from the row before it. Along an edge of the table
+# two points extend their trend in the logarithm of the slew, and one
+# point gives its own figure. The first point of a table starts from
+# zero.
+proc char::seq_guess {problem figures search} {
+    variable points
+    variable problems
+    set table [dict get $problem table]
+    set i [dict get $problem i]
+    set j [dict get $problem j]
+    set step [dict get $search step]
+
+    # figure of a solved point of the table, or nothing
+    set known [list apply {{table figures point} {
+        upvar 1 points points
+        if {![dict exists $points $table $point]} {return {}}
+        set index [dict get $points $table $point]
+        if {![dict exists $figures $index]} {return {}}
+        return [dict get $figures $index]
+    }} $table $figures]
+
+    # inside the table: the step of the row before
+    set left [{*}$known [list $i [expr {$j - 1}]]]
+    set above [{*}$known [list [expr {$i - 1}] $j]]
+    set corner [{*}$known [list [expr {$i - 1}] [expr {$j - 1}]]]
+    if {$left ne "" && $above ne "" && $corner ne ""} {
+        return [dict create guess [expr {$left + $above - $corner}] \
+            width [expr {max($step, [dict get $search inside] * abs($above - $corner))}]]
+    }
+
+    # along an edge: the trend of two points, or one point
+    if {$j > 0} {
+        set near [list [list $i [expr {$j - 1}]] [list $i [expr {$j - 2}]]]
+        set axis data_slew
+    } else {
+        set near [list [list [expr {$i - 1}] $j] [list [expr {$i - 2}] $j]]
+        set axis slew
+    }
+    set found {}
+    foreach point $near {
+        set figure [{*}$known $point]
+        if {$figure eq ""} break
+        lappend found [list [dict get [lindex $problems [dict get $points $table $point]] $axis] $figure]
+    }
+    if {![llength $found]} {
+        return [dict create guess 0.0 width [expr {[dict get $search first] * $step}]]
+    }
+    lassign [lindex $found 0] x1 y1
+    if {[llength $found] == 1} {
+        return [dict create guess $y1 width [expr {[dict get $search single] * $step}]]
+    }
+    lassign [lindex $found 1] x2 y2
+    set guess [expr {$y1 + ($y1 - $y2) * log([dict get $problem $axis] / $x1) / log($x1 / $x2)}]
+    return [dict create guess $guess width [expr {max($step, [dict get $search trend] * abs($guess - $y1))}]]
+}
+
+# Constraints or pulse widths of some problems: a search of each wave of
+# grid points (i + j), warm from the waves before it, with the relaxed
+# runs of its rows first. Returns a dict of the figure and the runs of
+# each problem and the count of relaxed runs.
+proc char::seq_constraints {cell corner chosen} {
+    variable problems
+    variable relaxed
+    variable relaxed_runs
+    variable points
+    set settings [char::cell $cell]
+    set search [dict get [library [dict get $settings library]] search]
+    set problems $chosen
+    set relaxed {}
+    set relaxed_runs 0
+    set points {}
+    set waves {}
+    set index 0
+    foreach problem $problems {
+        dict set points [dict get $problem table] [list [dict get $problem i] [dict get $problem j]] $index
+        dict lappend waves [expr {[dict get $problem i] + [dict get $problem j]}] $index
+        incr index
+    }
+    set figures {}
+    set runs {}
+    set cold 0
+    set widened 0
+    foreach wave [lsort -integer [dict keys $waves]] {
+        set members [dict get $waves $wave]
+        seq_relax $cell $corner $members
+        set starts {}
+        foreach index $members {
+            set problem [lindex $problems $index]
+            set start [dict filter $problem key passing failing]
+            set warm [seq_guess $problem $figures $search]
+            if {[dict get $problem i] == 0 && [dict get $problem j] == 0} {incr cold}
+            lappend starts [dict merge $start $warm]
+        }
+        set results [search $starts [list char::seq_evaluate $cell $corner $members] \
+            [dict get $search resolution] [dict get $search steps] [dict get $search doublings]]
+        foreach index $members result $results {
+            dict set figures $index [dict get $result value]
+            dict set runs $index [dict get $result runs]
+            incr widened [dict get $result doublings]
+        }
+    }
+    set total $relaxed_runs
+    dict for {index count} $runs {
+        incr total $count
+    }
+    set records [lmap problem $problems value [dict values [lsort -stride 2 -integer $figures]] count [dict values [lsort -stride 2 -integer $runs]] {
+        list {*}[dict get $problem table] [dict get $problem i] [dict get $problem j] $value $count
+    }]
+    return [dict create figures [lmap index [lsort -integer [dict keys $figures]] {dict get $figures $index}] \
+        runs [lmap index [lsort -integer [dict keys $runs]] {dict get $runs $index}] \
+        records $records relaxed $relaxed_runs total $total cold $cold widened $widened]
 }
 
 # words for a problem
@@ -781,43 +1003,173 @@ proc char::describe_problem {problem} {
     return "[dict get $problem type] of [dict get $problem pin] [dict get $problem edge] ([dict get $problem side]) at slews [dict get $problem slew] and [dict get $problem data_slew] ns"
 }
 
-# characterise a sequential cell at one corner
-proc char::seq_characterise {cell corner folder} {
-    variable problems
-    variable relaxed
-    variable step_count
-    set settings [char::cell $cell]
-    set library [library [dict get $settings library]]
-    set conditions [char::corner $corner]
-    set vdd [dict get $conditions vdd]
-    set pins [pins $cell]
-    file mkdir $folder
+# parts of a sequential cell, each a make job: the delay tables, every
+# constrained data input and the clock's pulse widths
+proc char::seq_parts {cell} {
+    return [concat delays [data_inputs $cell] [list [dict get [char::cell $cell] clock]]]
+}
 
-    # arcs in one session, which the bisection and the leakage runs reuse
-    variable session
-    set session [session_open $cell $corner $folder]
-    set arc_runs [seq_arcs $cell]
-    set leak_runs [seq_leaks $cell]
-    puts "char: $cell at $corner: [llength $arc_runs] arc runs, [llength $leak_runs] leakage states"
-    if {[catch {seq_body $cell $corner $folder $arc_runs $leak_runs} results options]} {
-        session_close $session
-        return -options $options $results
+# count of runs a problem, for a cell's report
+proc char::search_report {cell corner part count runs} {
+    if {!$count} {
+        return "char: $cell at $corner, $part: no problems"
     }
+    return [format "char: %s at %s, %s: %d problems in %d runs, %.2f a problem" $cell $corner $part $count $runs [expr {double($runs) / $count}]]
+}
+
+# Characterise a sequential cell at one corner: one part in a session of
+# its own, or every part in one session when the part is all.
+proc char::seq_characterise {cell corner folder {part all}} {
+    variable session
+    set parts [seq_parts $cell]
+    if {$part ne "all" && $part ni $parts} {
+        error "$cell has no part $part; its parts are [join $parts {, }]"
+    }
+    file mkdir $folder
+    set session [session_open $cell $corner $folder]
+    set status [catch {
+        if {$part eq "all"} {
+            set found {}
+            foreach name $parts {
+                dict set found $name [seq_part $cell $corner $folder $name]
+            }
+            seq_merge $cell $corner $found
+        } else {
+            seq_part $cell $corner $folder $part
+        }
+    } results options]
     session_close $session
+    return -options $options $results
+}
+
+# figures of one part of a sequential cell from the open session
+proc char::seq_part {cell corner folder part} {
+    variable step_count
+    set step_count 0
+    set settings [char::cell $cell]
+    if {$part eq "delays"} {
+        return [dict merge [seq_delays $cell $corner $folder] [dict create part delays]]
+    }
+    set clock [dict get $settings clock]
+    set chosen {}
+    foreach problem [seq_problems $cell] {
+        set pulse [string match pulse_* [dict get $problem type]]
+        if {($part eq $clock && $pulse) || ($part ne $clock && !$pulse && [dict get $problem pin] eq $part)} {
+            lappend chosen $problem
+        }
+    }
+    puts "char: $cell at $corner, $part: [llength $chosen] problems to search"
+    set found [seq_constraints $cell $corner $chosen]
+    set report [search_report $cell $corner $part [llength $chosen] [dict get $found total]]
+    puts "$report ([dict get $found relaxed] relaxed, [dict get $found cold] cold, [dict get $found widened] doublings)"
+    set results [dict create cell $cell corner $corner part $part \
+        search [dict create problems [llength $chosen] runs [dict get $found total] relaxed [dict get $found relaxed] \
+            cold [dict get $found cold] widened [dict get $found widened]] \
+        points [dict get $found records]]
+    if {$part eq $clock} {
+        dict set results pulses [seq_pulses $chosen [dict get $found figures]]
+    } else {
+        dict set results constraints [seq_tables $cell $corner $chosen [dict get $found figures]]
+    }
     return $results
 }
 
-# figures of a sequential cell from its session
-proc char::seq_body {cell corner folder arc_runs leak_runs} {
-    variable problems
-    variable relaxed
-    variable step_count
+# constraint tables: the worst side state at each point
+proc char::seq_tables {cell corner chosen figures} {
+    set settings [char::cell $cell]
+    set library [library [dict get $settings library]]
+    set clock_slews [dict get $library constraint_slews]
+    set grouped {}
+    foreach problem $chosen value $figures {
+        set key [list [dict get $problem type] [dict get $problem pin]]
+        dict set grouped $key [dict get $problem edge] [dict get $problem side] [list [dict get $problem i] [dict get $problem j]] $value
+    }
+    set constraints {}
+    dict for {key edges} $grouped {
+        lassign $key type pin
+        set data_slews [pin_slews $cell $pin constraint]
+        set constraint [dict create type $type pin $pin related [dict get $settings clock] \
+            related_slews $clock_slews slews $data_slews]
+        dict for {edge sides} $edges {
+            dict set constraint ${edge}_constraint [worst_table $sides [llength $clock_slews] [llength $data_slews] "$cell at $corner: $type of $pin ($edge"]
+        }
+        lappend constraints $constraint
+    }
+    return $constraints
+}
+
+# pulse widths: the widest of every slew and stored value
+proc char::seq_pulses {chosen figures} {
+    set pulses {}
+    foreach problem $chosen value $figures {
+        set name [string range [dict get $problem type] 6 end]
+        if {![dict exists $pulses $name] || $value > [dict get $pulses $name]} {
+            dict set pulses $name $value
+        }
+    }
+    return $pulses
+}
+
+# Results of a sequential cell from its parts, each a dict of one part.
+proc char::seq_merge {cell corner parts} {
+    set settings [char::cell $cell]
+    foreach name [seq_parts $cell] {
+        if {![dict exists $parts $name]} {
+            error "$cell at $corner: the part $name is missing"
+        }
+        set part [dict get $parts $name]
+        if {[catch {dict size $part}]} {
+            error "$cell at $corner: the part $name is not a result dict"
+        }
+        foreach key {cell corner part} expected [list $cell $corner $name] {
+            if {![dict exists $part $key] || [dict get $part $key] ne $expected} {
+                error "$cell at $corner: the part $name holds [expr {[dict exists $part $key] ? "$key [dict get $part $key]" : "no $key"}], not $expected"
+            }
+        }
+    }
+    foreach name [dict keys $parts] {
+        if {$name ni [seq_parts $cell]} {
+            error "$cell at $corner: $name is not a part of the cell"
+        }
+    }
+    set results [dict remove [dict get $parts delays] part]
+    set constraints {}
+    set points {}
+    set search [dict create problems 0 runs 0 relaxed 0 cold 0 widened 0]
+    foreach name [lrange [seq_parts $cell] 1 end] {
+        set part [dict get $parts $name]
+        set key [expr {$name eq [dict get $settings clock] ? "pulses" : "constraints"}]
+        if {![dict exists $part $key] || ![dict exists $part search]} {
+            error "$cell at $corner: the part $name has no $key or no search counts"
+        }
+        if {$key eq "pulses"} {
+            dict set results pulses [dict get $part pulses]
+        } else {
+            lappend constraints {*}[dict get $part constraints]
+        }
+        dict for {item count} [dict get $part search] {
+            dict incr search $item $count
+        }
+        lappend points {*}[dict get $part points]
+    }
+    dict set results constraints $constraints
+    dict set results search $search
+    dict set results search_points $points
+    puts [search_report $cell $corner "every part" [dict get $search problems] [dict get $search runs]]
+    return $results
+}
+
+# arcs, pin capacitance, CLK energy and leakage of a sequential cell
+proc char::seq_delays {cell corner folder} {
     variable session
     set settings [char::cell $cell]
     set library [library [dict get $settings library]]
     set conditions [char::corner $corner]
     set vdd [dict get $conditions vdd]
     set pins [pins $cell]
+    set arc_runs [seq_arcs $cell]
+    set leak_runs [seq_leaks $cell]
+    puts "char: $cell at $corner, delays: [llength $arc_runs] arc runs, [llength $leak_runs] leakage states"
 
     # arc runs in batches, keeping their figures and input charges
     set capacitance {}
@@ -849,15 +1201,6 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
     foreach run $clock_runs wave [seq_simulate session $clock_runs clock] {
         lappend clock_measured [clock_energies $cell $corner $run $wave $vdd $library]
     }
-
-    # constraints and pulse widths by bisection
-    set problems [seq_problems $cell]
-    set relaxed {}
-    set step_count 0
-    set bisection [dict get $library bisection]
-    puts "char: $cell at $corner: [llength $problems] constraints and pulse widths to bisect"
-    set bisected [bisect [lmap problem $problems {list [dict get $problem passing] [dict get $problem failing]}] \
-        [list char::seq_evaluate $cell $corner] [dict get $bisection resolution] [dict get $bisection steps]]
 
     # leakage last, with a conductance to ground far below the cell's own
     session_send session [list "option gmin=1e-15"]
@@ -909,7 +1252,7 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
     set arcs {}
     dict for {key edges} $points {
         lassign $key output pin
-        set arc [dict create output $output pin $pin slews $slews loads $loads]
+        set arc [dict create output $output pin $pin slews [expr {$pin eq [dict get $settings clock] ? $slews : [pin_slews $cell $pin arc]}] loads $loads]
         if {$pin eq [dict get $settings clock]} {
             dict set arc type [expr {[dict get $settings kind] eq "ff" ? "rising_edge" : "falling_edge"}]
             dict set arc sense {}
@@ -922,42 +1265,11 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
                 error "$cell at $corner: arc $pin to $output has no $edge transition"
             }
             foreach {name attribute} [list delay cell_$edge slew ${edge}_transition energy ${edge}_power] {
-                dict set arc $attribute [worst_table [dict get $edges $edge $name] [llength $slews] [llength $loads] \
+                dict set arc $attribute [worst_table [dict get $edges $edge $name] [llength [dict get $arc slews]] [llength $loads] \
                     "$cell at $corner: arc $pin to $output ($edge"]
             }
         }
         lappend arcs $arc
-    }
-
-    set constraint_slews [dict get $library constraint_slews]
-    set grouped {}
-    foreach problem $problems value $bisected {
-        set key [list [dict get $problem type] [dict get $problem pin]]
-        dict set grouped $key [dict get $problem edge] [dict get $problem side] [list [dict get $problem i] [dict get $problem j]] $value
-    }
-    set constraints {}
-    set pulses {}
-    dict for {key edges} $grouped {
-        lassign $key type pin
-        if {[string match pulse_* $type]} {
-            # one figure: the widest of every slew and stored value
-            set widest -1e99
-            dict for {edge sides} $edges {
-                dict for {side values} $sides {
-                    dict for {point value} $values {
-                        set widest [expr {max($widest, $value)}]
-                    }
-                }
-            }
-            dict set pulses [string range $type 6 end] $widest
-            continue
-        }
-        set constraint [dict create type $type pin $pin related [dict get $settings clock] slews $constraint_slews]
-        dict for {edge sides} $edges {
-            set count [llength $constraint_slews]
-            dict set constraint ${edge}_constraint [worst_table $sides $count $count "$cell at $corner: $type of $pin ($edge"]
-        }
-        lappend constraints $constraint
     }
 
     # pin, leakage figures in Liberty units: pF, nW
@@ -977,9 +1289,7 @@ proc char::seq_body {cell corner folder arc_runs leak_runs} {
         power [dict get $pins power] ground [dict get $pins ground] \
         functions [dict get $settings functions] rated [dict get $settings rated] complements {} \
         capacitance $pin_figures leakage $states cell_leakage [expr {$mean * 1e9}] \
-        arcs $arcs levels {} sequential $sequential constraints $constraints pulses $pulses \
-        clock_power $clock_tables \
-        steps $step_count]
+        arcs $arcs levels {} sequential $sequential clock_power $clock_tables]
 }
 
 # Leakage of stored states: each state is a copy of the cell at the

@@ -5,24 +5,33 @@ namespace eval char {
 
     # Liberty libraries: slew thresholds in % of VDD, input slews in ns
     # between those thresholds, and where a transition's energy comes from.
-    # Sequential cells add the slews of their constraint tables, the length
-    # of each clock phase of a run in ns, and the bisection's resolution in
-    # ns and its count of steps.
+    # Sequential cells add the slews of their constraint tables, the least
+    # length of each clock phase of a run in ns, and the constraint search:
+    # its resolution and least first step in ns, its counts of halvings and
+    # doublings, and the first step of each kind of warm start (a table's
+    # first point, one point, a trend, inside the table), as multiples of
+    # the least or shares of the step that the guess takes.
     # The GDI pair lies inside the swing of every GDI output at every
     # corner (doc/gdi_levels.md); a 20 to 80 % slew would never be reached.
+    # Inputs that a GDI output may drive take gdi_slews, whose last entry
+    # lies above the greatest GDI output transition at the rated load at
+    # any corner, 2.02 ns at sf, times the ratio of the two threshold
+    # spans (60 / 15), which is how OpenSTA converts it. Its middle entry
+    # is that of the other tables, so the models read one point.
     variable libraries {
         ep_weave {
             slew {20 80}
             slews {0.05 0.1 0.2 0.4 0.8}
+            gdi_slews {0.05 0.1 0.2 1.5 12.0}
             energy supplies
             settle 3.0
             constraint_slews {0.05 0.2 0.8}
             phase 4.0
-            bisection {resolution 0.001 steps 14}
+            search {resolution 0.002 step 0.003 steps 14 doublings 8 first 16 single 4 trend 0.5 inside 0.125}
         }
         ep_weave_gdi {
             slew {45 60}
-            slews {0.025 0.05 0.1 0.2 0.4}
+            slews {0.02 0.05 0.1 0.4 1.2}
             energy all
             settle 3.0
         }
@@ -35,14 +44,15 @@ namespace eval char {
     # inputs that are driven as the complement of another input. A
     # sequential cell names its kind (ff or latch), its clock, its next
     # state or data input, and an input that may change only while the
-    # clock is low (window).
+    # clock is low (window). Inputs that a GDI output may drive are listed
+    # as gdi_inputs.
     variable cells {
         ep_gdi_and2 {library ep_weave_gdi functions {Y "A & B"} rated 0.02}
         ep_gdi_mux2a {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02 complements {S_N S}}
         ep_gdi_mux2 {library ep_weave_gdi functions {Y "(S & A1) | (!S & A0)"} rated 0.02}
-        ep_tspc_dff {library ep_weave kind ff clock CLK next_state "D" functions {Q IQ Q_N IQN} rated 0.02}
-        ep_tspc_dffe {library ep_weave kind ff clock CLK next_state "D | !E" functions {Q IQ Q_N IQN} rated 0.02 window E}
-        ep_tspc_latch {library ep_weave kind latch clock CLK data_in D functions {Q_N IQN} rated 0.02}
+        ep_tspc_dff {library ep_weave kind ff clock CLK next_state "D" functions {Q IQ Q_N IQN} rated 0.02 gdi_inputs D}
+        ep_tspc_dffe {library ep_weave kind ff clock CLK next_state "D | !E" functions {Q IQ Q_N IQN} rated 0.02 window E gdi_inputs D}
+        ep_tspc_latch {library ep_weave kind latch clock CLK data_in D functions {Q_N IQN} rated 0.02 gdi_inputs D}
         ep_fill_1 {library ep_weave}
         ep_fill_2 {library ep_weave}
         ep_fill_4 {library ep_weave}
@@ -91,7 +101,7 @@ proc char::cell {name} {
     if {![dict exists $cells $name]} {
         error "cell $name is not in the characterisation table (char/setup.tcl)"
     }
-    set settings [dict merge {kind combinational functions {} rated 0 complements {}} [dict get $cells $name]]
+    set settings [dict merge {kind combinational functions {} rated 0 complements {} gdi_inputs {}} [dict get $cells $name]]
     dict set settings name $name
     return $settings
 }

@@ -1,4 +1,4 @@
-# waveforms, the constraint pass rule and bisection
+# waveforms, the constraint pass rule and the constraint search
 
 namespace eval char {}
 
@@ -109,11 +109,13 @@ proc char::departure {wave name level from to} {
 }
 
 # Judge one run of a constraint or a pulse width. The output must keep
-# its old rail within 10 % of VDD from keep_from (where given) until keep_until, cross the middle for
-# the last time towards the new value after the reference time, and sit
-# within 10 % of the new rail at the end of the phase. Its delay from the
-# reference is returned, and a relaxed delay, where given, bounds it to
-# 10 % more.
+# its old rail within 10 % of VDD from keep_from (where given) until
+# keep_until, cross the middle for the last time towards the new value
+# after keep_until, and sit within 10 % of the new rail at the end of the
+# phase. Its delay from the reference is returned, and a relaxed delay,
+# where given, bounds it to 10 % of the relaxed delay's magnitude more.
+# A slow data edge can move the output before the edge's middle, so that
+# delay and its relaxed bound may be negative.
 proc char::judge {wave output spec} {
     foreach key {vdd old new reference keep_until phase_end} {
         if {![dict exists $spec $key]} {
@@ -138,7 +140,7 @@ proc char::judge {wave output spec} {
 
     # last crossing of the middle, towards the new value
     set want [expr {$new_rail > $old_rail ? "rise" : "fall"}]
-    set found [crossings $wave $output [expr {0.5 * $vdd}] $reference]
+    set found [crossings $wave $output [expr {0.5 * $vdd}] [dict get $spec keep_until]]
     if {![llength $found] || [lindex $found end 1] ne $want} {
         return [dict create pass 0 delay {} reason "no last crossing of the middle towards the new value"]
     }
@@ -153,77 +155,174 @@ proc char::judge {wave output spec} {
     # no more than 10 % push-out
     if {[dict exists $spec relaxed] && [dict get $spec relaxed] ne ""} {
         set relaxed [dict get $spec relaxed]
-        if {$delay > 1.1 * $relaxed} {
+        if {$delay > $relaxed + 0.1 * abs($relaxed)} {
             return [dict create pass 0 delay $delay reason [format "delay %.4g ns is more than 10 %% over the relaxed %.4g ns" [expr {$delay * 1e9}] [expr {$relaxed * 1e9}]]]
         }
     }
     return [dict create pass 1 delay $delay reason ""]
 }
 
-# Bisect brackets in steps, each step one call of the evaluator for
-# every open bracket. A bracket is {passing failing}; the evaluator gets
-# a list of {index value} and returns a list of 0 or 1 in that order.
-# Both ends are tried first, and a bracket whose ends do not differ in
-# sense fails. The result is the passing end once the bracket is within
-# the resolution; a count of steps that runs out fails.
-proc char::bisect {brackets evaluate resolution steps} {
-    if {![llength $brackets]} {
+# Search for the edge between passing and failing values of several
+# problems in steps, each step one call of the evaluator for every open
+# problem. A problem is a dict of its cold ends, passing and failing,
+# and for a warm start a guess and a width. A warm search tries the guess
+# first and then a point one width away on the side that its verdict
+# points to. Each further step that lands on the same side as the last
+# doubles the step, at most doublings times and never past a cold end. A
+# cold search tries both cold ends, which must differ in sense. The
+# bracket is then halved until it is within the resolution, in at most
+# steps halvings. The evaluator gets a list of {index value} and returns
+# a list of 0 or 1 in that order. Each result is a dict of the passing
+# end (value), the problem's runs and its doublings.
+proc char::search {problems evaluate resolution steps doublings} {
+    if {![llength $problems]} {
         return {}
     }
     if {$resolution <= 0 || $steps < 1} {
         error "bisection needs a resolution above 0 and at least one step"
     }
+    if {$doublings < 0} {
+        error "the search needs a count of doublings of at least 0"
+    }
 
-    # ends first
-    set trials {}
+    # first trials of every problem
+    set states {}
     set index 0
-    foreach bracket $brackets {
-        lassign $bracket passing failing
-        lappend trials [list $index $passing] [list $index $failing]
-        incr index
-    }
-    set verdicts [{*}$evaluate $trials]
-    if {[llength $verdicts] != [llength $trials]} {
-        error "the evaluator returned [llength $verdicts] verdicts for [llength $trials] trials"
-    }
-    set index 0
-    foreach {at_pass at_fail} $verdicts bracket $brackets {
-        if {!$at_pass || $at_fail} {
-            lassign $bracket passing failing
-            error "bracket $index ($passing to $failing) does not change sense: [expr {$at_pass ? {passes} : {fails}}] at $passing and [expr {$at_fail ? {passes} : {fails}}] at $failing"
+    foreach problem $problems {
+        foreach key {passing failing} {
+            if {![dict exists $problem $key] || ![string is double -strict [dict get $problem $key]]} {
+                error "problem $index has no number for its $key end"
+            }
         }
+        set passing [dict get $problem passing]
+        set failing [dict get $problem failing]
+        if {$passing == $failing} {
+            error "problem $index has equal ends ($passing)"
+        }
+        set state [dict create passing $passing failing $failing \
+            sense [expr {$passing > $failing ? 1 : -1}] pass {} fail {} \
+            runs 0 doublings 0 halvings 0 warm 0]
+        if {[dict exists $problem guess]} {
+            set guess [dict get $problem guess]
+            set width [dict get $problem width]
+            if {![string is double -strict $guess] || ![string is double -strict $width] || $width <= 0} {
+                error "problem $index has a guess of '$guess' and a width of '$width'"
+            }
+            set guess [search_clamp $state $guess]
+            dict set state warm 1
+            dict set state guess $guess
+            dict set state step $width
+            dict set state offset 0.0
+            dict set state trials [list guess $guess]
+        } else {
+            dict set state trials [list pass $passing fail $failing]
+        }
+        lappend states $state
         incr index
     }
 
-    # halve every open bracket
-    set count 0
     while 1 {
-        set open {}
+        # trials of every open problem
+        set trials {}
         set index 0
-        foreach bracket $brackets {
-            lassign $bracket passing failing
-            if {abs($passing - $failing) > $resolution} {
-                lappend open [list $index [expr {0.5 * ($passing + $failing)}]]
+        foreach state $states {
+            foreach {role value} [dict get $state trials] {
+                lappend trials [list $index $value $role]
             }
             incr index
         }
-        if {![llength $open]} break
-        if {$count >= $steps} {
-            error "bisection did not reach [format %g $resolution] in $steps steps"
+        if {![llength $trials]} break
+        set verdicts [{*}$evaluate [lmap trial $trials {lrange $trial 0 1}]]
+        if {[llength $verdicts] != [llength $trials]} {
+            error "the evaluator returned [llength $verdicts] verdicts for [llength $trials] trials"
         }
-        incr count
-        set verdicts [{*}$evaluate $open]
-        if {[llength $verdicts] != [llength $open]} {
-            error "the evaluator returned [llength $verdicts] verdicts for [llength $open] trials"
+
+        # verdicts by problem and role
+        set seen {}
+        foreach trial $trials verdict $verdicts {
+            lassign $trial index value role
+            dict set seen $index $role [list $value $verdict]
         }
-        foreach trial $open verdict $verdicts {
-            lassign $trial index middle
-            if {$verdict} {
-                lset brackets $index 0 $middle
-            } else {
-                lset brackets $index 1 $middle
-            }
+        dict for {index roles} $seen {
+            set state [lindex $states $index]
+            dict incr state runs [dict size $roles]
+            lset states $index [search_next $index $state $roles $resolution $steps $doublings]
         }
     }
-    return [lmap bracket $brackets {lindex $bracket 0}]
+    return [lmap state $states {
+        dict create value [dict get $state pass] runs [dict get $state runs] doublings [dict get $state doublings]
+    }]
+}
+
+# a value held inside the cold ends of a problem
+proc char::search_clamp {state value} {
+    set low [expr {min([dict get $state passing], [dict get $state failing])}]
+    set high [expr {max([dict get $state passing], [dict get $state failing])}]
+    return [expr {min(max($value, $low), $high)}]
+}
+
+# the next trials of one problem from the verdicts of its last
+proc char::search_next {index state roles resolution steps doublings} {
+    set sense [dict get $state sense]
+    dict set state trials {}
+
+    # both cold ends must differ in sense
+    if {[dict exists $roles pass] && [dict exists $roles fail]} {
+        lassign [dict get $roles pass] up at_up
+        lassign [dict get $roles fail] down at_down
+        if {!$at_up || $at_down} {
+            error "bracket $index ($up to $down) does not change sense: [expr {$at_up ? {passes} : {fails}}] at $up and [expr {$at_down ? {passes} : {fails}}] at $down"
+        }
+        dict set state pass $up
+        dict set state fail $down
+    }
+
+    # a halving moves one end
+    if {[dict exists $roles middle]} {
+        lassign [dict get $roles middle] value verdict
+        dict set state [expr {$verdict ? "pass" : "fail"}] $value
+    }
+
+    # the guess and each step away from it move one end
+    foreach role {guess step} {
+        if {![dict exists $roles $role]} continue
+        lassign [dict get $roles $role] value verdict
+        dict set state [expr {$verdict ? "pass" : "fail"}] $value
+        if {[dict get $state pass] ne "" && [dict get $state fail] ne ""} break
+
+        # step on to the side that the verdict points to
+        if {$role eq "step"} {
+            if {$value == [dict get $state passing] || $value == [dict get $state failing]} {
+                error "bracket $index ([dict get $state passing] to [dict get $state failing]) [expr {$verdict ? "passes at its failing end" : "fails at its passing end"}] $value"
+            }
+            if {[dict get $state doublings] >= $doublings} {
+                error "bracket $index did not hold its edge within $doublings doublings of the step from [format %g [dict get $state guess]]"
+            }
+            dict incr state doublings
+            dict set state step [expr {2.0 * [dict get $state step]}]
+        }
+        dict set state offset [expr {[dict get $state offset] + [dict get $state step]}]
+        set direction [expr {$verdict ? -$sense : $sense}]
+        dict set state trials [list step [search_clamp $state [expr {[dict get $state guess] + $direction * [dict get $state offset]}]]]
+        return $state
+    }
+
+    # halve the bracket
+    if {abs([dict get $state pass] - [dict get $state fail]) > $resolution} {
+        if {[dict get $state halvings] >= $steps} {
+            error "bisection did not reach [format %g $resolution] in $steps steps"
+        }
+        dict incr state halvings
+        dict set state trials [list middle [expr {0.5 * ([dict get $state pass] + [dict get $state fail])}]]
+    }
+    return $state
+}
+
+# Bisect cold brackets {passing failing} and return their passing ends.
+proc char::bisect {brackets evaluate resolution steps} {
+    set problems [lmap bracket $brackets {
+        lassign $bracket passing failing
+        dict create passing $passing failing $failing
+    }]
+    return [lmap result [search $problems $evaluate $resolution $steps 0] {dict get $result value}]
 }

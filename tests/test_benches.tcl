@@ -17,8 +17,9 @@ proc slurp {path} {
 
 puts "refused runs"
 test_error bench_missing_deck {bench::run [file join $cases missing.sp] tt} "cannot read deck *missing.sp"
-test_error bench_nokit {bench::run $capture nokit} "unknown corner 'nokit': the benches run at tt, ss, sf, fs"
+test_error bench_nokit {bench::run $capture nokit} "unknown corner 'nokit': the benches run at tt, ss, ff, sf, fs"
 test_error bench_nokit_script {exec tclsh $runner $capture nokit} "*error: unknown corner 'nokit'*"
+test_error bench_kit_section {bench::fill "@VDD@" hh} "unknown corner 'hh'*"
 
 # ngspice is looked up on a PATH that holds nothing
 set empty [file join $::harness_root build benches empty]
@@ -29,6 +30,39 @@ array unset ::auto_execs
 test_error bench_no_ngspice {bench::run $capture tt} "ngspice is not on PATH"
 set ::env(PATH) $path
 array unset ::auto_execs
+
+puts "corner settings"
+set filled [bench::fill [slurp $capture] ff]
+test bench_ff_fill {bench::fill "@SECTION@ @VDD@ @TEMP@ @AND_LOW@ @AND_HIGH@" ff} "ff 3.6 -40 1.38 2.44"
+test bench_ff_capture {list [regexp {\n\.temp -40\n} $filled] [regexp {\n\.param vdd = 3\.6 } $filled]} {1 1}
+test_error bench_ff_mm {bench::fill [slurp $capture] ff_mm} "unknown corner 'ff_mm'*"
+
+# read the corners of the sign-off files
+set signoff {}
+foreach file {ep_weave.limits.toml ep_weave_corners.toml} {
+    set inside 0
+    foreach line [split [slurp [file join $::harness_root signoff $file]] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[[corner]]}}]
+        } elseif {$inside && [regexp {^(\w+) = "?([^"]*)"?$} $line -> key value]} {
+            if {$key eq "name"} {
+                set name $value
+            } else {
+                dict set signoff $name $key $value
+            }
+        }
+    }
+}
+
+# match each with the runner's corner
+test bench_signoff_corners {lsort [dict keys $signoff]} [lsort [dict keys $bench::corners]]
+dict for {name settings} $signoff {
+    test bench_signoff_$name {
+        set corner [bench::corner $name]
+        list [dict get $corner section] [dict get $corner vdd] [dict get $corner temp]
+    } [list [dict get $settings process] [dict get $settings vdd] [dict get $settings temp]]
+}
 
 puts "reading ngspice output"
 set names [bench::expected [slurp $capture]]
@@ -108,5 +142,19 @@ puts [format "  Vt %.3f V, alpha %.3f, ramp %.1f ps: hand %.1f ps, simulated %.1
 # within 30 % of the hand figure, which a factor of 2 or the rising edge
 # of Q_N (118 ps at tt) would leave
 test bench_delay_hand {expr {abs($simulated - $hand) <= 0.3 * $hand}} 1
+
+puts "second opinion on the stated GDI AND levels (gdi_and_levels.sp)"
+# The runner states each level to 10 mV, so the deck must agree within it.
+foreach corner [dict keys $bench::corners] {
+    set figures [bench::run [file join $cases gdi_and_levels.sp] $corner]
+    set stated [bench::corner $corner]
+    set low [dict get $figures and_low_v]
+    set high [dict get $figures and_high_v]
+    puts [format "  %s: deck %.3f / %.3f V, stated %s / %s V" $corner $low $high \
+        [dict get $stated and_low] [dict get $stated and_high]]
+    test bench_and_levels_$corner {
+        expr {abs($low - [dict get $stated and_low]) < 0.01 && abs($high - [dict get $stated and_high]) < 0.01}
+    } 1
+}
 
 harness_done

@@ -75,7 +75,7 @@ test_error char_ports_other_cell {char::ports ep_gdi_and2 $netlist} "*mux2a.spic
 test_error char_ports_missing {char::ports ep_gdi_and2 [file join $cases nowhere.spice]} "cannot read the extracted netlist of ep_gdi_and2, *nowhere.spice"
 test char_directions {char::directions ep_gdi_mux2a $netlist} {A0 I A1 I S I S_N I Y O VDD P VSS G}
 test_error char_directions_garbled {char::directions ep_test_buf [file join $cases bad_direction.spice]} "*cannot read the pin direction 'Y:Q'"
-test char_grid {char::grid ep_gdi_mux2a} {{0.025 0.05 0.1 0.2 0.4} {0.001 0.0025 0.005 0.01 0.02}}
+test char_grid {char::grid ep_gdi_mux2a} {{0.02 0.05 0.1 0.4 1.2} {0.001 0.0025 0.005 0.01 0.02}}
 test char_ramp {format %.6f [char::ramp 0.1 {45 60}]} 0.666667
 
 puts "functions, states and arcs"
@@ -313,6 +313,80 @@ test char_verilog_committed {
     }
     set stale
 } {}
+
+puts "reach of the GDI outputs into the tables of their loads"
+# reach_gdi.lib: the greatest transition at a cell's rated load is 2.0 ns
+# (gdi_a fall, 45 to 60 %); gdi_b reaches 4.0 ns only past its rated load
+set gdi [char::read_liberty [slurp [file join $cases reach_gdi.lib]]]
+set seq [char::read_liberty [slurp [file join $cases reach_seq.lib]]]
+test char_reach_converted {
+    lassign [char::converted_reach $gdi {20 80}] slew cell pin related edge
+    list [format %.3f $slew] $cell $pin $related $edge
+} {8.000 gdi_a Y A fall}
+test char_reach_same_thresholds {format %.3f [lindex [char::converted_reach $gdi {45 60}] 0]} 2.000
+test char_reach_rated_column {
+    lassign [char::converted_reach [char::read_liberty [string map {"max_capacitance : 0.01;" "max_capacitance : 0.02;"} [slurp [file join $cases reach_gdi.lib]]]] {20 80}] slew cell
+    list [format %.3f $slew] $cell
+} {16.000 gdi_b}
+
+# the greatest of two cells in either order
+proc swapped_cells {text} {
+    set first [string first "    cell (gdi_a)" $text]
+    set second [string first "    cell (gdi_b)" $text]
+    set end [string last "\n\}" $text]
+    return "[string range $text 0 [expr {$first - 1}]][string range $text $second [expr {$end - 1}]]\n[string range $text $first [expr {$second - 1}]]\}\n"
+}
+test char_reach_order {
+    lassign [char::converted_reach [char::read_liberty [swapped_cells [slurp [file join $cases reach_gdi.lib]]]] {20 80}] slew cell
+    list [format %.3f $slew] $cell
+} {8.000 gdi_a}
+test char_reach_pin {char::pin_reach $seq flop D} {8.5 {rise_constraint of D from CLK}}
+test char_reach_pin_arc {char::pin_reach [char::read_liberty [string map {"index_1 (\"0.05, 9.0\")" "index_1 (\"0.05, 8.0\")"} [slurp [file join $cases reach_seq.lib]]]] flop D} \
+    {8.0 {cell_rise of Q from D}}
+test char_reach_check {format %.3f [char::check_reach $seq $gdi {{flop D}}]} 8.000
+
+# a transition just past what the index holds, and an index just short
+test_error char_reach_past {
+    char::check_reach $seq [char::read_liberty [string map {"0.2, 0.6, 2.0" "0.2, 0.6, 2.126"} [slurp [file join $cases reach_gdi.lib]]]] {{flop D}}
+} "flop D: the rise_constraint of D from CLK ends at 8.5 ns, short of 8.504 ns, the fall transition of gdi_a Y from A at its rated load"
+test char_reach_just_inside {
+    format %.3f [char::check_reach $seq [char::read_liberty [string map {"0.2, 0.6, 2.0" "0.2, 0.6, 2.124"} [slurp [file join $cases reach_gdi.lib]]]] {{flop D}}]
+} 8.496
+test_error char_reach_no_rated_load {
+    char::converted_reach [char::read_liberty [string map {"max_capacitance : 0.02;" "max_capacitance : 0.03;"} [slurp [file join $cases reach_gdi.lib]]]] {20 80}
+} "gdi_a Y: the rise_transition table from A has no column at the rated load 0.03"
+test_error char_reach_no_max_capacitance {
+    char::converted_reach [char::read_liberty [string map {"max_capacitance : 0.02;" ""} [slurp [file join $cases reach_gdi.lib]]]] {20 80}
+} "pin (Y) has no max_capacitance"
+test_error char_reach_no_thresholds {
+    char::converted_reach [char::read_liberty [string map {"slew_upper_threshold_pct_rise : 60;" ""} [slurp [file join $cases reach_gdi.lib]]]] {20 80}
+} "library (reach_gdi) has no slew_upper_threshold_pct_rise"
+test_error char_reach_no_pin_table {char::pin_reach $seq flop Q} "flop has no table that takes the slew of Q"
+
+# The committed libraries: at every corner the D tables of the cells
+# that a GDI output may drive reach the GDI outputs' converted slews,
+# and the characteriser's index holds the greatest of them.
+set gdi_pins {}
+dict for {name settings} $char::cells {
+    foreach pin [expr {[dict exists $settings gdi_inputs] ? [dict get $settings gdi_inputs] : {}}] {
+        lappend gdi_pins [list $name $pin]
+    }
+}
+test char_reach_pins {set gdi_pins} {{ep_tspc_dff D} {ep_tspc_dffe D} {ep_tspc_latch D}}
+set reaches {}
+foreach corner {tt ss ff sf fs} {
+    set folder [expr {$corner in {tt ss} ? "lib" : "lib/corners"}]
+    set weave_lib [file join $::harness_root $folder ep_weave__$corner.lib]
+    set gdi_lib [file join $::harness_root $folder ep_weave_gdi__$corner.lib]
+    test char_reach_committed_$corner {
+        set reach [char::check_reach [char::read_liberty [slurp $weave_lib]] [char::read_liberty [slurp $gdi_lib]] $gdi_pins]
+        lappend reaches $reach
+        expr {$reach > 0}
+    } 1
+}
+test char_reach_index {
+    expr {[llength $reaches] == 5 && [lindex [dict get [char::library ep_weave] gdi_slews] end] >= [tcl::mathfunc::max {*}$reaches]}
+} 1
 
 puts "slew thresholds from levels"
 set levels {{a 40.8 65.0} {b 43.8 61.5}}

@@ -170,7 +170,10 @@ set overlap_p 1.94171e-10
 set area 0.5e-12
 set width 1.0e-6
 
-puts "delay of ep_gdi_and2, B falling with A high, 0.025 ns and 20 fF"
+# the least input transition of the GDI tables, ns
+set least_slew [lindex [char::table_values [char::named $library lu_table_template delay_template] index_1] 0 0]
+
+puts "delay of ep_gdi_and2, B falling with A high, [format %g $least_slew] ns and 20 fF"
 # The NMOS with its gate at VDD works as a current source set by B, its
 # source. Its current falls about linearly with B and vanishes near
 # Voff, found from the two pull-down currents. Over the ramp it grows
@@ -179,7 +182,7 @@ puts "delay of ep_gdi_and2, B falling with A high, 0.025 ns and 20 fF"
 # carries Y the rest of the way to VDD/2. Y starts at its DC level with
 # A = B = 1, and its own capacitance is the wiring on Y, both drain
 # junctions and both gate-drain overlaps.
-set ramp [expr {0.025e-9 / (($high - $low) / 100.0)}]
+set ramp [expr {$least_slew * 1e-9 / (($high - $low) / 100.0)}]
 set own [expr {[char_hand_sum [char_hand_wiring_on ep_gdi_and2 Y]] * 1e-15 + $junction_n + $junction_p + ($overlap_n + $overlap_p) * $width}]
 set capacitance [expr {20e-15 + $own}]
 set start [dict get $levels_dc and2_11]
@@ -190,8 +193,8 @@ set early [expr {$pull_full * $window / 2}]
 set crossing [expr {$ramp + ($charge - $early) / $pull_full}]
 set hand_fall [expr {($crossing - $ramp / 2) * 1e9}]
 set arc [char_hand_arc $and2 timing B]
-set fall [char_hand_entry $arc cell_fall 0.025 0.02]
-set rise [char_hand_entry $arc cell_rise 0.025 0.02]
+set fall [char_hand_entry $arc cell_fall $least_slew 0.02]
+set rise [char_hand_entry $arc cell_rise $least_slew 0.02]
 puts [format "  ramp %.1f ps, Voff %.3f V, C %.2f fF, start %.3f V, ramp removes %.2f of %.2f fC" \
     [expr {$ramp * 1e12}] $cutoff [expr {$capacitance * 1e15}] $start [expr {$early * 1e15}] [expr {$charge * 1e15}]]
 puts [format "  hand %.4f ns, Liberty cell_fall %.4f ns (%+.1f %%)" $hand_fall $fall [expr {($fall / $hand_fall - 1) * 100}]]
@@ -265,7 +268,7 @@ puts [format "  hand %.3f fF, Liberty %.3f fF (%+.1f %%), with the PMOS channel 
 test char_hand_pin_a {char_hand_within $liberty_pin $hand_pin 0.2} 1
 test char_hand_pin_a_no_pmos_channel {char_hand_within $liberty_pin $full_pin 0.2} 0
 
-puts "energy of every GDI arc at 0.025 ns and 10 fF"
+puts "energy of every GDI arc at [format %g $least_slew] ns and 10 fF"
 # The energy drawn from every source is rebuilt from the internal energy
 # by adding what the power tool adds: half C V^2 of the load and of each
 # switching input's Liberty capacitance. Leakage over the run is under
@@ -531,7 +534,7 @@ foreach {name pin switching edge sides} $arcs {
             dict set capacitances [lindex [dict get $group arguments] 0] [expr {[char::attribute $group capacitance] * 1000}]
         }
     }
-    set internal [expr {[char_hand_entry [char_hand_arc $cell internal_power $pin] ${edge}_power 0.025 0.01] * 1e-12}]
+    set internal [expr {[char_hand_entry [char_hand_arc $cell internal_power $pin] ${edge}_power $least_slew 0.01] * 1e-12}]
     set energy [expr {$internal + 0.5 * $load * $vdd * $vdd}]
     foreach input $switching {
         set energy [expr {$energy + 0.5 * $vdd * $vdd * [dict get $capacitances $input] * 1e-15}]

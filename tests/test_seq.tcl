@@ -103,6 +103,12 @@ test seq_judge_push_out_reason {outcome [rise_through 9.2205] [rule relaxed 200e
 test seq_judge_push_out_inside {outcome [rise_through 9.2195] [rule relaxed 200e-12]} {pass 219.5}
 test seq_judge_relaxed_empty {outcome [rise_through 9.5] [rule relaxed {}]} {pass 500.0}
 
+# A negative relaxed delay of -100 ps allows -90 ps at most, and a
+# crossing before the reference but after keep_until counts.
+test seq_judge_negative_relaxed_inside {outcome [rise_through 8.9095] [rule keep_until 8.0e-9 relaxed -100e-12]} {pass -90.5}
+test seq_judge_negative_relaxed_over {lindex [outcome [rise_through 8.9105] [rule keep_until 8.0e-9 relaxed -100e-12]] 0} fail
+test_match seq_judge_crossing_before_keep {outcome [rise_through 7.9] [rule keep_until 8.0e-9]} "fail {left the old rail by * V before 8 ns}"
+
 # A window input such as E of ep_tspc_dffe can drop Q while CLK is high;
 # the run then ends at the captured 0 in time but must still fail.
 test_match seq_judge_drop_before_edge {outcome [deck_trace {0 3.3 5.0 3.3 5.2 0 13 0}] [rule old 1 new 0]} \
@@ -207,6 +213,76 @@ test_error seq_bisect_long_at_ends {
 } "the evaluator returned 3 verdicts for 2 trials"
 test_error seq_bisect_short_in_steps {run_bisect {{1.0 0.0} {1.0 0.0}} $rising 0.001 14 dropping_verdicts} \
     "the evaluator returned 1 verdicts for 2 trials"
+
+puts "warm search"
+# one problem of a stub simulator whose edge lies at a known value
+proc run_search {problem limits {doublings 8} {resolution 0.002}} {
+    set ::calls {}
+    lindex [char::search [list $problem] [list threshold_verdicts $limits] $resolution 14 $doublings] 0
+}
+proc warm {guess width} {
+    dict create passing 2.0 failing -1.0 guess $guess width $width
+}
+
+# a guess 0.6 ps above the edge: the guess passes, one step of 3 ps
+# below fails, and one halving closes the bracket
+set found [run_search [warm 0.124 0.003] $above]
+test seq_search_holds {off_target [list [dict get $found value]] $above 0.002} {}
+test seq_search_holds_runs {list [dict get $found runs] [dict get $found doublings]} {3 0}
+test seq_search_holds_trials {lmap call $::calls {lmap trial $call {format %.4f [lindex $trial 1]}}} {0.1240 0.1210 0.1225}
+test seq_search_below_guess {off_target [list [dict get [run_search [warm 0.122 0.003] $above] value]] $above 0.002} {}
+
+# A guess 73 ps below the edge steps up by 3, 6, 12, 24 and 48 ps; the
+# fourth doubling reaches 0.143, past the edge.
+set found [run_search [warm 0.05 0.003] $above 4]
+test seq_search_widens {off_target [list [dict get $found value]] $above 0.002} {}
+test seq_search_widens_doublings {dict get $found doublings} 4
+test seq_search_widens_steps {lmap call [lrange $::calls 0 5] {format %.3f [lindex $call 0 1]}} {0.050 0.053 0.059 0.071 0.095 0.143}
+test_error seq_search_cannot_widen {run_search [warm 0.05 0.003] $above 3} \
+    "bracket 0 did not hold its edge within 3 doublings of the step from 0.05"
+test_error seq_search_no_doublings {run_search [warm 0.05 0.003] $above 0} \
+    "bracket 0 did not hold its edge within 0 doublings of the step from 0.05"
+test seq_search_widens_down {
+    off_target [list [dict get [run_search [warm 0.2 0.003] $above 5] value]] $above 0.002
+} {}
+
+# the failing side above the passing side
+set below {{0.1234 below}}
+test seq_search_sense_below {
+    off_target [list [dict get [run_search [dict create passing -1.0 failing 2.0 guess 0.2 width 0.003] $below] value]] $below 0.002
+} {}
+
+# never past a cold end: an edge beyond the passing end, or one beyond
+# the failing end, fails at that end instead of returning a bound
+test_error seq_search_past_passing_end {run_search [warm 1.9 0.05] {{2.5 above}}} \
+    "bracket 0 (2.0 to -1.0) fails at its passing end 2.0"
+test_error seq_search_past_failing_end {run_search [warm -0.9 0.05] {{-1.5 above}}} \
+    "bracket 0 (2.0 to -1.0) passes at its failing end -1.0"
+test seq_search_guess_clamped {
+    run_search [warm 3.0 0.05] $above
+    format %.3f [lindex $::calls 0 0 1]
+} 2.000
+
+# cold and warm problems together, one evaluator call a step
+test seq_search_cold_and_warm {
+    set ::calls {}
+    set found [char::search [list [dict create passing 1.0 failing 0.0] [warm 0.5678 0.003]] [list threshold_verdicts $rising] 0.001 14 8]
+    list [off_target [lmap result $found {dict get $result value}] $rising 0.001] [lindex $::calls 0]
+} {{} {{0 1.0} {0 0.0} {1 0.5678}}}
+test seq_search_runs_each {
+    set found [char::search [list [dict create passing 1.0 failing 0.0] [warm 0.5678 0.003]] [list threshold_verdicts $rising] 0.001 14 8]
+    lmap result $found {dict get $result runs}
+} {12 4}
+
+# garbled problems
+test_error seq_search_no_width {run_search [warm 0.1 0] $above} "problem 0 has a guess of '0.1' and a width of '0'"
+test_error seq_search_word_guess {run_search [warm early 0.003] $above} "problem 0 has a guess of 'early' and a width of '0.003'"
+test_error seq_search_no_failing_end {run_search [dict create passing 2.0 guess 0.1 width 0.003] $above} \
+    "problem 0 has no number for its failing end"
+test_error seq_search_equal_ends {run_search [dict create passing 1.0 failing 1.0] $above} "problem 0 has equal ends (1.0)"
+test_error seq_search_short_verdicts {
+    char::search [list [warm 0.1 0.003]] [list apply {{trials} {list}}] 0.002 14 8
+} "the evaluator returned 0 verdicts for 1 trials"
 
 puts "waveform files"
 set good [file join $cases good.txt]
@@ -319,6 +395,108 @@ test seq_worst_table {char::worst_table $sides_ab 1 2 "x (rise"} {{3 5}}
 test seq_worst_table_reversed {char::worst_table $sides_ba 1 2 "x (rise"} {{3 5}}
 test_error seq_worst_table_missing {char::worst_table {a {{0 0} 1}} 1 2 "arc A to Y (rise"} \
     "arc A to Y (rise, a) has no point at slew index 0, load index 1"
+
+puts "phases of slow data edges"
+set weave [char::library ep_weave]
+test seq_phase_fast {char::run_phase $weave 1.3333} 4.0
+test seq_phase_slow {format %.4f [char::run_phase $weave [char::ramp 12.0 {20 80}]]} 11.2500
+set slowest [lindex [dict get $weave gdi_slews] end]
+
+# A setup at its passing end starts its ramp after the storing CLK edge,
+# and a hold at its failing end starts its ramp after the captured level
+# has arrived, at the slowest data slew.
+proc d_points {kind value} {
+    set run [char::seq_run ep_tspc_dffe $kind pin D slew 0.05 data_slew $::slowest from {D 0 E 1} to {D 1 E 1} after {D 0 E 1} value $value]
+    dict get $run sources D
+}
+foreach problem [char::seq_problems ep_tspc_dffe] {
+    if {[dict get $problem pin] ne "D" || [dict get $problem data_slew] != $slowest || [dict get $problem i] != 0 || [dict get $problem edge] ne "rise"} continue
+    dict set ends [dict get $problem kind] [list [dict get $problem passing] [dict get $problem failing]]
+}
+test seq_phase_setup_passing_starts_late {
+    expr {[lindex [d_points setup [lindex [dict get $ends setup] 0]] 1 0] > $char::first_edge + 0.5}
+} 1
+test seq_phase_hold_failing_after_arrival {
+    lassign [d_points hold [lindex [dict get $ends hold] 1]] start arrive leave back
+    expr {[lindex $leave 0] > [lindex $arrive 0]}
+} 1
+test seq_phase_setup_failing_after_edge {
+    set run [char::seq_run ep_tspc_dffe setup pin D slew 0.05 data_slew $slowest from {D 0 E 1} to {D 1 E 1} value [lindex [dict get $ends setup] 1]]
+    expr {[lindex [dict get $run sources D] 1 0] > [dict get $run reference]}
+} 1
+
+puts "relaxed runs of a stub session"
+# The stub writes a given waveform for every run, or none at all.
+file mkdir [file join $temporary signoff] [file join $temporary session]
+foreach name {ep_weave.limits.toml ep_weave_corners.toml} {
+    file copy [file join $kept_root signoff $name] [file join $temporary signoff $name]
+}
+rename char::session_send char::real_session_send
+proc char::session_send {sessionVar lines} {
+    upvar 1 $sessionVar session
+    foreach line $lines {
+        if {[regexp {^wrdata (\S+)} $line -> name] && $::stub_wave ne ""} {
+            file copy -force $::stub_wave [file join [dict get $session folder] $name]
+        }
+    }
+}
+proc stub_problems {wave} {
+    set ::stub_wave $wave
+    set char::problems [char::seq_problems ep_tspc_dffe]
+    set char::relaxed {}
+    set char::relaxed_runs 0
+    set char::step_count 0
+    set char::points {}
+    set index 0
+    foreach problem $char::problems {
+        dict set char::points [dict get $problem table] [list [dict get $problem i] [dict get $problem j]] $index
+        incr index
+    }
+    set char::session [dict create folder [file join $::temporary session] cell ep_tspc_dffe corner tt count 0]
+}
+test_error seq_relaxed_missing {stub_problems ""; char::seq_relax ep_tspc_dffe tt {0}} \
+    "ngspice wrote no waveform for run 0 of relaxed0 (ep_tspc_dffe at tt)*"
+test_error seq_relaxed_garbled {stub_problems [file join $cases garbled.txt]; char::seq_relax ep_tspc_dffe tt {0}} \
+    "*relaxed0_0.txt:3: '1.2e-1O' is not a number"
+test_error seq_relaxed_failing {stub_problems [file join $cases good.txt]; char::seq_relax ep_tspc_dffe tt {0}} \
+    "ep_tspc_dffe at tt, setup_rising of D rise (E) at slews 0.05 and 0.05 ns: the relaxed run fails (*)"
+test_error seq_relaxed_absent {stub_problems [file join $cases good.txt]; char::seq_evaluate ep_tspc_dffe tt {0} {{0 0.1}}} \
+    "ep_tspc_dffe at tt, setup_rising of D rise (E) at slews 0.05 and 0.05 ns: its row has no relaxed run"
+rename char::session_send {}
+rename char::real_session_send char::session_send
+
+puts "parts of a sequential cell"
+proc search_counts {} {dict create problems 2 runs 14 relaxed 1 cold 1 widened 3}
+set merge_parts [dict create \
+    delays {cell ep_tspc_dffe corner tt part delays arcs {} leakage {}} \
+    D [dict create cell ep_tspc_dffe corner tt part D constraints {{type setup_rising pin D}} search [search_counts] points {{a}}] \
+    E [dict create cell ep_tspc_dffe corner tt part E constraints {{type setup_rising pin E}} search [search_counts] points {{b}}] \
+    CLK [dict create cell ep_tspc_dffe corner tt part CLK pulses {high 0.2 low 0.3} search [search_counts] points {{c}}]]
+# the parts with one key of one part replaced
+proc with_part {name key value} {
+    set parts $::merge_parts
+    dict set parts $name $key $value
+    return $parts
+}
+test seq_parts {char::seq_parts ep_tspc_dffe} {delays D E CLK}
+test seq_merge {
+    printed {set merged [char::seq_merge ep_tspc_dffe tt $merge_parts]}
+    list [dict get $merged constraints] [dict get $merged pulses] [dict get $merged search] [dict exists $merged part]
+} {{{type setup_rising pin D} {type setup_rising pin E}} {high 0.2 low 0.3} {problems 6 runs 42 relaxed 3 cold 3 widened 9} 0}
+test seq_merge_report {printed {char::seq_merge ep_tspc_dffe tt $merge_parts}} \
+    {{char: ep_tspc_dffe at tt, every part: 6 problems in 42 runs, 7.00 a problem}}
+test_error seq_merge_missing {char::seq_merge ep_tspc_dffe tt [dict remove $merge_parts E]} "ep_tspc_dffe at tt: the part E is missing"
+test_error seq_merge_garbled {char::seq_merge ep_tspc_dffe tt [dict replace $merge_parts E "cell \{ep_tspc_dffe"]} \
+    "ep_tspc_dffe at tt: the part E is not a result dict"
+test_error seq_merge_other_cell {char::seq_merge ep_tspc_dffe tt [with_part D cell ep_tspc_dff]} \
+    "ep_tspc_dffe at tt: the part D holds cell ep_tspc_dff, not ep_tspc_dffe"
+test_error seq_merge_other_corner {char::seq_merge ep_tspc_dffe tt [with_part CLK corner ss]} \
+    "ep_tspc_dffe at tt: the part CLK holds corner ss, not tt"
+test_error seq_merge_extra {char::seq_merge ep_tspc_dffe tt [dict replace $merge_parts F {}]} "ep_tspc_dffe at tt: F is not a part of the cell"
+test_error seq_merge_no_counts {char::seq_merge ep_tspc_dffe tt [dict replace $merge_parts E [dict remove [dict get $merge_parts E] search]]} \
+    "ep_tspc_dffe at tt: the part E has no constraints or no search counts"
+test_error seq_part_unknown {char::seq_characterise ep_tspc_dffe tt [file join $temporary parts] Q} \
+    "ep_tspc_dffe has no part Q; its parts are delays, D, E, CLK"
 
 # restore the root
 set char::root $kept_root

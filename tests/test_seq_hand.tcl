@@ -16,7 +16,7 @@ if {[llength $argv]} {
 
 # library settings: thresholds, slews, phase and search resolution
 set weave [char::library ep_weave]
-set resolution [dict get $weave bisection resolution]
+set resolution [dict get $weave search resolution]
 
 # timing group of a pin by related pin and timing type
 proc seq_hand_timing {pin related type} {

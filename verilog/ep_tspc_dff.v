@@ -44,21 +44,21 @@ module ep_tspc_dff (
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.498) begin
+        if ($realtime - CLK_fall_at < 0.499) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
         CLK_rise_at = $realtime;
     end
     always @(negedge CLK) begin
-        if ($realtime - CLK_rise_at < 0.193) begin
+        if ($realtime - CLK_rise_at < 0.194) begin
             $display("%m: $width(posedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
         CLK_fall_at = $realtime;
     end
     always @(posedge D) begin
-        if ($realtime - CLK_rise_at < 0.060) begin
+        if ($realtime - CLK_rise_at < 0.061) begin
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -72,9 +72,9 @@ module ep_tspc_dff (
     specify
         (posedge CLK => (Q +: D)) = (0.245, 0.378);
         (posedge CLK => (Q_N -: D)) = (0.439, 0.296);
-        $setuphold(posedge CLK, posedge D, 0.066, 0.060, notifier);
+        $setuphold(posedge CLK, posedge D, 0.066, 0.061, notifier);
         $setuphold(posedge CLK, negedge D, 0.186, -0.115, notifier);
-        $width(posedge CLK, 0.193, 0, notifier);
-        $width(negedge CLK, 0.498, 0, notifier);
+        $width(posedge CLK, 0.194, 0, notifier);
+        $width(negedge CLK, 0.499, 0, notifier);
     endspecify
 endmodule

@@ -44,7 +44,7 @@ module ep_tspc_dffe (
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - D_fall_at < 0.142) begin
+        if ($realtime - D_fall_at < 0.143) begin
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -52,7 +52,7 @@ module ep_tspc_dffe (
             $display("%m: $setuphold(posedge CLK, negedge E) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.484) begin
+        if ($realtime - CLK_fall_at < 0.485) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -66,21 +66,21 @@ module ep_tspc_dffe (
         CLK_fall_at = $realtime;
     end
     always @(posedge D) begin
-        if ($realtime - CLK_rise_at < 0.041) begin
+        if ($realtime - CLK_rise_at < 0.042) begin
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
         D_rise_at = $realtime;
     end
     always @(negedge D) begin
-        if ($realtime - CLK_rise_at < 0.008) begin
+        if ($realtime - CLK_rise_at < 0.009) begin
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
         D_fall_at = $realtime;
     end
     always @(negedge E) begin
-        if ($realtime - CLK_rise_at < 0.115) begin
+        if ($realtime - CLK_rise_at < 0.116) begin
             $display("%m: $setuphold(posedge CLK, negedge E) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -92,12 +92,12 @@ module ep_tspc_dffe (
         (posedge CLK => (Q +: D | ~E)) = (0.255, 0.405);
         (posedge CLK => (Q_N -: D | ~E)) = (0.467, 0.307);
         // a lone negative limit opens no window and is written as 0
-        $setuphold(posedge CLK, posedge D, 0.032, 0.041, notifier);
-        $setuphold(posedge CLK, negedge D, 0.142, 0.008, notifier);
+        $setuphold(posedge CLK, posedge D, 0.032, 0.042, notifier);
+        $setuphold(posedge CLK, negedge D, 0.143, 0.009, notifier);
         $setup(posedge E, posedge CLK, 0.000, notifier);
         $hold(negedge CLK, posedge E, 0.000, notifier);
-        $setuphold(posedge CLK, negedge E, 0.022, 0.115, notifier);
+        $setuphold(posedge CLK, negedge E, 0.022, 0.116, notifier);
         $width(posedge CLK, 0.212, 0, notifier);
-        $width(negedge CLK, 0.484, 0, notifier);
+        $width(negedge CLK, 0.485, 0, notifier);
     endspecify
 endmodule

@@ -9,21 +9,22 @@ You describe a cell as one subcircuit in `cells/NAME.spice`. The synthesiser fol
 You need the machine's Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. The sign-off is `signoff run signoff/ep_weave.toml`, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ```
-make          # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, route the block, characterise
-make test     # extracts every cell, then runs the tclsh tests; the last line reads "N passed, N failed"
-make liberty          # Liberty at tt and ss into lib/ (doc/liberty.md)
+make -j$(nproc)       # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, route the block, characterise
+make test             # extracts every cell, then runs the tclsh tests; the last line reads "N passed, N failed"
+make -j$(nproc) liberty  # Liberty at tt and ss into lib/, a make job for each part of a cell (doc/liberty.md)
 make models           # timed Verilog models from the typical Liberty
 make dynamic-hold     # the longest CLK phases of the TSPC cells (doc/dynamic_hold.md)
 make gdi-levels       # GDI output levels at five corners, into doc/gdi_levels.md
-make -j3 bench-tspc   # schematic benches of the flip-flops at tt, ss, sf and fs
+make -j$(nproc) bench-tspc  # schematic benches of the flip-flops at tt, ss, ff, sf and fs
 make swing-check      # swing of ep_gdi_mux2 against (VDD - Vtn) - |Vtp|
 make -j8 corners      # Liberty at ff, sf and fs into lib/corners, and the divider, mode-change,
                       # chain, swing, toggle-rate and power rows there, into doc/corners.md
 make mc               # 500 mismatch samples of the stage at tt, into doc/mismatch.md
 make block            # the routed block of the row cells in OpenROAD (doc/block.md)
+make sta-stage        # OpenSTA on the stage at tt against an ngspice sweep of its setup (doc/liberty.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j2 OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md`, `doc/dynamic_hold.md` and `doc/mismatch.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j$(nproc) OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md`, `doc/dynamic_hold.md` and `doc/mismatch.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
 
 ## Cells
 
