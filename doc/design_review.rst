@@ -81,9 +81,9 @@ Findings of the design review of the plan
        ep_gdi_and2 keeps its stated levels as a library cell. No dynamic TSPC
        node drives a GDI diffusion input.
      - Stage 1 of ep_tspc_dff has a 2.0 um PMOS pair and a 0.42 um NMOS.
-       ``make -j3 bench-tspc`` (benches/tspc_levels.sp, schematic level)
-       puts its trip point at 1.695, 1.586, 1.557 and 1.833 V at tt, ss,
-       sf and fs, and the flip-flop captures the stated levels and those of
+       ``make bench-tspc`` (benches/tspc_levels.sp, schematic level) puts
+       its trip point at 1.695, 1.586, 1.836, 1.557 and 1.833 V at tt, ss,
+       ff, sf and fs, and the flip-flop captures the stated levels and those of
        a real ep_gdi_and2 in every cycle. The least margins are 0.137 V
        (sf, low level) and 0.207 V (fs, high level), so ep_gdi_and2a stays
        the fallback. The figures are in doc/flip_flops.md. On the extracted
@@ -602,3 +602,71 @@ Review of the constraint checks and the GDI energy
        characterises ep_gdi_and2 in a copy with the old rule and must see
        the comparison fail. The energy comparisons with hand figures in
        tests/test_char_hand.tcl count the inputs in the same way.
+
+Review of the constraint search and the slews across the two libraries
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan or design
+     - Covered by
+   * - Finding 31, the characterisation target out of reach of the search
+     - Each of 174 problems a corner was bisected from cold ends in 14
+       runs, to 1 ps, with its own relaxed run. A warm bracket still needs
+       its ends, halvings and the relaxed run, and neighbouring points of
+       a table differ by up to 0.36 ns, so the sequential cells took most
+       of CI's time on two cores.
+     - Medium
+     - The search runs to 2 ps from a guess made of the solved points of
+       its table, steps out by counted doublings and then halves. One
+       relaxed run serves every point that measures the same delay. Each
+       sequential cell and corner runs as make jobs of its own (delay
+       tables, each constrained pin, CLK pulse widths) with one ngspice
+       process each, merged last, and CI runs ``make -j$(nproc)``. The
+       runs of each part and cell are printed. Constraint runs take time
+       steps of up to 10 ps, which moves their delays by under 0.3 ps.
+       With the wider D index below, a corner now holds 246 problems. At
+       tt the 174 at slews up to 0.8 ns took 6.5 search runs each and the
+       72 at D slews of 1.5 and 12 ns took 9.0, besides 60 relaxed runs,
+       so the mean of 7.5 runs a problem stays above half of 14
+       (``plan:budget:search_runs``). A shared relaxed run for the high
+       and the low CLK pulse moved ``min_pulse_width_low`` of ep_tspc_dff
+       by 59 ps, which ``seq_hand_dff_width_low`` caught, so each pulse
+       width keeps a relaxed run of its own.
+     - Tests ``seq_search_holds`` to ``seq_search_short_verdicts``,
+       ``seq_relaxed_missing``, ``_garbled``, ``_failing`` and
+       ``_absent`` and ``seq_merge`` to ``seq_part_unknown`` in
+       tests/test_seq.tcl, and ``search_cold_setup_rising_rise_11``,
+       ``search_cold_hold_rising_fall_23`` and
+       ``search_cold_setup_rising_fall_04`` in tests/test_search_cold.tcl,
+       three points against a cold bisection to 1 ps within 2 ps. The
+       two-core time of a whole ``.ci/run`` is in doc/liberty.md.
+   * - Finding 34, GDI outputs reach the flip-flops at slews past their tables
+     - OpenSTA scales a slew by the ratio of the threshold spans between
+       ep_weave_gdi (45 to 60 %) and ep_weave (20 to 80 %), a factor of 4.
+       At tt the multiplexer's output reached D of the second flip-flop at
+       1.5 ns against a constraint index that ended at 0.8 ns, so the
+       stage's setup was extrapolated. Once the load that the multiplexer
+       and the AND pass through is counted, the AND's output also ran
+       past the GDI index (0.66 ns at tt, 1.19 ns at sf, against 0.4 ns).
+     - Medium
+     - D of ep_tspc_dff, ep_tspc_dffe and ep_tspc_latch takes an index of
+       0.05, 0.1, 0.2, 1.5 and 12 ns in its constraint and delay tables,
+       above the greatest converted GDI transition at the rated load at
+       any corner (11.54 ns at fs). The GDI index reaches 1.2 ns, and a
+       run's phases lengthen with a slow data edge. A stage timed in
+       OpenSTA counts on each net that drives a GDI diffusion input the
+       load passed through to Y.
+     - Tests ``char_reach_committed_tt`` to ``_fs`` and
+       ``char_reach_index`` in tests/test_char.tcl, and
+       ``stage_sta_extrapolation``, ``stage_sta_extrapolation_ss`` and
+       ``stage_sta_setup_against_ngspice`` in tests/test_stage_sta.tcl.
+       At tt OpenSTA gives 189.1 ps for the setup of the second flip-flop
+       and the ngspice sweep of the extracted stage 217.8 ps. FOUT then
+       carries 30.6 fF, over its rated 20 fF (``plan:case:fout_load``).
+

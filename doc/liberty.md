@@ -22,15 +22,27 @@ Both libraries measure delays at 50 % of VDD on input and output. The corners ar
 ## Running it
 
 ```
-make liberty          # lib/ep_weave*__tt.lib and __ss.lib
-make -j8 corners-liberty  # lib/corners/ep_weave*__ff.lib, __sf.lib and __fs.lib alone
-make models           # verilog/*.v from the typical Liberty
-make -j2 OUT=build    # everything into build/, as CI does
-make gdi-levels       # the GDI output levels at five corners, into doc/gdi_levels.md
-make dynamic-hold     # the longest CLK phases at five processes, into doc/dynamic_hold.md
+make -j$(nproc) liberty          # lib/ep_weave*__tt.lib and __ss.lib
+make -j$(nproc) corners-liberty  # lib/corners/ep_weave*__ff.lib, __sf.lib and __fs.lib alone
+make models                      # verilog/*.v from the typical Liberty
+make -j$(nproc) OUT=build        # everything into build/, as CI does
+make gdi-levels                  # the GDI output levels at five corners, into doc/gdi_levels.md
+make dynamic-hold                # the longest CLK phases at five processes, into doc/dynamic_hold.md
+make sta-stage                   # OpenSTA on the stage against an ngspice sweep of its setup
 ```
 
-Each cell and corner is one make job, `tclsh char/characterise.tcl CELL CORNER`. It writes one ngspice deck into its own run folder `build/char/CORNER/CELL/` and runs every simulation of the cell in that one ngspice process with one thread. Between runs the deck changes its parameters with `alterparam` and `reset`, so the models load once. The job reads every `.meas` result and stops with the cell, the arc, the side state and the grid point when a measurement is missing, failed or unreadable. The results go to `build/char/CORNER/CELL.dict`, from which `char/liberty.tcl` writes each library. Liberty and models are generated files. Edit `char/setup.tcl` or the cell netlists, never the outputs.
+A combinational cell at one corner is one make job, `tclsh char/characterise.tcl CELL CORNER`. It writes one ngspice deck into its own run folder `build/char/CORNER/CELL/` and runs every simulation of the cell in that one ngspice process with one thread. Between runs the deck changes its parameters with `alterparam` and `reset`, so the models load once. The job reads every `.meas` result and stops with the cell, the arc, the side state and the grid point when a measurement is missing, failed or unreadable. The results go to `build/char/CORNER/CELL.dict`, from which `char/liberty.tcl` writes each library. Liberty and models are generated files. Edit `char/setup.tcl` or the cell netlists, never the outputs.
+
+A sequential cell at one corner runs as several make jobs, one for each part of its figures.
+
+| part | figures | ep_tspc_dff | ep_tspc_dffe | ep_tspc_latch |
+|---|---|---|---|---|
+| delays | arcs, pin capacitance, CLK energy, leakage | yes | yes | yes |
+| D | setup and hold of D | 60 problems | 60 problems | 60 problems |
+| E | setup and holds of E | | 36 problems | |
+| CLK | `min_pulse_width_high` and `_low` | 12 problems | 12 problems | 6 problems |
+
+Each part is `tclsh char/characterise.tcl CELL CORNER PART`, with its own run folder `build/char/CORNER/CELL.PART/` and one ngspice process with one thread, driven through a pipe. It writes `build/char/CORNER/CELL.PART.part`, and `tclsh char/characterise.tcl CELL CORNER merge` joins the parts into `CELL.dict`. The merge stops when a part is missing, belongs to another cell or corner, or is not a result file. Each part prints the runs that its constraint search took, and the merge prints the sum for the cell, for example `char: ep_tspc_dff at tt, every part: 72 problems in 542 runs, 7.53 a problem`. Run `make` with a job for each core (`-j$(nproc)`), because the D parts take longest.
 
 A sequential cell takes far longer than a combinational one, because every constraint point is a bisection. In the CI run of a clean clone of commit 394b95b, on a machine of eight cores with two make jobs, each cell and corner took these times, and the whole of `.ci/run` took 38 min 22 s.
 
@@ -50,18 +62,46 @@ Every arc has 5 by 5 tables of delay, output transition and energy. Each table s
 
 | library | input transitions (ns) | ramp from 0 to VDD (ns) | rated load |
 |---|---|---|---|
-| ep_weave_gdi | 0.025, 0.05, 0.1, 0.2, 0.4 | 0.167, 0.333, 0.667, 1.33, 2.67 | 20 fF, so loads of 1, 2.5, 5, 10 and 20 fF |
-| ep_weave | 0.05, 0.1, 0.2, 0.4, 0.8 | 0.083 to 1.33 | per cell |
+| ep_weave_gdi | 0.02, 0.05, 0.1, 0.4, 1.2 | 0.133, 0.333, 0.667, 2.67, 8.0 | 20 fF, so loads of 1, 2.5, 5, 10 and 20 fF |
+| ep_weave, CLK and E | 0.05, 0.1, 0.2, 0.4, 0.8 | 0.083 to 1.33 | per cell |
+| ep_weave, D of ep_tspc_dff, ep_tspc_dffe and ep_tspc_latch | 0.05, 0.1, 0.2, 1.5, 12 | 0.083 to 20 | per cell |
+
+D of the flip-flops and the latch can be driven by a GDI output, so its index reaches the slowest GDI output at its rated load (see Slews between the two libraries). The middle entry of every index is the same, 0.1 ns in ep_weave_gdi and 0.2 ns in ep_weave, which is where the Verilog models read their delays.
 
 The driver is a straight ramp from 0 to VDD, stated in each header as the library's `normalized_driver_waveform`. Every run starts from the DC operating point of the state before the edge, the edge starts at 0.1 ns, and the run ends 3 ns after the ramp. Inputs that do not switch sit at a rail.
 
-A delay or transition at a grid point is that of the slowest side state that the function allows. For ep_gdi_and2 the A arc has one side state (B = 1) and the B arc one (A = 1). For the multiplexers each data input has two (the other data input at 0 or 1) and S has two (A0 = 0 and A1 = 1, A0 = 1 and A1 = 0), so the S arc is non-unate and takes the slower of S rising and S falling for each output edge. S_N of ep_gdi_mux2a switches together with S in every run, as their complementary pair requires, and has no arc of its own. Because S_N opens the auxiliary PMOS from the start of a slow S ramp, the S to Y fall of ep_gdi_mux2a is negative at the slowest transitions and smallest loads (-85 ps at 0.4 ns and 1 fF at tt). Timing tools that clamp negative delays read those entries as zero.
+A delay or transition at a grid point is that of the slowest side state that the function allows. For ep_gdi_and2 the A arc has one side state (B = 1) and the B arc one (A = 1). For the multiplexers each data input has two (the other data input at 0 or 1) and S has two (A0 = 0 and A1 = 1, A0 = 1 and A1 = 0), so the S arc is non-unate and takes the slower of S rising and S falling for each output edge. S_N of ep_gdi_mux2a switches together with S in every run, as their complementary pair requires, and has no arc of its own. Because S_N opens the auxiliary PMOS from the start of a slow S ramp, the S to Y fall of ep_gdi_mux2a is negative at the slowest transitions and smallest loads (-509 ps at 1.2 ns and 1 fF at tt). Timing tools that clamp negative delays read those entries as zero.
 
 ## Slew thresholds of the GDI library
 
 The outputs of ep_gdi_and2 and ep_gdi_mux2 pass each level through one device, so they never reach the rails. A 20 to 80 % transition is never completed, so the GDI library measures transitions between 45 and 60 % of VDD. The pair must lie inside the levels that every output reaches at every corner. doc/gdi_levels.md lists, for ff, sf and fs as well as tt and ss, the least high level and the greatest low level at the end of any run of the grid. The least multiple of 5 % above every low level is 45 % (sf, 43.8 %), and the greatest below every high level is 60 % (fs, 61.5 %). ep_gdi_mux2a swings rail to rail and uses the same library thresholds.
 
 The test `char_levels_derive` in tests/test_char.tcl derives the pair from that file and compares it with the library's setting, and other tests refuse a pair just past a level. The report records the digest of each netlist that it ran on, and CI fails when a redrawn cell no longer matches, so that `make gdi-levels` is run again.
+
+## Slews between the two libraries
+
+OpenSTA measures a slew at the thresholds of the library whose pin drives the net. When the net reaches a pin of a library with other thresholds, OpenSTA scales the slew by the ratio of the two threshold spans. A transition of ep_weave_gdi (45 to 60 %, a span of 15 %) therefore reaches an ep_weave pin (20 to 80 %, a span of 60 %) four times as long, and a transition of ep_weave reaches a GDI pin a quarter as long. In the stage ep_div23_gdi at tt, the multiplexer's output slew of 0.605 ns reaches D of the second flip-flop as 2.42 ns. A GDI output never completes a 20 to 80 % transition, so the converted slew extends its 45 to 60 % part, and the ep_weave tables take it as a straight ramp of that slew.
+
+Any GDI output can drive D of ep_tspc_dff, ep_tspc_dffe or ep_tspc_latch, so the index of that pin reaches 12 ns. That lies above the greatest converted transition of every GDI output at its rated load of 20 fF, at every corner, over the whole input index of the GDI tables.
+
+| corner | greatest GDI transition at 20 fF (45 to 60 %, ns) | converted (ns) | arc |
+|---|---|---|---|
+| tt | 1.924 | 7.70 | ep_gdi_mux2, A0 to Y fall |
+| ss | 2.483 | 9.93 | ep_gdi_mux2, A1 to Y rise |
+| ff | 1.588 | 6.35 | ep_gdi_mux2, A0 to Y fall |
+| sf | 2.856 | 11.42 | ep_gdi_mux2, A0 to Y fall |
+| fs | 2.885 | 11.54 | ep_gdi_mux2, A1 to Y rise |
+
+The figures come from the committed Liberty of each corner. The tests `char_reach_committed_tt` to `_fs` in tests/test_char.tcl compute them from the files and fail when any table that takes the slew of such a D pin stops short of them, and `char_reach_index` fails when the characteriser's index does. The input index of the GDI library itself reaches 1.2 ns, because in the stage the AND drives the multiplexer's A0 with falling slews of up to 1.03 ns at ss and 1.19 ns at sf.
+
+When you time a design, count on each net that drives a GDI diffusion input the load that the cell passes through to Y (see Pin capacitance), because the GDI tables cannot state it. `make sta-stage` times the stage this way. tools/sta_stage.tcl writes the stage's Verilog from cells/ep_div23_gdi.spice, sets MC = 0, adds to each net the wiring of the extracted stage and the passed-through load, and runs OpenSTA at 200 MHz. It reads every table lookup that OpenSTA reports (`report_dcalc`) and fails when a slew lies outside the index of its table. benches/stage_setup.tcl then sweeps, in the extracted stage in ngspice, the CLK edge that captures D2 after Q1 rises, by the characteriser's pass rule, to a step of 1 ps. A run of tests/test_stage_sta.tcl with the Liberty of commit 8550947 gave these figures at tt.
+
+| figure | OpenSTA | ngspice sweep |
+|---|---|---|
+| setup of the second flip-flop, D2 rising through the AND's A and the multiplexer | 189.1 ps | 217.8 ps |
+| slew of D2, rising, converted to 20 to 80 % | 1.45 ns | 1.97 ns (2.55 ns in the shortened cycle) |
+
+The bound of that test is 15 % or 20 ps, whichever is larger, and the two lie 28.7 ps apart. Without the passed-through load OpenSTA put D2's slew at half of what the stage shows. In the same run every slew of the 128 table lookups lay inside its index at tt and ss, and `tclsh tools/sta_stage.tcl -corner ff`, `sf` and `fs` gave the same. FOUT then carries 30.6 fF, over the 20 fF that ep_tspc_dff is rated for, so its CLK to Q_N delay is extrapolated in load. The check reports loads outside the index without failing on them.
 
 ## Pin capacitance
 
@@ -70,14 +110,14 @@ A pin's capacitance is its charge over swing as the sign-off measures it, which 
 | cell | pin | state of the figure (tt) | tt (fF) | ss (fF) |
 |---|---|---|---|---|
 | ep_gdi_and2 | A | B = 0, A rising | 3.17 | 2.96 |
-| ep_gdi_and2 | B | A = 1, B falling | 3.94 | 4.12 |
+| ep_gdi_and2 | B | A = 1, B falling | 3.93 | 4.11 |
 | ep_gdi_mux2a | A0 | S = 0, A1 = 0, A0 rising | 7.03 | 7.14 |
-| ep_gdi_mux2a | A1 | S = 1, A0 = 0, A1 rising | 6.88 | 6.98 |
+| ep_gdi_mux2a | A1 | S = 1, A0 = 0, A1 rising | 6.88 | 6.99 |
 | ep_gdi_mux2a | S | A0 = 1, A1 = 0, S rising | 5.17 | 5.09 |
-| ep_gdi_mux2a | S_N | A0 = 0, A1 = 1, S falling | 4.68 | 4.60 |
-| ep_gdi_mux2 | A0 | S = 0, A1 = 0, A0 rising | 3.69 | 4.44 |
+| ep_gdi_mux2a | S_N | A0 = 0, A1 = 1, S falling | 4.69 | 4.60 |
+| ep_gdi_mux2 | A0 | S = 0, A1 = 0, A0 rising | 3.68 | 4.44 |
 | ep_gdi_mux2 | A1 | S = 1, A0 = 0, A1 falling | 3.90 | 4.08 |
-| ep_gdi_mux2 | S | A0 = 1, A1 = 0, S rising | 4.30 | 4.22 |
+| ep_gdi_mux2 | S | A0 = 1, A1 = 0, S rising | 4.30 | 4.21 |
 
 A driver of a diffusion input also charges the load on Y through the pass device, which Liberty cannot state. Count that load on the driving net when you size the driver.
 
@@ -91,7 +131,7 @@ A GDI cell draws its output charge through its diffusion inputs rather than its 
 
 In a power tool this works out as follows. For each transition the tool adds the Liberty energy of the cell, half C V^2 of the load and half C V^2 of each switching input. That sum is what the cell and the drivers of its inputs draw from their supplies, less the drivers' own internal energy, which the tool takes from the drivers' Liberty. The Liberty figure alone is often negative, because a reduced-swing output swings less than the full VDD with which the power tool charges it, and the pins' stated capacitance is the greatest of any input state. Keep the negative entries as they are.
 
-tests/test_gdi_drivers.tcl checks this for one point of every GDI arc at tt. Each input of the cell is driven by a thick-oxide inverter (N 0.42 um, P 0.84 um, L 2 um) from a supply of its own, with 0.1 ns ramps at the inverters' inputs and 5 fF on Y, for one cycle of the switching input (rise at 1 ns, fall at 11 ns, 10 ns to settle after each). The drivers' own energy comes from a separate run of the same inverters loaded by capacitors of the pins' stated capacitance, as the supply energy less C V^2 of that capacitor. The weak inverter puts each pin's 45 to 60 % transition inside the table's index, and the Liberty entries are read at the measured transitions of both edges. Liberty states the greatest energy of the side states, so it is compared with the greatest drawn. The bound is 10 %. A run of the test at commit d14a3a4 gave:
+tests/test_gdi_drivers.tcl checks this for one point of every GDI arc at tt. Each input of the cell is driven by a thick-oxide inverter (N 0.42 um, P 0.84 um, L 2 um) from a supply of its own, with 0.1 ns ramps at the inverters' inputs and 5 fF on Y, for one cycle of the switching input (rise at 1 ns, fall at 11 ns, 10 ns to settle after each). The drivers' own energy comes from a separate run of the same inverters loaded by capacitors of the pins' stated capacitance, as the supply energy less C V^2 of that capacitor. The weak inverter puts each pin's 45 to 60 % transition inside the table's index, and the Liberty entries are read at the measured transitions of both edges. Liberty states the greatest energy of the side states, so it is compared with the greatest drawn. The bound is 10 %. A run of the test with the Liberty of commit 8550947 gave:
 
 | cell | arc | drawn by the cell and its drivers, less the drivers' own (fJ) | power tool: Liberty plus its terms (fJ) | difference |
 |---|---|---|---|---|
@@ -100,9 +140,9 @@ tests/test_gdi_drivers.tcl checks this for one point of every GDI arc at tt. Eac
 | ep_gdi_mux2a | A0 to Y | 122.9 | 122.1 | -0.6 % |
 | ep_gdi_mux2a | A1 to Y | 121.7 | 119.8 | -1.5 % |
 | ep_gdi_mux2a | S and S_N to Y | 174.3 | 184.7 | +6.0 % |
-| ep_gdi_mux2 | A0 to Y | 73.9 | 73.1 | -1.1 % |
-| ep_gdi_mux2 | A1 to Y | 68.7 | 70.7 | +2.8 % |
-| ep_gdi_mux2 | S to Y | 135.1 | 136.3 | +0.9 % |
+| ep_gdi_mux2 | A0 to Y | 73.9 | 73.1 | -1.2 % |
+| ep_gdi_mux2 | A1 to Y | 68.8 | 70.7 | +2.8 % |
+| ep_gdi_mux2 | S to Y | 135.1 | 136.4 | +1.0 % |
 
 The side states of an S arc differ widely. In ep_gdi_mux2 a cycle of S draws 43.2 fJ with A0 = 0 and A1 = 1 and 135.1 fJ with A0 = 1 and A1 = 0, and a power tool charges the greater for both. Counting each input as its ideal source's exchange instead gives a power tool 19.8 fJ for the A arc of ep_gdi_and2, 0.40 of what the cell and its drivers draw. The test characterises ep_gdi_and2 again in a copy of the characteriser with that rule planted and must see the comparison fail.
 
@@ -112,7 +152,7 @@ The sign-off compares energy from the supplies only, which cannot describe a GDI
 
 ## Flip-flops and latch
 
-ep_tspc_dff and ep_tspc_dffe are `ff` groups clocked on the rising edge of CLK (ep_tspc_dffe with `next_state : "D | !E"`), and ep_tspc_latch is a `latch` group that passes D while CLK is low (`enable : "!CLK"`). Each run of a sequential cell is a short clock sequence in ngspice. CLK starts low, a rising edge at 1 ns stores the old value, CLK falls 4 ns later, the data inputs move 2 ns before the measured rising edge at 9 ns, and the run ends before CLK would fall again. Every phase lasts 4 ns, so the output settles inside it at every grid point. One ngspice process, driven through a pipe, runs every simulation of a cell and corner, so the models load once.
+ep_tspc_dff and ep_tspc_dffe are `ff` groups clocked on the rising edge of CLK (ep_tspc_dffe with `next_state : "D | !E"`), and ep_tspc_latch is a `latch` group that passes D while CLK is low (`enable : "!CLK"`). Each run of a sequential cell is a short clock sequence in ngspice. CLK starts low, a rising edge at 1 ns stores the old value, CLK falls 4 ns later, the data inputs move 2 ns before the measured rising edge at 9 ns, and the run ends before CLK would fall again. Every phase lasts 4 ns, so the output settles inside it at every grid point. A slow data edge lengthens each phase to half its ramp plus 1.25 ns (11.25 ns at a D slew of 12 ns), so that the ramp never starts before the storing edge and always ends inside the run. One ngspice process, driven through a pipe, runs every simulation of a part of a cell at one corner, so the models load once. A run that judges a constraint takes time steps of up to 10 ps, and every other run takes steps of up to 5 ps. The delay that decides a constraint moved by under 0.3 ps between the two in runs of ep_tspc_dff and ep_tspc_latch at tt.
 
 | cell | arc | timing_type | input states |
 |---|---|---|---|
@@ -121,12 +161,24 @@ ep_tspc_dff and ep_tspc_dffe are `ff` groups clocked on the rising edge of CLK (
 | ep_tspc_latch | CLK to Q_N | falling_edge, the edge that opens it | D |
 | ep_tspc_latch | D to Q_N | combinational, negative_unate | CLK low |
 
-Setup and hold come from a bisection on each point of 3 by 3 tables of CLK and data slews (0.05, 0.2 and 0.8 ns). A point passes only when the output keeps its old value until the clock edge begins (for a flip-flop, the start of the capturing CLK ramp, because at ff a slow CLK edge moves the output before the edge's middle), settles within 10 % of the correct rail before the phase ends, and its delay (from CLK, or from D for the latch) is at most 10 % over the delay at a relaxed point, 2 ns from the edge. Reading the captured value at 50 % would place the latch's setup inside the band in which its output stays at a mid level for the whole phase. The bisection first tries both ends of each bracket and stops with an error when they do not differ. It then halves every open bracket in one ngspice batch a step until the bracket is 1 ps wide, which takes 12 steps. It stops with an error when 14 steps are not enough. The table states the passing end.
+Setup and hold tables have the three CLK slews 0.05, 0.2 and 0.8 ns as their first index. Their second index is the slew of the constrained pin, which is that of E (0.05, 0.2 and 0.8 ns) or of D (0.05, 0.1, 0.2, 1.5 and 12 ns). A point passes only when the output keeps its old value until the edge that it answers begins, settles within 10 % of the correct rail before the phase ends, and its delay is at most 10 % over the delay of a relaxed run, where 10 % is taken of the relaxed delay's magnitude. For a flip-flop that edge is the capturing CLK ramp and the delay runs from CLK, because at ff a slow CLK edge moves the output before the edge's middle. For the latch the edge is the data ramp and the delay runs from the middle of D. The latch's output follows a slow D across its switching point, which lies near 42 % of VDD, so at a D slew of 12 ns that delay is negative for a rising D (-70 ps at tt). Reading the captured value at 50 % would place the latch's setup inside the band in which its output stays at a mid level for the whole phase. The table states the passing end of each search.
 
 | pin | checks |
 |---|---|
 | D | setup_rising and hold_rising, both edges |
 | E of ep_tspc_dffe | setup_rising for both edges, hold_rising of a falling E, and hold_falling of a rising E |
+
+Each point is a search to 2 ps between a passing and a failing value. The cold ends of a search are 2 ns on the passing side and 1 ns (setup) or 1.5 ns (hold) on the failing side, widened for a slow data edge to half its ramp plus 1 ns and half its ramp plus 0.25 or 0.5 ns, and a pulse width lies between 4 ns and minus the CLK ramp. The first point of each table starts from zero with a step of 48 ps. Every other point starts from the points of its table that are already solved, which is why each part runs its points in waves along the table's diagonals.
+
+| start | guess | first step |
+|---|---|---|
+| inside the table | the point before it along the data slews, plus the step that the row before takes between the same slews | 3 ps, or an eighth of that step if more |
+| on the table's edge, two points before it | their trend extended in the logarithm of the slew | 3 ps, or half the distance from the nearest point if more |
+| on the table's edge, one point before it | its figure | 12 ps |
+
+The search simulates the guess and then steps away from it to the side that its verdict points to. Each further step on the same side doubles, at most 8 times and never past a cold end, and the search then halves the bracket until it is 2 ps wide, in at most 14 halvings. A search that runs out of doublings or halvings, or whose cold end gives the wrong verdict, stops with an error that names the point, rather than returning a bound. Every open search of a wave runs in one ngspice batch a step.
+
+The relaxed run is the point's own run at its cold passing end, and one run serves every point that measures the same delay. A flip-flop's delay runs from the CLK edge, so one relaxed run at the least data slew serves every setup and hold point of a part with the same CLK slew and the same stored and captured states. Their relaxed delays agree within 0.7 ps at tt. Each pulse width keeps a relaxed run of its own, because a wide low pulse moves the data 6 ns before the edge, where the others move it 2 ns before, and that moves the delay by up to 13 ps (ep_tspc_dff at tt, CLK slew 0.8 ns). The latch's setup delay runs from the data edge, so its relaxed run follows the data slew, and its hold delay runs from a fast data edge long before CLK, so one run serves a whole table.
 
 E disturbs ep_tspc_dffe only with D = 0. Its runs keep D = 0, with Q = 1 before a rising E and Q = 0 before a falling one. A rising E while CLK is high drops Q without a clock edge, so its hold is stated to the falling CLK edge. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of CLK are the widest of the three CLK slews and both stored values, by the same rule. The latch states only its low phase, because its high phase only holds.
 
@@ -136,9 +188,9 @@ Pin CLK carries its own `internal_power` for edges that change no output, one gr
 
 The leakage of a sequential cell is taken in each state with CLK low and high. A stored state has no operating point of its own, so each state's operating point starts from the node voltages at the end of a run that stores it. Pin capacitance is the greatest charge over swing of any input edge in the runs at the least slew and load. Energy is that of the supply, less leakage and less C V^2 of every output load that rises, Q and Q_N alike.
 
-signoff's logic check runs ep_tspc_dffe on a sequence of its own (`vectors` in signoff/ep_weave.toml), because its own walk would move E while CLK is high, which the cell forbids. The sequence reaches every state of Q, D and E, moves D in both CLK phases and moves E, both ways, only while CLK is low. With that sequence signoff does not simulate the cell's constraints, and it simulates the pulse widths of no cell. It still simulates the setup and hold items of ep_tspc_dff and ep_tspc_latch at one grid point of each table, with its own definition of a disturbed cell. The project's checks of the rest are in tests/test_seq_hand.tcl, described under Second opinions, beside the pass-rule and bisection tests in tests/test_seq.tcl.
+signoff's logic check runs ep_tspc_dffe on a sequence of its own (`vectors` in signoff/ep_weave.toml), because its own walk would move E while CLK is high, which the cell forbids. The sequence reaches every state of Q, D and E, moves D in both CLK phases and moves E, both ways, only while CLK is low. With that sequence signoff does not simulate the cell's constraints, and it simulates the pulse widths of no cell. It still simulates the setup and hold items of ep_tspc_dff and ep_tspc_latch at one grid point of each table, with its own definition of a disturbed cell. The project's checks of the rest are in tests/test_seq_hand.tcl, described under Second opinions, beside the pass-rule and search tests in tests/test_seq.tcl.
 
-Constraints and pulse widths are written rounded up, to 0.1 ps and 1 ps, because a smaller figure is the failing side of every check and a figure rounded to the nearest step could lie below the bisection's passing end.
+Constraints and pulse widths are written rounded up, to 0.1 ps and 1 ps, because a smaller figure is the failing side of every check and a figure rounded to the nearest step could lie below the search's passing end.
 
 ## Verilog models
 
@@ -152,30 +204,40 @@ tests/test_char_hand.tcl reads `lib/ep_weave_gdi__tt.lib` and compares figures w
 
 | figure | hand calculation | hand | Liberty | tolerance |
 |---|---|---|---|---|
-| ep_gdi_and2 B to Y fall, 0.025 ns, 20 fF | the saturated NMOS, its gate at VDD, discharges Y (load, wiring, junctions and overlaps) from its DC level of 2.665 V to VDD/2 | 105.6 ps | 105.8 ps | 25 % |
+| ep_gdi_and2 B to Y fall, 0.02 ns, 20 fF | the saturated NMOS, its gate at VDD, discharges Y (load, wiring, junctions and overlaps) from its DC level of 2.665 V to VDD/2 | 97.6 ps | 98.1 ps | 25 % |
 | ep_gdi_and2 pin A | gate capacitance from the model's oxide thickness, overlaps, wiring and the Miller share of the gate-drain overlap in the state of the figure | 3.33 fF | 3.17 fF | 20 % |
-| ep_gdi_and2 A to Y rise energy, 0.025 ns, 10 fF | charge delivered at VDD, which is C VDD dV of the load and of Y's capacitance to nodes at 0, and C VDD^2 of A's capacitance to nodes at 0 | 51.6 fJ | 55.8 fJ drawn | 25 % |
+| ep_gdi_and2 A to Y rise energy, 0.02 ns, 10 fF | charge delivered at VDD, which is C VDD dV of the load and of Y's capacitance to nodes at 0, and C VDD^2 of A's capacitance to nodes at 0 | 51.6 fJ | 55.8 fJ drawn | 25 % |
 | the same arc | the study of GDI input energy (`make study-gdi-energy`), whose sources deliver 41.6 fJ on B and -6.3 fJ from VDD over 10 ns, with A's 6.87 fC counted at VDD | 57.9 fJ | 55.8 fJ drawn | 10 % |
-| ep_gdi_and2 A to Y fall energy, 0.025 ns, 10 fF | charge delivered at VDD into the coupling to Y and A, into Y's p-type drain and, at most, into the depletion layer of the PMOS | 7.1 to 25.0 fJ | 10.2 fJ drawn | bounds |
+| ep_gdi_and2 A to Y fall energy, 0.02 ns, 10 fF | charge delivered at VDD into the coupling to Y and A, into Y's p-type drain and, at most, into the depletion layer of the PMOS | 7.1 to 25.0 fJ | 10.2 fJ drawn | bounds |
 
-The power test rebuilds the energy drawn from all sources for every arc of the three GDI cells at 0.025 ns and 10 fF, by adding the power tool's terms back to the Liberty energy. The library counts each input at the rail on which its driver ends the edge. The drawn energy is therefore VDD times the net charge delivered by VDD, by every input that ends the edge at VDD and, on a rise, by the input that charges Y. The hand model takes every capacitor of the cell (the load, the wiring of the extracted netlist, the gate overlaps and the diffusion junctions). It counts the charge that these sources put on their side of each capacitor that joins them to a node at 0. A rise therefore costs C VDD dV of the load and of Y's capacitance to nodes at 0, whichever input delivers it. It also costs C VDD^2 of a rising input's capacitance to nodes at 0. Y's p-type drain and its coupling to VDD or to an input at VDD cost nothing, because VDD or that input takes the charge back. A channel that fills under a gate at the other rail adds its inversion charge, and one that empties between an input at VDD and a node at 0 adds half of it. A rise must lie within 25 % of its hand figure. A falling input costs nothing, because its driver sinks the charge to ground. A fall therefore draws only what VDD and the inputs at VDD put into their coupling to Y and to the falling inputs, into Y's p-type drain and into a rising input's pin. The lower bound of a fall counts these alone, with Y's highest end level and the least junction capacitance. The upper bound takes Y's lowest end level and the greatest junction capacitance. It adds the inversion charge of every channel that passes charge between the two groups, and Cox VDD for each PMOS whose well supplies a depletion layer. Every arc's fall draws less than half of its rise, and every upper bound lies below the rise of its arc. The test also shows for each arc that the swapped edges fail. The run of the test in `make test` names each figure.
+The power test rebuilds the energy drawn from all sources for every arc of the three GDI cells at 0.02 ns and 10 fF, by adding the power tool's terms back to the Liberty energy. The library counts each input at the rail on which its driver ends the edge. The drawn energy is therefore VDD times the net charge delivered by VDD, by every input that ends the edge at VDD and, on a rise, by the input that charges Y. The hand model takes every capacitor of the cell (the load, the wiring of the extracted netlist, the gate overlaps and the diffusion junctions). It counts the charge that these sources put on their side of each capacitor that joins them to a node at 0. A rise therefore costs C VDD dV of the load and of Y's capacitance to nodes at 0, whichever input delivers it. It also costs C VDD^2 of a rising input's capacitance to nodes at 0. Y's p-type drain and its coupling to VDD or to an input at VDD cost nothing, because VDD or that input takes the charge back. A channel that fills under a gate at the other rail adds its inversion charge, and one that empties between an input at VDD and a node at 0 adds half of it. A rise must lie within 25 % of its hand figure. A falling input costs nothing, because its driver sinks the charge to ground. A fall therefore draws only what VDD and the inputs at VDD put into their coupling to Y and to the falling inputs, into Y's p-type drain and into a rising input's pin. The lower bound of a fall counts these alone, with Y's highest end level and the least junction capacitance. The upper bound takes Y's lowest end level and the greatest junction capacitance. It adds the inversion charge of every channel that passes charge between the two groups, and Cox VDD for each PMOS whose well supplies a depletion layer. Every arc's fall draws less than half of its rise, and every upper bound lies below the rise of its arc. The test also shows for each arc that the swapped edges fail. The run of the test in `make test` names each figure.
 
 tests/test_seq_hand.tcl checks the constraints of ep_tspc_dffe and the CLK pulse widths of the sequential cells in decks of its own in tests/cases/seq_hand/, which build their sources without the characteriser's run builder. For each of the eight constraint tables of ep_tspc_dffe, the test takes the first entry, row by row, that lies at least 20 ps from zero and simulates that point three times, at a relaxed value of 2 ns, at the stated value and at a shortened value. The shortened value is the stated one less 30 % of its magnitude or three steps of the bisection's resolution, whichever is more, so a negative figure moves further from zero. A point holds when the stated run passes and the shortened run fails by the characteriser's pass rule, with the delay of the relaxed run as the bound. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of ep_tspc_dff and ep_tspc_dffe and `min_pulse_width_low` of ep_tspc_latch are run in the same way, with a relaxed width of 4 ns, at the three constraint slews and both stored values. Every stated run must pass and at least one shortened run must fail, and the test names the runs that fail. The latch states no high width, because it only holds while CLK is high. The runs of each cell share one ngspice process, and the test prints each point with its values, verdicts and delays.
 
+tests/test_search_cold.tcl checks the constraint search against a cold bisection to 1 ps, in which each point starts from its cold ends and takes its own relaxed run. It takes three points of ep_tspc_dff at tt that the search reaches in different ways, and its run with the Liberty of commit 8550947 gave these figures.
+
+| point | slews of CLK and D (ns) | Liberty (ps) | cold bisection (ps) |
+|---|---|---|---|
+| setup of a rising D, inside the table | 0.2, 0.1 | 43.5 | 43.0 |
+| hold of a falling D, on the table's edge | 0.8, 1.5 | -222.0 | -222.7 |
+| setup of a falling D, at the slowest D | 0.05, 12 | 836.0 | 834.1 |
+
+The bound is 2 ps, the search's resolution, plus the 0.1 ps to which Liberty rounds up.
+
 ## Figures at 0.1 ns and 5 fF
 
-The figures below are table entries of `lib/ep_weave_gdi__tt.lib` and `lib/ep_weave_gdi__ss.lib` at input transition 0.1 ns and load 5 fF. Delays, transitions and pin capacitances are from `make liberty` at commit c2f2d7c, whose CI run rebuilt identical files (signoff's rebuilt items). The energies are from `make liberty` at commit d14a3a4, which changed no other entry of these files. Transitions are between 45 and 60 % of VDD. Energy is the library's definition above, so it is negative where the cell draws less than the power tool charges for the load and the switching inputs. The kit rows give the delays of the kit's thick-oxide library sky130_fd_sc_hvl at the same point (tt_025C_3v30 and ss_100C_3v00). That library is not installed on this machine, so its figures were not read from its files here.
+The figures below are table entries of `lib/ep_weave_gdi__tt.lib` and `lib/ep_weave_gdi__ss.lib` at input transition 0.1 ns and load 5 fF. The figures are from `make liberty` at commit 8550947. Transitions are between 45 and 60 % of VDD. Energy is the library's definition above, so it is negative where the cell draws less than the power tool charges for the load and the switching inputs. The kit rows give the delays of the kit's thick-oxide library sky130_fd_sc_hvl at the same point (tt_025C_3v30 and ss_100C_3v00). That library is not installed on this machine, so its figures were not read from its files here.
 
 At tt, 3.3 V, 25 C:
 
 | cell | arc | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) | input pin capacitance (fF) |
 |---|---|---|---|---|---|
 | ep_gdi_and2 | A to Y | 295 / 433 | 177 / 334 | -9.7 / -34.2 | 3.17 |
-| ep_gdi_and2 | B to Y | 51 / 92 | 228 / 46 | 0.5 / -28.2 | 3.94 |
+| ep_gdi_and2 | B to Y | 51 / 92 | 228 / 46 | 0.5 / -28.2 | 3.93 |
 | ep_gdi_mux2a | A0 to Y | 49 / 64 | 133 / 73 | 23.7 / -32.6 | 7.03 |
 | ep_gdi_mux2a | A1 to Y | 49 / 64 | 133 / 73 | 20.6 / -30.1 | 6.88 |
-| ep_gdi_mux2a | S to Y | 191 / 86 | 47 / 30 | 53.4 / -13.1 | 5.17 (S_N 4.68) |
-| ep_gdi_mux2 | A0 to Y | 177 / 213 | 64 / 355 | 15.4 / -36.9 | 3.69 |
+| ep_gdi_mux2a | S to Y | 191 / 86 | 47 / 30 | 53.4 / -13.1 | 5.17 (S_N 4.69) |
+| ep_gdi_mux2 | A0 to Y | 177 / 213 | 64 / 355 | 15.4 / -36.9 | 3.68 |
 | ep_gdi_mux2 | A1 to Y | 51 / 92 | 228 / 46 | 0.2 / -26.5 | 3.90 |
 | ep_gdi_mux2 | S to Y | 294 / 432 | 177 / 333 | 49.1 / -3.1 | 4.30 |
 | sky130_fd_sc_hvl__and2_1 | A to X | 226 / 287 |  |  |  |
@@ -186,19 +248,19 @@ At ss, 3.0 V, 100 C:
 | cell | arc | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) | input pin capacitance (fF) |
 |---|---|---|---|---|---|
 | ep_gdi_and2 | A to Y | 334 / 542 | 410 / 522 | -5.9 / -27.2 | 2.96 |
-| ep_gdi_and2 | B to Y | 96 / 140 | 457 / 45 | -0.4 / -24.0 | 4.12 |
+| ep_gdi_and2 | B to Y | 96 / 140 | 457 / 45 | -0.4 / -24.0 | 4.11 |
 | ep_gdi_mux2a | A0 to Y | 85 / 103 | 146 / 73 | 19.8 / -27.2 | 7.14 |
-| ep_gdi_mux2a | A1 to Y | 84 / 103 | 146 / 73 | 17.2 / -25.1 | 6.98 |
+| ep_gdi_mux2a | A1 to Y | 84 / 103 | 146 / 73 | 17.2 / -25.1 | 6.99 |
 | ep_gdi_mux2a | S to Y | 225 / 128 | 57 / 35 | 34.2 / -14.3 | 5.09 (S_N 4.60) |
 | ep_gdi_mux2 | A0 to Y | 283 / 326 | 64 / 529 | 23.4 / -33.3 | 4.44 |
 | ep_gdi_mux2 | A1 to Y | 96 / 141 | 458 / 45 | -0.7 / -22.5 | 4.08 |
-| ep_gdi_mux2 | S to Y | 334 / 540 | 410 / 520 | 36.5 / -6.4 | 4.22 |
+| ep_gdi_mux2 | S to Y | 334 / 540 | 410 / 520 | 36.5 / -6.4 | 4.21 |
 | sky130_fd_sc_hvl__and2_1 | A to X | 394 / 485 |  |  |  |
 | sky130_fd_sc_hvl__mux2_1 | S to X | 447 / 1026 |  |  |  |
 
-An input transition of 0.1 ns between 45 and 60 % is a ramp of 0.667 ns, four times slower than a 0.1 ns transition between 20 and 80 %, which is how the kit's sky130_fd_sc_hd Liberty on this machine states its index. The GDI table entry at 0.025 ns has the same 0.167 ns ramp. There, at 5 fF, ep_gdi_and2 A to Y takes 100 / 253 ps at tt and 142 / 371 ps at ss, and ep_gdi_mux2a S to Y 85 / 66 ps at tt and 104 / 82 ps at ss.
+An input transition of 0.1 ns between 45 and 60 % is a ramp of 0.667 ns, four times slower than a 0.1 ns transition between 20 and 80 %, which is how the kit's sky130_fd_sc_hd Liberty on this machine states its index. That 0.1 ns transition is a ramp of 0.167 ns, a little slower than the 0.133 ns ramp of the GDI table's first entry, 0.02 ns. There, at 5 fF, ep_gdi_and2 A to Y takes 87 / 242 ps at tt and 130 / 360 ps at ss, and ep_gdi_mux2a S to Y 76 / 61 ps at tt and 95 / 75 ps at ss.
 
-If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures are at that ramp too, and there both GDI cells are faster than the kit's cells on both edges at tt and ss, because each is a single stage of pass devices with no output stage. The fall of ep_gdi_and2 from A is its slower edge, because its PMOS pulls Y towards VSS only once A has fallen a threshold below Y. At the slower 0.667 ns ramp the rise of ep_gdi_and2 from A follows the input ramp and takes longer than the kit's 226 ps at tt. The outputs are not buffered, so the delays grow with the load on Y and depend on the driver of each diffusion input, which the tables model as an ideal ramp.
+If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures are at the 0.167 ns ramp. At the 0.133 ns ramp both GDI cells are faster than the kit's cells on both edges at tt and ss, by more than a ramp of 34 ps could account for, because each is a single stage of pass devices with no output stage. The fall of ep_gdi_and2 from A is its slower edge, because its PMOS pulls Y towards VSS only once A has fallen a threshold below Y. At the slower 0.667 ns ramp the rise of ep_gdi_and2 from A follows the input ramp and takes longer than the kit's 226 ps at tt. The outputs are not buffered, so the delays grow with the load on Y and depend on the driver of each diffusion input, which the tables model as an ideal ramp.
 
 ## Checks
 
@@ -209,9 +271,11 @@ If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures
 | signoff arcs, sequential cells | each setup and hold of ep_tspc_dff and ep_tspc_latch at one grid point: the cell works at the stated value and is disturbed when it is shortened |
 | signoff logic | the generated models against the transistors at tt and ss, ep_tspc_dffe on its own vector sequence |
 | signoff rebuilt | the committed Liberty and models equal the ones just built |
-| tests/test_char.tcl | deck, measurement reading, worst side state, Liberty writer and reader, Verilog generator, slew thresholds |
+| tests/test_char.tcl | deck, measurement reading, worst side state, Liberty writer and reader, Verilog generator, slew thresholds, and the reach of the D tables past the converted GDI transitions at every corner |
 | tests/test_char_hand.tcl | a delay and a pin capacitance of ep_gdi_and2 against hand calculations, and the power test of the GDI cells |
-| tests/test_seq.tcl | the pass rule of a constraint, the bisection, waveform reading and the runs' sources |
+| tests/test_seq.tcl | the pass rule of a constraint, the constraint search on a stub simulator with a known edge, relaxed runs that are missing, garbled or failing, the merge of a cell's parts, waveform reading and the runs' sources |
+| tests/test_search_cold.tcl | three points of ep_tspc_dff at tt, inside the table, on its edge and at a D slew of 12 ns, against a cold bisection to 1 ps in ngspice: within 2 ps, plus the 0.1 ps to which Liberty rounds up |
+| tests/test_stage_sta.tcl | the stage in OpenSTA: no table lookup outside its index at tt and ss, and the setup of the second flip-flop against an ngspice sweep of the extracted stage at tt, within 15 % or 20 ps |
 | tests/test_seq_hand.tcl | CLK to Q of ep_tspc_dff against a deck derived from the capture bench, the latch's setup against a sweep, one point of each constraint of ep_tspc_dffe and each CLK pulse width of the sequential cells at its stated and shortened value |
 | tests/test_gdi_drivers.tcl | the energy of every GDI arc plus a power tool's terms against the cell driven by inverters, and the same comparison caught with the ideal sources' exchange planted in a copy |
 | tests/test_seq_power.tcl | the energy of the three sequential cells against a second simulation and a hand sum of C V^2 |
