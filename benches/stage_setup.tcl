@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Setup of DFF2 in the extracted 2/3 stage
 
-foreach part {setup wave libread} {
+foreach part {setup wave libread sequential} {
     source [file join [file dirname [file normalize [info script]]] .. char $part.tcl]
 }
 source [file join [file dirname [file normalize [info script]]] .. tools sta_stage.tcl]
@@ -109,19 +109,6 @@ proc stage_setup::session_send {lines} {
         }
     }
     error "ngspice stopped (log [file join [dict get $session folder] session.log])"
-}
-
-# end a session
-proc stage_setup::session_close {session} {
-    set channel [dict get $session channel]
-    catch {
-        puts $channel quit
-        while {[gets $channel line] >= 0} {
-            puts [dict get $session log] $line
-        }
-    }
-    catch {close $channel}
-    close [dict get $session log]
 }
 
 # points of CLK from its edges {middle level}, in ns and shares of VDD
@@ -456,7 +443,7 @@ proc stage_setup::sweep {args} {
         set gdi_free [d2_slews $free $launch_time [expr {$launch_time + $period - $ramp / 2.0}] $d2_new $gdi $weave]
         set gdi_short [d2_slews [dict get $loose wave] $launch_time [expr {$guess - $ramp / 2.0}] $d2_new $gdi $weave]
     } message options]
-    session_close $session
+    char::session_close $session
     if {$status} {
         return -options $options $message
     }

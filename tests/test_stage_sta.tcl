@@ -94,12 +94,12 @@ test stage_sta_pass_above_smallest {passed {S 0 S_N 1} {N1 0.0005 OUT 0.0} {OUT 
 test_error stage_sta_pass_loop {
     stage_sta::pass_loads [file join $pass loop.spice] [file join $::harness_root cells] $pass_libraries {} {} {}
 } "pass devices form a loop through N1 to N2 to N1"
-set text [stage_sta::slurp [file join $pass pass.lib] "the case Liberty"]
-stage_sta::spill [file join $scratch no_capacitance.lib] [string map {"capacitance : 0.005;" ""} $text]
+set text [char::slurp [file join $pass pass.lib] "the case Liberty"]
+char::spill [file join $scratch no_capacitance.lib] [string map {"capacitance : 0.005;" ""} $text]
 test_error stage_sta_pass_no_capacitance {
     passed {S 0 S_N 1} {} {} [stage_sta::read_libraries [list [file join $scratch no_capacitance.lib]]]
 } "pin A0 of ep_gdi_mux2a in *no_capacitance.lib has no capacitance"
-stage_sta::spill [file join $scratch no_index.lib] [regsub {related_pin : "A0";.*?\n\s*\}\n} $text ""]
+char::spill [file join $scratch no_index.lib] [regsub {related_pin : "A0";.*?\n\s*\}\n} $text ""]
 test_error stage_sta_pass_no_index {
     passed {S 0 S_N 1} {} {} [stage_sta::read_libraries [list [file join $scratch no_index.lib]]]
 } "pin Y of ep_gdi_mux2a in *no_index.lib has no table with a load index"

@@ -45,30 +45,11 @@ proc stage_sta::report {text} {
     flush stdout
 }
 
-# text of a file
-proc stage_sta::slurp {path what} {
-    if {![file readable $path]} {
-        error "cannot read $what $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-# write a file, making its folder
-proc stage_sta::spill {path text} {
-    file mkdir [file dirname $path]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
 # lines of a SPICE netlist with continuations joined, as {number line}
 proc stage_sta::spice_lines {path} {
     set joined {}
     set number 0
-    foreach line [split [slurp $path "the netlist"] \n] {
+    foreach line [split [char::slurp $path "the netlist"] \n] {
         incr number
         set line [string trimright $line]
         if {[string index $line 0] eq "+"} {
@@ -261,7 +242,7 @@ proc stage_sta::wire_loads {netlist stage_extracted cells extracted} {
 proc stage_sta::read_libraries {paths} {
     set found {}
     foreach path $paths {
-        set group [char::read_liberty [slurp $path "the Liberty file"]]
+        set group [char::read_liberty [char::slurp $path "the Liberty file"]]
         set thresholds {}
         foreach edge {rise fall} {
             foreach key [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge] {
@@ -617,10 +598,10 @@ proc stage_sta::run_sta {program script folder} {
         error "OpenSTA ($program) is not on PATH"
     }
     set path [file join $folder sta.tcl]
-    spill $path $script
+    char::spill $path $script
     set log [file join $folder sta.log]
     set status [catch {exec $program -no_init -no_splash -exit $path 2>@1} output]
-    spill $log $output
+    char::spill $log $output
     if {$status} {
         error "OpenSTA stopped with an error (log $log): [lindex [split $output \n] end]"
     }
@@ -1094,7 +1075,7 @@ proc stage_sta::stage {args} {
 
     # Verilog and wiring loads
     set verilog [file join $folder ep_div23_gdi.v]
-    spill $verilog [verilog $netlist [file join $root cells]]
+    char::spill $verilog [verilog $netlist [file join $root cells]]
     report "wrote $verilog from cells/ep_div23_gdi.spice"
     set stage_extracted [file join $extracted ep_div23_gdi.spice]
     if {![file readable $stage_extracted]} {
