@@ -226,11 +226,12 @@ puts "ngspice sweep of DFF2's setup in the extracted stage at tt"
 set sweep [stage_setup::sweep corner tt]
 relay [stage_setup::describe $sweep]
 
-# Compare the sweep with OpenSTA's setup for the same edge of D2. The
-# bound is 15 % of the sweep's figure or 20 ps, whichever is larger.
+# Compare the sweep with OpenSTA's setup for the same edge of D2 from the
+# same input of the AND. The bound is 15 % of the sweep's figure or
+# 20 ps, whichever is larger.
 test stage_sta_setup_against_ngspice {
     set ngspice [dict get $sweep setup]
-    set opensta [dict get $stage paths [dict get $sweep d2_edge] setup]
+    set opensta [dict get $stage paths "[dict get $sweep d2_edge] [string tolower [dict get $sweep cycle]]" setup]
     set bound [expr {max(0.15 * abs($ngspice), 0.020)}]
     set text [format "OpenSTA %.1f ps, ngspice %.1f ps, D2 %s, bound %.1f ps" [expr {$opensta * 1000}] \
         [expr {$ngspice * 1000}] [dict get $sweep d2_edge] [expr {$bound * 1000}]]

@@ -1056,6 +1056,15 @@ proc stage_sta::stage_constraints {settings netlist loads} {
     }
     set paths [list [list worst "$through -to $endpoint"] [list rise "$through -rise_to $endpoint"] \
         [list fall "$through -fall_to $endpoint"]]
+
+    # The same path from each input of the AND, because in the stage D2
+    # rises only when Q1 does, which the worst rising path need not be.
+    foreach entry [pin_on $netlist $and I] {
+        lassign $entry input net
+        foreach edge {rise fall} {
+            lappend paths [list "$edge [string tolower $net]" "-through [lindex $and 0]/$input $through -${edge}_to $endpoint"]
+        }
+    }
     return [dict create constraints [join $lines \n] paths $paths endpoint $endpoint \
         through [list [lindex $and 0]/$and_pin [lindex $mux 0]/$mux_pin] \
         watched [list [lindex $mux 0]/$mux_input $endpoint]]

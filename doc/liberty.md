@@ -92,7 +92,7 @@ Any GDI output can drive D of ep_tspc_dff, ep_tspc_dffe or ep_tspc_latch, so the
 | sf | 2.856 | 11.42 | ep_gdi_mux2, A0 to Y fall |
 | fs | 2.885 | 11.54 | ep_gdi_mux2, A1 to Y rise |
 
-The figures come from the committed Liberty of each corner. The tests `char_reach_committed_tt` to `_fs` in tests/test_char.tcl compute them from the files and fail when any table that takes the slew of such a D pin stops short of them, and `char_reach_index` fails when the characteriser's index does. The input index of the GDI library itself reaches 1.2 ns, because in the stage the AND drives the multiplexer's A0 with falling slews of up to 1.03 ns at ss and 1.19 ns at sf.
+The figures come from the Liberty that `make liberty` and `make corners` wrote at commit 8550947. The tests `char_reach_committed_tt` to `_fs` in tests/test_char.tcl compute them from the files and fail when any table that takes the slew of such a D pin stops short of them, and `char_reach_index` fails when the characteriser's index does. The input index of the GDI library itself reaches 1.2 ns, because in the stage the AND drives the multiplexer's A0 with falling slews of up to 1.03 ns at ss and 1.19 ns at sf.
 
 When you time a design, count on each net that drives a GDI diffusion input the load that the cell passes through to Y (see Pin capacitance), because the GDI tables cannot state it. `make sta-stage` times the stage this way. tools/sta_stage.tcl writes the stage's Verilog from cells/ep_div23_gdi.spice, sets MC = 0, adds to each net the wiring of the extracted stage and the passed-through load, and runs OpenSTA at 200 MHz. It reads every table lookup that OpenSTA reports (`report_dcalc`) and fails when a slew lies outside the index of its table. benches/stage_setup.tcl then sweeps, in the extracted stage in ngspice, the CLK edge that captures D2 after Q1 rises, by the characteriser's pass rule, to a step of 1 ps. A run of tests/test_stage_sta.tcl with the Liberty of commit 8550947 gave these figures at tt.
 
@@ -101,7 +101,7 @@ When you time a design, count on each net that drives a GDI diffusion input the 
 | setup of the second flip-flop, D2 rising through the AND's A and the multiplexer | 189.1 ps | 217.8 ps |
 | slew of D2, rising, converted to 20 to 80 % | 1.45 ns | 1.97 ns (2.55 ns in the shortened cycle) |
 
-The bound of that test is 15 % or 20 ps, whichever is larger, and the two lie 28.7 ps apart. Without the passed-through load OpenSTA put D2's slew at half of what the stage shows. In the same run every slew of the 128 table lookups lay inside its index at tt and ss, and `tclsh tools/sta_stage.tcl -corner ff`, `sf` and `fs` gave the same. FOUT then carries 30.6 fF, over the 20 fF that ep_tspc_dff is rated for, so its CLK to Q_N delay is extrapolated in load. The check reports loads outside the index without failing on them.
+The bound of that test is 15 % or 20 ps, whichever is larger, and the two lie 28.7 ps apart. Without the passed-through load OpenSTA put D2's slew at half of what the stage shows. OpenSTA takes the worst slew at a pin for every path through it, so its setup on the path from Q1 equals that on the path from FOUT. At ff and sf the comparison does not hold. `make sta-stage STAGE_CORNER=ff` and `STAGE_CORNER=sf` at commit f0919a0 gave OpenSTA setups of 95.5 and 82.6 ps against sweeps of 136.4 and 145.5 ps, 41 and 63 ps apart. The cause was not examined further, and the test runs at tt only. In the same run every slew of the 128 table lookups lay inside its index at tt and ss, and `tclsh tools/sta_stage.tcl -corner ff`, `sf` and `fs` gave the same. FOUT then carries 30.6 fF, over the 20 fF that ep_tspc_dff is rated for, so its CLK to Q_N delay is extrapolated in load. The check reports loads outside the index without failing on them.
 
 ## Pin capacitance
 
