@@ -44,17 +44,30 @@ A sequential cell at one corner runs as several make jobs, one for each part of 
 
 Each part is `tclsh char/characterise.tcl CELL CORNER PART`, with its own run folder `build/char/CORNER/CELL.PART/` and one ngspice process with one thread, driven through a pipe. It writes `build/char/CORNER/CELL.PART.part`, and `tclsh char/characterise.tcl CELL CORNER merge` joins the parts into `CELL.dict`. The merge stops when a part is missing, belongs to another cell or corner, or is not a result file. Each part prints the runs that its constraint search took, and the merge prints the sum for the cell, for example `char: ep_tspc_dff at tt, every part: 72 problems in 542 runs, 7.53 a problem`. Run `make` with a job for each core (`-j$(nproc)`), because the D parts take longest.
 
-A sequential cell takes far longer than a combinational one, because every constraint point is a bisection. In the CI run of a clean clone of commit 394b95b, on a machine of eight cores with two make jobs, each cell and corner took these times, and the whole of `.ci/run` took 38 min 22 s.
+## Budget
 
-| cell | tt (s) | ss (s) |
-|---|---|---|
-| ep_tspc_dffe | 723 | 770 |
-| ep_tspc_dff | 370 | 384 |
-| ep_tspc_latch | 231 | 235 |
-| the three GDI cells | 87 | 106 |
-| the three fill cells | 18 | 29 |
+Most of the characterisation's time goes to the constraint searches of the sequential cells. A cold bisection to 1 ps from the ends of 2 ns and -1 ns takes 14 runs (15 for the two slowest pulse brackets), of which one is the relaxed run, so the 174 problems a corner of the 3 by 3 tables took 14.1 runs each. The tables now hold 246 problems a corner, because D takes five data slews. The run of `.ci/run` named below printed these counts, which include the relaxed runs.
 
-A whole `.ci/run` of a clean clone of commit 7dc8058 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 27 min 54 s. On that run ep_tspc_dffe took 352 s at tt and 361 s at ss, ep_tspc_dff 164 s and 173 s, ep_tspc_latch 103 s and 98 s, signoff's spec check 368 s and its logic check 189 s. The spec check runs the divider, chain, toggle-rate and energy benches at tt and ss and the 20 mismatch samples of the divider and energy benches. `make test` includes tests/test_gdi_drivers.tcl and tests/test_seq_hand.tcl, which take about 45 s each alone on this machine. The same pinned run of commit a6bb5a8, before these tests, took 31 min 8 s, with the spec check at 417 s and ep_tspc_dffe at 405 and 380 s, so the time varies by about a tenth from run to run. A machine that runs ngspice at half this speed, as another machine measured for the sequential characterisation, would take 56 to 62 min against CI's limit of 60 min on two cores, so signoff/pending keeps the budget open. The sequential characterisation is the largest part.
+| cell | problems | runs at tt | runs at ss | runs a problem at tt |
+|---|---|---|---|---|
+| ep_tspc_dff | 72 | 542 | 554 | 7.53 |
+| ep_tspc_dffe | 108 | 788 | 780 | 7.30 |
+| ep_tspc_latch | 66 | 511 | 505 | 7.74 |
+| all three | 246 | 1841 | 1839 | 7.48 |
+
+At tt the 174 problems at slews up to 0.8 ns took 6.50 search runs each and the 72 at D slews of 1.5 and 12 ns took 9.03, besides 60 relaxed runs. The mean of 7.5 runs a problem is therefore above half of the 14 runs of a cold bisection, which signoff/pending keeps open.
+
+A whole `.ci/run` of a clean clone of commit 806dbee with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 39 min 35 s and passed. Other jobs ran on the machine's other cores during that run. Each part of a sequential cell took these times there, each in a make job of its own with one ngspice process, so they are CPU seconds of one core.
+
+| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) |
+|---|---|---|---|---|---|---|
+| ep_tspc_dff | 61.0 / 69.6 | 140.7 / 137.9 | | 34.4 / 32.5 | 236.1 | 240.0 |
+| ep_tspc_dffe | 126.1 / 135.8 | 156.4 / 154.8 | 71.6 / 63.3 | 33.8 / 34.9 | 387.9 | 388.8 |
+| ep_tspc_latch | 54.8 / 51.9 | 79.5 / 83.3 | | 12.3 / 16.0 | 146.6 | 151.2 |
+
+Each entry is tt / ss. The three GDI cells took 83.7 s at tt and 80.1 s at ss, and the three fill cells 24.8 s and 20.0 s. The sequential cells took 1551 s of CPU in all, against 1251 s in the pinned run of commit 7dc8058 below, because the wider D tables add 72 problems a corner and their runs at a D slew of 12 ns last about 35 ns instead of 13 ns. The phases of that run, read from the times of its build folder and of its log's lines, took 6 min 6 s for the packages and `make test` (1075 tests), 15 min 0 s for `make -j2 OUT=build`, 20 s for the synthesiser's cases and the report digests, 3 min 0 s for `make -j2 bench-tspc` at five corners and 15 min 10 s for `signoff run`, whose spec check took 548 s, faults 354 s, logic 249 s and arcs 195 s side by side.
+
+A whole `.ci/run` of a clean clone of commit 7dc8058 with an empty HOME, pinned to two cores on the same machine, took 27 min 54 s. On that run ep_tspc_dffe took 352 s at tt and 361 s at ss, ep_tspc_dff 164 s and 173 s, ep_tspc_latch 103 s and 98 s, signoff's spec check 368 s and its logic check 189 s. The same pinned run of commit a6bb5a8 took 31 min 8 s, so the time varies by about a tenth from run to run. Another machine of the same kind took 51 min 24 s for commit 2d3ed6a pinned to two cores, 1.84 times this machine's time for 7dc8058. At that ratio the run of 806dbee would take about 73 min on that machine, against CI's limit of 60 min, so signoff/pending keeps the budget open.
 
 ## Tables
 
