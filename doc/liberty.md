@@ -46,7 +46,7 @@ Each part is `tclsh char/characterise.tcl CELL CORNER PART`, with its own run fo
 
 ## Budget
 
-Most of the characterisation's time goes to the constraint searches of the sequential cells. A cold bisection to 1 ps from the ends of 2 ns and -1 ns takes 14 runs (15 for the two slowest pulse brackets), of which one is the relaxed run, so the 174 problems a corner of the 3 by 3 tables took 14.1 runs each. The tables now hold 246 problems a corner, because D takes five data slews. The run of `.ci/run` named below printed these counts, which include the relaxed runs.
+Most of the characterisation's time goes to the constraint searches of the sequential cells. A cold bisection to 1 ps from the ends of 2 ns and -1 ns takes 14 runs (15 for the two slowest pulse brackets), of which one is the relaxed run, so the 174 problems a corner of the 3 by 3 tables took 14.1 runs each. The tables now hold 246 problems a corner, because D takes five data slews. The run of `.ci/run` of commit 900b7f0 named below printed these counts, which include the relaxed runs.
 
 | cell | problems | runs at tt | runs at ss | runs a problem at tt |
 |---|---|---|---|---|
@@ -57,17 +57,26 @@ Most of the characterisation's time goes to the constraint searches of the seque
 
 At tt the 174 problems at slews up to 0.8 ns took 6.50 search runs each and the 72 at D slews of 1.5 and 12 ns took 9.03, besides 60 relaxed runs. The mean of 7.5 runs a problem is therefore above half of the 14 runs of a cold bisection, which signoff/pending keeps open.
 
-A whole `.ci/run` of a clean clone of commit 806dbee with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight, took 39 min 35 s and passed. Other jobs ran on the machine's other cores during that run. Each part of a sequential cell took these times there, each in a make job of its own with one ngspice process, so they are CPU seconds of one core.
+A whole `.ci/run` of a clean clone of commit 900b7f0 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight with nothing else running, took 37 min 25 s and passed. The same run of commit 2d3ed6a, before the search, the parts and the wider D tables, took 43 min 36 s on the same machine right after it. Each part of a sequential cell ran in a make job of its own with one ngspice process, so its time is CPU seconds of one core.
 
-| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) |
-|---|---|---|---|---|---|---|
-| ep_tspc_dff | 61.0 / 69.6 | 140.7 / 137.9 | | 34.4 / 32.5 | 236.1 | 240.0 |
-| ep_tspc_dffe | 126.1 / 135.8 | 156.4 / 154.8 | 71.6 / 63.3 | 33.8 / 34.9 | 387.9 | 388.8 |
-| ep_tspc_latch | 54.8 / 51.9 | 79.5 / 83.3 | | 12.3 / 16.0 | 146.6 | 151.2 |
+| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) | 2d3ed6a, whole cell at tt / ss (s) |
+|---|---|---|---|---|---|---|---|
+| ep_tspc_dff | 54.1 / 51.8 | 109.4 / 142.1 | | 25.8 / 35.5 | 189.3 | 229.4 | 307.3 / 285.2 |
+| ep_tspc_dffe | 105.7 / 116.9 | 140.7 / 152.6 | 52.3 / 53.5 | 29.3 / 36.2 | 328.0 | 359.2 | 661.1 / 572.6 |
+| ep_tspc_latch | 41.1 / 40.8 | 79.4 / 82.4 | | 12.4 / 12.4 | 132.9 | 135.6 | 220.7 / 171.1 |
 
-Each entry is tt / ss. The three GDI cells took 83.7 s at tt and 80.1 s at ss, and the three fill cells 24.8 s and 20.0 s. The sequential cells took 1551 s of CPU in all, against 1251 s in the pinned run of commit 7dc8058 below, because the wider D tables add 72 problems a corner and their runs at a D slew of 12 ns last about 35 ns instead of 13 ns. The phases of that run, read from the times of its build folder and of its log's lines, took 6 min 6 s for the packages and `make test` (1075 tests), 15 min 0 s for `make -j2 OUT=build`, 20 s for the synthesiser's cases and the report digests, 3 min 0 s for `make -j2 bench-tspc` at five corners and 15 min 10 s for `signoff run`, whose spec check took 548 s, faults 354 s, logic 249 s and arcs 195 s side by side.
+Each part entry is tt / ss. The sequential cells took 1374 s of CPU in all, against 2218 s for 2d3ed6a, although the wider D tables add 72 problems a corner and their runs at a D slew of 12 ns last about 35 ns instead of 13 ns. The three GDI cells took 71.4 s at tt and 69.7 s at ss, and the three fill cells 17.1 s and 18.2 s.
 
-A whole `.ci/run` of a clean clone of commit 7dc8058 with an empty HOME, pinned to two cores on the same machine, took 27 min 54 s. On that run ep_tspc_dffe took 352 s at tt and 361 s at ss, ep_tspc_dff 164 s and 173 s, ep_tspc_latch 103 s and 98 s, signoff's spec check 368 s and its logic check 189 s. The same pinned run of commit a6bb5a8 took 31 min 8 s, so the time varies by about a tenth from run to run. Another machine of the same kind took 51 min 24 s for commit 2d3ed6a pinned to two cores, 1.84 times this machine's time for 7dc8058. At that ratio the run of 806dbee would take about 73 min on that machine, against CI's limit of 60 min, so signoff/pending keeps the budget open.
+| phase | 2d3ed6a | 900b7f0 |
+|---|---|---|
+| packages and `make test` | 6 min 21 s | 6 min 10 s (1075 tests) |
+| `make -j2 OUT=build` | 20 min 50 s | 13 min 20 s |
+| the synthesiser's cases and the report digests | 16 s | 22 s |
+| `make -j2 bench-tspc` | 2 min 30 s (four corners) | 3 min 9 s (five corners) |
+| `signoff run` | 13 min 35 s | 14 min 24 s |
+| whole run | 43 min 36 s | 37 min 25 s |
+
+The phases are read from the times of each run's build folders and of its log's lines. In signoff run the checks run side by side, among them spec (484 s and 545 s), faults (333 s and 320 s), logic (244 s and 252 s) and arcs (182 s and 176 s). Another machine of the same kind took 51 min 24 s for 2d3ed6a pinned to two cores, 1.18 times this machine's time, where 900b7f0 would take about 44 min. That is inside CI's limit of 60 min on two cores but above the target of 40 min on that machine before more cells are added, so signoff/pending keeps the budget open.
 
 ## Tables
 
