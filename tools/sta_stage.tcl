@@ -96,8 +96,9 @@ proc stage_sta::subckt {path} {
     return [dict create name $name ports $ports classes $classes]
 }
 
-# instances of a stage netlist: a list of {name cell nets}
-proc stage_sta::instances {path} {
+# lines of a netlist that are no comment, as {number line inside}, where
+# inside says whether the line lies in the subcircuit
+proc stage_sta::body_lines {path} {
     set inside 0
     set found {}
     foreach entry [spice_lines $path] {
@@ -111,6 +112,16 @@ proc stage_sta::instances {path} {
             set inside 0
             continue
         }
+        lappend found [list $number $line $inside]
+    }
+    return $found
+}
+
+# instances of a stage netlist: a list of {name cell nets}
+proc stage_sta::instances {path} {
+    set found {}
+    foreach entry [body_lines $path] {
+        lassign $entry number line inside
         if {!$inside} {
             error "$path:$number: '$line' lies outside the subcircuit"
         }
@@ -371,18 +382,8 @@ proc stage_sta::smallest_load {library cell pin} {
 # transistors of a cell netlist, each a dict of its terminals and type
 proc stage_sta::transistors {path} {
     set found {}
-    set inside 0
-    foreach entry [spice_lines $path] {
-        lassign $entry number line
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[regexp -nocase {^\.subckt\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
+    foreach entry [body_lines $path] {
+        lassign $entry number line inside
         if {!$inside} continue
         set model [lindex $line 5]
         if {![regexp -nocase {^[xm]} [lindex $line 0]] || [llength $line] < 6 || [string first = $model] >= 0} {
