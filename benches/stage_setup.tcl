@@ -533,18 +533,7 @@ proc stage_setup::describe {result} {
 
 # command line: -corner, -lib, -cycle
 proc stage_setup::main {argv} {
-    if {[llength $argv] % 2} {
-        error "option [lindex $argv end] has no value"
-    }
-    set options {}
-    foreach {flag value} $argv {
-        switch -- $flag {
-            -corner {dict set options corner $value}
-            -lib {dict set options lib $value}
-            -cycle {dict set options cycle $value}
-            default {error "unknown option '$flag'; options: -corner tt|ss|ff|sf|fs, -lib DIR, -cycle q1|fout"}
-        }
-    }
+    set options [stage_sta::options $argv {{-corner corner tt|ss|ff|sf|fs} {-lib lib DIR} {-cycle cycle q1|fout}}]
     set result [sweep {*}$options]
     foreach line [describe $result] {
         report $line

@@ -117,6 +117,12 @@ test_error stage_sta_conditions_temperature {stage_sta::check_conditions $case_l
     "the operating conditions tt of *case.lib state temperature 25, where the corner has 100"
 test_error stage_sta_unknown_corner {stage_sta::stage corner xx} "unknown corner 'xx'*"
 
+# command-line options of both tools
+set table {{-corner corner tt|ss} {-lib lib DIR}}
+test stage_sta_options {stage_sta::options {-lib build/lib -corner ss} $table} {lib build/lib corner ss}
+test_error stage_sta_options_unknown {stage_sta::options {-period 5} $table} "unknown option '-period'; options: -corner tt|ss, -lib DIR"
+test_error stage_sta_options_no_value {stage_sta::options {-corner tt -lib} $table} "option -lib has no value"
+
 puts "the extrapolation check on its own flip-flop, whose index ends at 0.05 and 0.4 ns"
 test stage_sta_case_past_top {outside_pins [stage_sta::analyse [case_settings 0.401]]} \
     {{u1/D fall max} {u1/D fall min} {u1/D rise max} {u1/D rise min}}

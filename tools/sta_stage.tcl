@@ -1225,21 +1225,26 @@ proc stage_sta::outside_lines {findings} {
     return $lines
 }
 
-# command line: -corner, -lib, -period, -sta
-proc stage_sta::main {argv} {
-    set options {}
-    foreach {flag value} $argv {
-        switch -- $flag {
-            -corner {dict set options corner $value}
-            -lib {dict set options lib $value}
-            -period {dict set options period $value}
-            -sta {dict set options program $value}
-            default {error "unknown option '$flag'; options: -corner tt|ss|ff|sf|fs, -lib DIR, -period NS, -sta PROGRAM"}
-        }
-    }
+# Options of a command line as a dict, from a table of flag, key and
+# the word that the usage shows for its value.
+proc stage_sta::options {argv table} {
     if {[llength $argv] % 2} {
         error "option [lindex $argv end] has no value"
     }
+    set options {}
+    foreach {flag value} $argv {
+        set row [lsearch -inline -index 0 -exact $table $flag]
+        if {$row eq ""} {
+            error "unknown option '$flag'; options: [join [lmap entry $table {string cat [lindex $entry 0] " " [lindex $entry 2]}] {, }]"
+        }
+        dict set options [lindex $row 1] $value
+    }
+    return $options
+}
+
+# command line: -corner, -lib, -period, -sta
+proc stage_sta::main {argv} {
+    set options [options $argv {{-corner corner tt|ss|ff|sf|fs} {-lib lib DIR} {-period period NS} {-sta program PROGRAM}}]
     set result [stage {*}$options]
     foreach line [describe $result] {
         report $line
