@@ -648,13 +648,18 @@ proc char::pin_slews {cell pin use} {
 
 # The row of a problem's relaxed run and the grid point of that run.
 # Setup and hold of a flip-flop measure the same delay from the CLK edge,
-# which depends on its slew and on the stored and captured states alone,
-# so they share one run. A latch's setup runs from the data edge, and its
-# hold from a fast data edge long before CLK. A pulse width keeps a run
-# of its own kind, because a wide low pulse moves the data 6 ns before
-# the edge, where the others move it 2 ns before, and that alone moves
-# the delay by up to 13 ps.
-proc char::relaxed_row {settings kind from to i j} {
+# which depends on its slew, on the stored and captured states and on
+# when the moving data edge ends, so they share one run among the points
+# with the same CLK slew, states and passing end (first, the least data
+# slew index with that end). A data edge of 12 ns ends 1 ns from CLK and
+# moves that delay by up to 3.5 ps, where the edges of up to 0.2 ns, which
+# end 2 ns from CLK, move it by under 0.1 ps (tests/test_relaxed_rows.tcl).
+# A latch's setup runs from the data edge, and its hold from a fast data
+# edge long before CLK. A pulse width keeps a run of its own kind,
+# because a wide low pulse moves the data 6 ns before the edge, where the
+# others move it 2 ns before, and that alone moves the delay by up to
+# 13 ps.
+proc char::relaxed_row {settings kind from to i j {first 0}} {
     set states [list [condition $from] [condition $to]]
     if {[string match pulse_* $kind]} {
         return [list row [list $kind {*}$states i $i] relaxed_point [list $i 0]]
@@ -665,7 +670,7 @@ proc char::relaxed_row {settings kind from to i j} {
     if {[dict get $settings kind] eq "latch" && $kind eq "hold"} {
         return [list row [list hold {*}$states] relaxed_point {0 0}]
     }
-    return [list row [list clock {*}$states i $i] relaxed_point [list $i 0]]
+    return [list row [list clock {*}$states i $i j $first] relaxed_point [list $i $first]]
 }
 
 # Constraint and pulse-width problems: a table, a grid point, cold ends
@@ -703,6 +708,15 @@ proc char::seq_problems {cell} {
                 foreach check $checks {
                     lassign $check type kind from to after
                     set table [list $type $pin $edge [condition $side]]
+                    # the least data slew index of each passing end
+                    set ends {}
+                    set firsts {}
+                    for {set j 0} {$j < [llength $data_slews]} {incr j} {
+                        set half [expr {0.5 * [ramp [lindex $data_slews $j] [dict get $library slew]]}]
+                        set end [expr {max(0.5 * $phase, $half + 1.0)}]
+                        if {![dict exists $ends $end]} {dict set ends $end $j}
+                        lappend firsts [dict get $ends $end]
+                    }
                     for {set i 0} {$i < [llength $clock_slews]} {incr i} {
                         for {set j 0} {$j < [llength $data_slews]} {incr j} {
                             set half [expr {0.5 * [ramp [lindex $data_slews $j] [dict get $library slew]]}]
@@ -721,7 +735,7 @@ proc char::seq_problems {cell} {
                                 }
                             }
 
-                            set relaxed [relaxed_row $settings $kind $from $to $i $j]
+                            set relaxed [relaxed_row $settings $kind $from $to $i $j [lindex $firsts $j]]
                             lappend problems [dict merge $base [dict create type $type kind $kind \
                                 from $from to $to after $after i $i j $j table $table {*}$relaxed \
                                 slew [lindex $clock_slews $i] data_slew [lindex $data_slews $j] \
@@ -820,7 +834,8 @@ proc char::edge_charges {run wave vdd} {
 }
 
 # Evaluate runs of the problems of a wave at values, each judged against
-# the relaxed delay of its row.
+# the relaxed delay of its row and, where it passes or fails by its
+# push-out alone, scored by that push-out.
 proc char::seq_evaluate {cell corner members trials} {
     variable problems
     variable relaxed
@@ -839,10 +854,30 @@ proc char::seq_evaluate {cell corner members trials} {
         if {![dict exists $relaxed [dict get $problem row]]} {
             error "$cell at $corner, [describe_problem $problem]: its row has no relaxed run"
         }
-        set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd [dict get $relaxed [dict get $problem row]]]]
-        lappend verdicts [dict get $verdict pass]
+        set bound [dict get $relaxed [dict get $problem row]]
+        set verdict [judge $wave [dict get $run watch] [run_spec $cell $run $vdd $bound]]
+        set score {}
+        if {[dict get $verdict rule] in {{} push}} {
+            set score [push_score [dict get $verdict delay] $bound]
+        }
+        lappend verdicts [list [dict get $verdict pass] {*}$score]
     }
     return $verdicts
+}
+
+# The score of a run for the search: the logarithm of its push-out over
+# the relaxed delay over the 10 % limit, zero at the limit. A run with no
+# delay, or with a push-out under a thousandth of the limit, has none.
+proc char::push_score {delay relaxed} {
+    if {$delay eq "" || $relaxed == 0} {
+        return {}
+    }
+    set limit [expr {0.1 * abs($relaxed)}]
+    set push [expr {$delay - $relaxed}]
+    if {$push < 0.001 * $limit} {
+        return {}
+    }
+    return [expr {log($push / $limit)}]
 }
 
 # Relaxed runs of the rows of some problems that have none yet, each at
@@ -967,6 +1002,7 @@ proc char::seq_constraints {cell corner chosen} {
     set runs {}
     set cold 0
     set widened 0
+    set aimed 0
     foreach wave [lsort -integer [dict keys $waves]] {
         set members [dict get $waves $wave]
         seq_relax $cell $corner $members
@@ -978,12 +1014,19 @@ proc char::seq_constraints {cell corner chosen} {
             if {[dict get $problem i] == 0 && [dict get $problem j] == 0} {incr cold}
             lappend starts [dict merge $start $warm]
         }
-        set results [search $starts [list char::seq_evaluate $cell $corner $members] \
-            [dict get $search resolution] [dict get $search steps] [dict get $search doublings]]
+        if {[catch {search $starts [list char::seq_evaluate $cell $corner $members] \
+            [dict get $search resolution] [dict get $search steps] [dict get $search doublings]} results options]} {
+            # name the point of a search that stopped
+            if {[regexp {(?:bracket|problem) (\d+)} $results -> member] && $member < [llength $members]} {
+                set results "$cell at $corner, [describe_problem [lindex $problems [lindex $members $member]]]: $results"
+            }
+            return -options $options $results
+        }
         foreach index $members result $results {
             dict set figures $index [dict get $result value]
             dict set runs $index [dict get $result runs]
             incr widened [dict get $result doublings]
+            incr aimed [dict get $result aimed]
         }
     }
     set total $relaxed_runs
@@ -995,7 +1038,7 @@ proc char::seq_constraints {cell corner chosen} {
     }]
     return [dict create figures [lmap index [lsort -integer [dict keys $figures]] {dict get $figures $index}] \
         runs [lmap index [lsort -integer [dict keys $runs]] {dict get $runs $index}] \
-        records $records relaxed $relaxed_runs total $total cold $cold widened $widened]
+        records $records relaxed $relaxed_runs total $total cold $cold widened $widened aimed $aimed]
 }
 
 # words for a problem
@@ -1061,10 +1104,10 @@ proc char::seq_part {cell corner folder part} {
     puts "char: $cell at $corner, $part: [llength $chosen] problems to search"
     set found [seq_constraints $cell $corner $chosen]
     set report [search_report $cell $corner $part [llength $chosen] [dict get $found total]]
-    puts "$report ([dict get $found relaxed] relaxed, [dict get $found cold] cold, [dict get $found widened] doublings)"
+    puts "$report ([dict get $found relaxed] relaxed, [dict get $found cold] cold, [dict get $found widened] doublings, [dict get $found aimed] aimed)"
     set results [dict create cell $cell corner $corner part $part \
         search [dict create problems [llength $chosen] runs [dict get $found total] relaxed [dict get $found relaxed] \
-            cold [dict get $found cold] widened [dict get $found widened]] \
+            cold [dict get $found cold] widened [dict get $found widened] aimed [dict get $found aimed]] \
         points [dict get $found records]]
     if {$part eq $clock} {
         dict set results pulses [seq_pulses $chosen [dict get $found figures]]
@@ -1135,7 +1178,7 @@ proc char::seq_merge {cell corner parts} {
     set results [dict remove [dict get $parts delays] part]
     set constraints {}
     set points {}
-    set search [dict create problems 0 runs 0 relaxed 0 cold 0 widened 0]
+    set search [dict create problems 0 runs 0 relaxed 0 cold 0 widened 0 aimed 0]
     foreach name [lrange [seq_parts $cell] 1 end] {
         set part [dict get $parts $name]
         set key [expr {$name eq [dict get $settings clock] ? "pulses" : "constraints"}]

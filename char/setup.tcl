@@ -7,10 +7,11 @@ namespace eval char {
     # between those thresholds, and where a transition's energy comes from.
     # Sequential cells add the slews of their constraint tables, the least
     # length of each clock phase of a run in ns, and the constraint search:
-    # its resolution and least first step in ns, its counts of halvings and
-    # doublings, and the first step of each kind of warm start (a table's
-    # first point, one point, a trend, inside the table), as multiples of
-    # the least or shares of the step that the guess takes.
+    # its resolution and least first step in ns, its counts of trials
+    # inside the bracket (twice the halvings of the widest cold bracket) and
+    # of doublings, and the first step of each kind of warm start (a
+    # table's first point, one point, a trend, inside the table), as
+    # multiples of the least or shares of the step that the guess takes.
     # The GDI pair lies inside the swing of every GDI output at every
     # corner (doc/gdi_levels.md); a 20 to 80 % slew would never be reached.
     # Inputs that a GDI output may drive take gdi_slews, whose last entry
@@ -27,7 +28,7 @@ namespace eval char {
             settle 3.0
             constraint_slews {0.05 0.2 0.8}
             phase 4.0
-            search {resolution 0.002 step 0.003 steps 14 doublings 8 first 16 single 4 trend 0.5 inside 0.125}
+            search {resolution 0.002 step 0.003 steps 24 doublings 8 first 16 single 4 trend 0.5 inside 0.125}
         }
         ep_weave_gdi {
             slew {45 60}

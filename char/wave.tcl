@@ -114,6 +114,7 @@ proc char::departure {wave name level from to} {
 # after keep_until, and sit within 10 % of the new rail at the end of the
 # phase. Its delay from the reference is returned, and a relaxed delay,
 # where given, bounds it to 10 % of the relaxed delay's magnitude more.
+# A failing verdict names its rule: old, crossing, settled or push.
 # A slow data edge can move the output before the edge's middle, so that
 # delay and its relaxed bound may be negative.
 proc char::judge {wave output spec} {
@@ -135,31 +136,31 @@ proc char::judge {wave output spec} {
     # old value kept until the edge
     set moved [departure $wave $output $old_rail $start [dict get $spec keep_until]]
     if {$moved > $band} {
-        return [dict create pass 0 delay {} reason [format "left the old rail by %.3f V before %.4g ns" $moved [expr {[dict get $spec keep_until] * 1e9}]]]
+        return [dict create pass 0 delay {} rule old reason [format "left the old rail by %.3f V before %.4g ns" $moved [expr {[dict get $spec keep_until] * 1e9}]]]
     }
 
     # last crossing of the middle, towards the new value
     set want [expr {$new_rail > $old_rail ? "rise" : "fall"}]
     set found [crossings $wave $output [expr {0.5 * $vdd}] [dict get $spec keep_until]]
     if {![llength $found] || [lindex $found end 1] ne $want} {
-        return [dict create pass 0 delay {} reason "no last crossing of the middle towards the new value"]
+        return [dict create pass 0 delay {} rule crossing reason "no last crossing of the middle towards the new value"]
     }
     set delay [expr {[lindex $found end 0] - $reference}]
 
     # settled before the phase ends
     set final [value_at $wave $output [dict get $spec phase_end]]
     if {abs($final - $new_rail) > $band} {
-        return [dict create pass 0 delay $delay reason [format "%.3f V at the end of the phase, not within 10 %% of %.3g V" $final $new_rail]]
+        return [dict create pass 0 delay $delay rule settled reason [format "%.3f V at the end of the phase, not within 10 %% of %.3g V" $final $new_rail]]
     }
 
     # no more than 10 % push-out
     if {[dict exists $spec relaxed] && [dict get $spec relaxed] ne ""} {
         set relaxed [dict get $spec relaxed]
         if {$delay > $relaxed + 0.1 * abs($relaxed)} {
-            return [dict create pass 0 delay $delay reason [format "delay %.4g ns is more than 10 %% over the relaxed %.4g ns" [expr {$delay * 1e9}] [expr {$relaxed * 1e9}]]]
+            return [dict create pass 0 delay $delay rule push reason [format "delay %.4g ns is more than 10 %% over the relaxed %.4g ns" [expr {$delay * 1e9}] [expr {$relaxed * 1e9}]]]
         }
     }
-    return [dict create pass 1 delay $delay reason ""]
+    return [dict create pass 1 delay $delay rule {} reason ""]
 }
 
 # Search for the edge between passing and failing values of several
@@ -170,10 +171,28 @@ proc char::judge {wave output spec} {
 # points to. Each further step that lands on the same side as the last
 # doubles the step, at most doublings times and never past a cold end. A
 # cold search tries both cold ends, which must differ in sense. The
-# bracket is then halved until it is within the resolution, in at most
-# steps halvings. The evaluator gets a list of {index value} and returns
-# a list of 0 or 1 in that order. Each result is a dict of the passing
-# end (value), the problem's runs and its doublings.
+# bracket is then closed to the resolution in at most steps trials.
+#
+# The evaluator gets a list of {index value} and returns, in that order,
+# a verdict (0 or 1) for each, or a list of a verdict and a score: a
+# number that rises through zero at the edge, at most zero where a run
+# passes and above zero where it fails, such as the logarithm of a
+# push-out over its limit. A score that disagrees with its verdict is
+# set aside. Once two scores are known, the search aims at the value
+# where the line through the two nearest the edge crosses zero: before
+# the bracket holds, in place of a step and no further than that step
+# would go; inside the bracket, just past the aim on its nearer side, or
+# one resolution from the nearer end where the aim lies that close. A
+# halving follows an aimed trial whose verdict is not the one its side
+# of the aim expects, and a second aimed trial that has not left half
+# the bracket of the last halving, so that the bracket halves at least
+# every three trials; after half its trials a search only halves.
+# Without scores the bracket is halved.
+#
+# A warm width is rounded up to the resolution times a power of two, so
+# that halvings end on the resolution. Each result is a dict of the
+# passing end (value), the problem's runs, its doublings and its aimed
+# trials.
 proc char::search {problems evaluate resolution steps doublings} {
     if {![llength $problems]} {
         return {}
@@ -200,8 +219,8 @@ proc char::search {problems evaluate resolution steps doublings} {
             error "problem $index has equal ends ($passing)"
         }
         set state [dict create passing $passing failing $failing \
-            sense [expr {$passing > $failing ? 1 : -1}] pass {} fail {} \
-            runs 0 doublings 0 halvings 0 warm 0]
+            sense [expr {$passing > $failing ? 1 : -1}] pass {} fail {} scored {} \
+            runs 0 doublings 0 halvings 0 aimed 0 guard 0 expect {} mark {} since 0 warm 0]
         if {[dict exists $problem guess]} {
             set guess [dict get $problem guess]
             set width [dict get $problem width]
@@ -209,9 +228,10 @@ proc char::search {problems evaluate resolution steps doublings} {
                 error "problem $index has a guess of '$guess' and a width of '$width'"
             }
             set guess [search_clamp $state $guess]
+            set power [expr {max(0, int(ceil(log($width / $resolution) / log(2) - 1e-9)))}]
             dict set state warm 1
             dict set state guess $guess
-            dict set state step $width
+            dict set state step [expr {$resolution * 2 ** $power}]
             dict set state offset 0.0
             dict set state trials [list guess $guess]
         } else {
@@ -241,7 +261,11 @@ proc char::search {problems evaluate resolution steps doublings} {
         set seen {}
         foreach trial $trials verdict $verdicts {
             lassign $trial index value role
-            dict set seen $index $role [list $value $verdict]
+            lassign $verdict pass score
+            if {[llength $verdict] > 2 || $pass ni {0 1} || ($score ne "" && ![string is double -strict $score])} {
+                error "the evaluator returned '$verdict' for problem $index at $value"
+            }
+            dict set seen $index $role [list $value $pass $score]
         }
         dict for {index roles} $seen {
             set state [lindex $states $index]
@@ -250,7 +274,8 @@ proc char::search {problems evaluate resolution steps doublings} {
         }
     }
     return [lmap state $states {
-        dict create value [dict get $state pass] runs [dict get $state runs] doublings [dict get $state doublings]
+        dict create value [dict get $state pass] runs [dict get $state runs] \
+            doublings [dict get $state doublings] aimed [dict get $state aimed]
     }]
 }
 
@@ -259,6 +284,48 @@ proc char::search_clamp {state value} {
     set low [expr {min([dict get $state passing], [dict get $state failing])}]
     set high [expr {max([dict get $state passing], [dict get $state failing])}]
     return [expr {min(max($value, $low), $high)}]
+}
+
+# Where the scores of a problem cross zero, as a value, or nothing: by
+# the passing score and the failing score nearest zero where both sides
+# have one, else by the two scores of one side nearest zero, which must
+# fall towards the passing side.
+proc char::search_aim {state} {
+    set sense [dict get $state sense]
+    set passes {}
+    set fails {}
+    foreach point [dict get $state scored] {
+        lassign $point value score
+        if {$score <= 0} {
+            lappend passes $point
+        } else {
+            lappend fails $point
+        }
+    }
+    set passes [lsort -real -decreasing -index 1 $passes]
+    set fails [lsort -real -increasing -index 1 $fails]
+    if {[llength $passes] && [llength $fails]} {
+        set near [list [lindex $passes 0] [lindex $fails 0]]
+    } elseif {[llength $passes] > 1} {
+        set near [lrange $passes 0 1]
+    } elseif {[llength $fails] > 1} {
+        set near [lrange $fails 0 1]
+    } else {
+        return {}
+    }
+    lassign $near first second
+    lassign $first x1 s1
+    lassign $second x2 s2
+    if {$x1 == $x2 || $s1 == $s2} {
+        return {}
+    }
+
+    # the score must fall towards the passing side
+    set slope [expr {($s2 - $s1) / ($x2 - $x1)}]
+    if {$slope * $sense >= 0} {
+        return {}
+    }
+    return [expr {$x1 - $s1 / $slope}]
 }
 
 # the next trials of one problem from the verdicts of its last
@@ -277,21 +344,39 @@ proc char::search_next {index state roles resolution steps doublings} {
         dict set state fail $down
     }
 
-    # a halving moves one end
-    if {[dict exists $roles middle]} {
-        lassign [dict get $roles middle] value verdict
-        dict set state [expr {$verdict ? "pass" : "fail"}] $value
+    # scores that agree with their verdicts
+    dict for {role found} $roles {
+        lassign $found value verdict score
+        if {$score ne "" && ($verdict ? $score <= 0 : $score > 0)} {
+            dict lappend state scored [list $value $score]
+        }
     }
 
-    # the guess and each step away from it move one end
-    foreach role {guess step} {
+    # a halving or an aimed trial inside the bracket moves one end
+    foreach role {middle inside} {
+        if {![dict exists $roles $role]} continue
+        lassign [dict get $roles $role] value verdict
+        dict set state [expr {$verdict ? "pass" : "fail"}] $value
+    }
+    set width [expr {[dict get $state pass] ne "" && [dict get $state fail] ne "" ? abs([dict get $state pass] - [dict get $state fail]) : ""}]
+    if {[dict exists $roles middle] || ([dict exists $roles inside] && $width <= 0.5 * [dict get $state mark])} {
+        dict set state mark $width
+        dict set state since 0
+    }
+    if {[dict exists $roles inside]} {
+        dict incr state since
+        dict set state guard [expr {[lindex [dict get $roles inside] 1] != [dict get $state expect] || [dict get $state since] >= 2}]
+    }
+
+    # the guess and each step or aimed trial away from it move one end
+    foreach role {guess step outside} {
         if {![dict exists $roles $role]} continue
         lassign [dict get $roles $role] value verdict
         dict set state [expr {$verdict ? "pass" : "fail"}] $value
         if {[dict get $state pass] ne "" && [dict get $state fail] ne ""} break
 
-        # step on to the side that the verdict points to
-        if {$role eq "step"} {
+        # on to the side that the verdict points to
+        if {$role ne "guess"} {
             if {$value == [dict get $state passing] || $value == [dict get $state failing]} {
                 error "bracket $index ([dict get $state passing] to [dict get $state failing]) [expr {$verdict ? "passes at its failing end" : "fails at its passing end"}] $value"
             }
@@ -301,20 +386,60 @@ proc char::search_next {index state roles resolution steps doublings} {
             dict incr state doublings
             dict set state step [expr {2.0 * [dict get $state step]}]
         }
-        dict set state offset [expr {[dict get $state offset] + [dict get $state step]}]
         set direction [expr {$verdict ? -$sense : $sense}]
-        dict set state trials [list step [search_clamp $state [expr {[dict get $state guess] + $direction * [dict get $state offset]}]]]
+        set reach [expr {[dict get $state offset] + [dict get $state step]}]
+
+        # aim short of the next step where the scores allow
+        set aim [search_aim $state]
+        if {$aim ne ""} {
+            set offset [expr {$direction * ($aim - [dict get $state guess]) + 0.45 * $resolution}]
+            set least [expr {[dict get $state offset] + $resolution}]
+            if {$offset < $reach} {
+                set offset [expr {max($offset, $least)}]
+                dict set state offset $offset
+                dict incr state aimed
+                dict set state trials [list outside [search_clamp $state [expr {[dict get $state guess] + $direction * $offset}]]]
+                return $state
+            }
+        }
+        dict set state offset $reach
+        dict set state trials [list step [search_clamp $state [expr {[dict get $state guess] + $direction * $reach}]]]
         return $state
     }
 
-    # halve the bracket
-    if {abs([dict get $state pass] - [dict get $state fail]) > $resolution} {
-        if {[dict get $state halvings] >= $steps} {
-            error "bisection did not reach [format %g $resolution] in $steps steps"
-        }
-        dict incr state halvings
-        dict set state trials [list middle [expr {0.5 * ([dict get $state pass] + [dict get $state fail])}]]
+    # close the bracket
+    set pass [dict get $state pass]
+    set fail [dict get $state fail]
+    if {abs($pass - $fail) <= $resolution * (1 + 1e-9)} {
+        return $state
     }
+    if {[dict get $state mark] eq ""} {
+        dict set state mark [expr {abs($pass - $fail)}]
+    }
+    if {[dict get $state halvings] >= $steps} {
+        error "bisection of bracket $index did not reach [format %g $resolution] in $steps steps"
+    }
+    set before [dict get $state halvings]
+    dict incr state halvings
+    set aim [search_aim $state]
+    if {$aim eq "" || [dict get $state guard] || 2 * $before >= $steps} {
+        dict set state guard 0
+        dict set state trials [list middle [expr {0.5 * ($pass + $fail)}]]
+        return $state
+    }
+
+    # in passing-positive units: the fail end low, the pass end high
+    set low [expr {$sense * $fail}]
+    set high [expr {$sense * $pass}]
+    set aim [expr {min(max($sense * $aim, $low), $high)}]
+    if {$high - $aim <= $aim - $low} {
+        set trial [expr {$high - $aim < 0.95 * $resolution ? $high - 0.95 * $resolution : $aim + 0.45 * $resolution}]
+    } else {
+        set trial [expr {$aim - $low < 0.95 * $resolution ? $low + 0.95 * $resolution : $aim - 0.45 * $resolution}]
+    }
+    dict set state expect [expr {$trial > $aim}]
+    dict incr state aimed
+    dict set state trials [list inside [expr {$sense * $trial}]]
     return $state
 }
 

@@ -152,6 +152,15 @@ test seq_judge_crosses_back_and_forth {
     outcome [deck_trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 10.4 0 10.6 3.3 13 3.3}] [rule]
 } {pass 1500.0}
 
+# the rule that decides each failing verdict, and none for a pass
+test seq_judge_rules {
+    lmap case [list [list [rise_through 9.2205] [rule relaxed 200e-12]] [list [rise_through 7.9] [rule keep_until 8.0e-9]] \
+        [list [deck_trace {0 0 9.1 0 9.3 3.3 10 3.3 10.2 0 13 0}] [rule]] [list [deck_trace {0 0 9.1 0 9.3 2.5 13 2.5}] [rule]] \
+        [list [rise_through 9.2195] [rule relaxed 200e-12]]] {
+        dict get [char::judge [lindex $case 0] q [lindex $case 1]] rule
+    }
+} {push old crossing settled {}}
+
 # every key but keep_from and relaxed is needed
 foreach key {vdd old new reference keep_until phase_end} {
     test_error seq_judge_needs_$key {char::judge [rise_through 9.2] q [dict remove [rule] $key]} \
@@ -178,7 +187,7 @@ test seq_bisect_one_bracket_one_result {llength [run_bisect {{1.0 0.0}} $above 0
 
 # 1.0 halved ten times is 0.00098, within 0.001
 test seq_bisect_exact_steps {off_target [run_bisect {{1.0 0.0}} $above 0.001 10] $above 0.001} {}
-test_error seq_bisect_too_few_steps {run_bisect {{1.0 0.0}} $above 0.001 9} "bisection did not reach 0.001 in 9 steps"
+test_error seq_bisect_too_few_steps {run_bisect {{1.0 0.0}} $above 0.001 9} "bisection of bracket 0 did not reach 0.001 in 9 steps"
 test_error seq_bisect_no_steps {run_bisect {{1.0 0.0}} $above 0.001 0} "bisection needs a resolution above 0 and at least one step"
 test_error seq_bisect_no_resolution {run_bisect {{1.0 0.0}} $above 0 14} "bisection needs a resolution above 0 and at least one step"
 test seq_bisect_no_brackets {run_bisect {} {} 0.001 14} {}
@@ -202,7 +211,7 @@ test seq_bisect_closed_brackets_rest {
     lmap call $::calls {llength $call}
 } {4 2 2 2 2 2 2 2 2 2 2 1 1}
 test_error seq_bisect_unequal_too_few_steps {run_bisect {{3.0 0.0} {1.0 0.0}} $falling 0.001 11} \
-    "bisection did not reach 0.001 in 11 steps"
+    "bisection of bracket 0 did not reach 0.001 in 11 steps"
 
 # evaluators with the wrong number of verdicts
 test_error seq_bisect_short_at_ends {
@@ -224,20 +233,21 @@ proc warm {guess width} {
     dict create passing 2.0 failing -1.0 guess $guess width $width
 }
 
-# a guess 0.6 ps above the edge: the guess passes, one step of 3 ps
-# below fails, and one halving closes the bracket
+# a guess 0.6 ps above the edge: the guess passes, one step of 4 ps
+# below (the width of 3 ps rounded up to the resolution times a power of
+# two) fails, and one halving closes the bracket to 2 ps
 set found [run_search [warm 0.124 0.003] $above]
 test seq_search_holds {off_target [list [dict get $found value]] $above 0.002} {}
 test seq_search_holds_runs {list [dict get $found runs] [dict get $found doublings]} {3 0}
-test seq_search_holds_trials {lmap call $::calls {lmap trial $call {format %.4f [lindex $trial 1]}}} {0.1240 0.1210 0.1225}
+test seq_search_holds_trials {lmap call $::calls {lmap trial $call {format %.4f [lindex $trial 1]}}} {0.1240 0.1200 0.1220}
 test seq_search_below_guess {off_target [list [dict get [run_search [warm 0.122 0.003] $above] value]] $above 0.002} {}
 
-# A guess 73 ps below the edge steps up by 3, 6, 12, 24 and 48 ps; the
-# fourth doubling reaches 0.143, past the edge.
+# A guess 73 ps below the edge steps up by 4, 8, 16, 32 and 64 ps; the
+# fourth doubling reaches 0.174, past the edge.
 set found [run_search [warm 0.05 0.003] $above 4]
 test seq_search_widens {off_target [list [dict get $found value]] $above 0.002} {}
 test seq_search_widens_doublings {dict get $found doublings} 4
-test seq_search_widens_steps {lmap call [lrange $::calls 0 5] {format %.3f [lindex $call 0 1]}} {0.050 0.053 0.059 0.071 0.095 0.143}
+test seq_search_widens_steps {lmap call [lrange $::calls 0 5] {format %.3f [lindex $call 0 1]}} {0.050 0.054 0.062 0.078 0.110 0.174}
 test_error seq_search_cannot_widen {run_search [warm 0.05 0.003] $above 3} \
     "bracket 0 did not hold its edge within 3 doublings of the step from 0.05"
 test_error seq_search_no_doublings {run_search [warm 0.05 0.003] $above 0} \
@@ -283,6 +293,125 @@ test_error seq_search_equal_ends {run_search [dict create passing 1.0 failing 1.
 test_error seq_search_short_verdicts {
     char::search [list [warm 0.1 0.003]] [list apply {{trials} {list}}] 0.002 14 8
 } "the evaluator returned 0 verdicts for 1 trials"
+
+puts "scored search"
+# A stub whose score is a curve through zero at a known edge: ln of a
+# push-out that grows as 1 / (x - m) towards a point m 10 ps past the
+# edge on the failing side, as a latch's resolving time does, with no
+# score from m on. kind linear is a straight line, flat a score of -1 or
+# 1 alone, wrong a score whose sign disagrees with the verdict, and
+# backwards one that falls towards the failing side.
+proc scored_verdicts {limits kind trials} {
+    lappend ::calls $trials
+    lmap trial $trials {
+        lassign $trial index value
+        lassign [lindex $limits $index] threshold sense
+        set gap [expr {$sense eq "above" ? $threshold - $value : $value - $threshold}]
+        set pass [expr {$gap <= 0}]
+        switch -- $kind {
+            curve {set score [expr {$gap < 0.010 ? log(0.010 / (0.010 - $gap)) : ""}]}
+            linear {set score [expr {$gap / 0.010}]}
+            flat {set score [expr {$pass ? -1 : 1}]}
+            wrong {set score [expr {$pass ? 1 : -1}]}
+            backwards {set score [expr {$pass ? -$gap / 0.010 - 1 : -$gap / 0.010 + 1}]}
+        }
+        list $pass {*}$score
+    }
+}
+proc run_scored {problem limits kind {steps 14} {doublings 8}} {
+    set ::calls {}
+    lindex [char::search [list $problem] [list scored_verdicts $limits $kind] 0.002 $steps $doublings] 0
+}
+
+# A straight score: the guess passes, one step below fails, and the aim
+# between their scores falls on the edge. A trial 0.9 ps below the aim
+# fails and one 1.9 ps above that passes: four runs where halving the
+# 64 ps bracket takes seven.
+set found [run_scored [warm 0.160 0.064] $above linear]
+test seq_scored_holds {off_target [list [dict get $found value]] $above 0.002} {}
+test seq_scored_runs {list [dict get $found runs] [dict get $found aimed]} {4 2}
+test seq_scored_trials {lmap call $::calls {format %.4f [lindex $call 0 1]}} {0.1600 0.0960 0.1225 0.1244}
+test seq_scored_plain_runs {dict get [run_search [warm 0.160 0.064] $above] runs} 7
+
+# the curve: the step below lands past m and has no score, so the aim
+# comes from the guess and later passing trials
+set found [run_scored [warm 0.160 0.064] $above curve]
+test seq_scored_curve {off_target [list [dict get $found value]] $above 0.002} {}
+test seq_scored_curve_fewer {expr {[dict get $found runs] < 7}} 1
+
+# the failing side above the passing side, and an edge that the steps
+# must widen to reach, which two passing scores aim at
+set below {{0.1234 below}}
+set found [run_scored [dict create passing -1.0 failing 2.0 guess 0.0 width 0.003] $below curve]
+test seq_scored_sense_below {off_target [list [dict get $found value]] $below 0.002} {}
+test seq_scored_aims_outside {expr {[dict get $found aimed] >= 1 && [dict get $found runs] < [dict get [run_search [dict create passing -1.0 failing 2.0 guess 0.0 width 0.003] $below] runs]}} 1
+
+# a straight score and a flat one still find the edge
+test seq_scored_flat {off_target [list [dict get [run_scored [warm 0.160 0.064] $above flat] value]] $above 0.002} {}
+
+# Scores that disagree with their verdicts are set aside, so the search
+# halves as with none; scores that fall towards the failing side give no
+# aim between two points of one side and a misleading one across the
+# bracket, whose misses bring halvings.
+test seq_scored_wrong_set_aside {
+    set found [run_scored [warm 0.160 0.064] $above wrong]
+    list [off_target [list [dict get $found value]] $above 0.002] [dict get $found aimed] [dict get $found runs]
+} {{} 0 7}
+test seq_scored_backwards {
+    set found [run_scored [warm 0.160 0.064] $above backwards]
+    off_target [list [dict get $found value]] $above 0.002
+} {}
+
+# Bounds: a search aims only in the first half of its trials inside the
+# bracket, so three trials let the two aimed ones close it, where with
+# two the second halves and one more is needed; a scored evaluator that
+# answers with a word or three items fails.
+test seq_scored_steps_enough {dict get [run_scored [warm 0.160 0.064] $above linear 3] runs} 4
+test_error seq_scored_steps_short {run_scored [warm 0.160 0.064] $above linear 2} \
+    "bisection of bracket 0 did not reach 0.002 in 2 steps"
+
+# A search whose scores aim just inside the passing end each time, as a
+# slow data edge that fails by settling late gives, still halves: the
+# second aimed trial that leaves more than half the bracket is followed
+# by a halving, so 64 ps close within 3 trials a halving.
+proc creeping_verdicts {trials} {
+    lappend ::calls $trials
+    lmap trial $trials {
+        lassign $trial index value
+        set pass [expr {$value >= 0.1234}]
+        list $pass [expr {$pass ? -0.5 - ($value - 0.1234) : 5.0}]
+    }
+}
+test seq_scored_creeping {
+    set ::calls {}
+    set found [lindex [char::search [list [warm 0.160 0.064]] creeping_verdicts 0.002 24 8] 0]
+    list [off_target [list [dict get $found value]] $above 0.002] [expr {[dict get $found runs] <= 2 + 3 * 5}]
+} {{} 1}
+test_error seq_scored_creeping_bounded {
+    char::search [list [warm 0.160 0.064]] creeping_verdicts 0.002 5 8
+} "bisection of bracket 0 did not reach 0.002 in 5 steps"
+test_error seq_scored_garbled_score {
+    char::search [list [warm 0.1 0.003]] [list apply {{trials} {list {1 high}}}] 0.002 14 8
+} "the evaluator returned '1 high' for problem 0 at 0.1"
+test_error seq_scored_garbled_verdict {
+    char::search [list [warm 0.1 0.003]] [list apply {{trials} {list {yes -1.0}}}] 0.002 14 8
+} "the evaluator returned 'yes -1.0' for problem 0 at 0.1"
+test_error seq_scored_three_items {
+    char::search [list [warm 0.1 0.003]] [list apply {{trials} {list {1 -1.0 2.0}}}] 0.002 14 8
+} "the evaluator returned '1 -1.0 2.0' for problem 0 at 0.1"
+
+# The push-out score, by hand: a relaxed delay of 200 ps allows 20 ps;
+# 220 ps scores ln 1 = 0 and 240 ps ln 2 = 0.693. A negative relaxed
+# delay of -200 ps allows 20 ps as well. No delay, a delay at or under
+# the relaxed one and a push-out under 0.02 ps give no score.
+test seq_push_score_limit {expr {abs([char::push_score 220e-12 200e-12]) < 1e-9}} 1
+test seq_push_score_twice {format %.3f [char::push_score 240e-12 200e-12]} 0.693
+test seq_push_score_half {format %.3f [char::push_score 210e-12 200e-12]} -0.693
+test seq_push_score_negative_relaxed {format %.3f [char::push_score -160e-12 -200e-12]} 0.693
+test seq_push_score_no_delay {char::push_score {} 200e-12} {}
+test seq_push_score_earlier {char::push_score 190e-12 200e-12} {}
+test seq_push_score_tiny {char::push_score 200.01e-12 200e-12} {}
+test seq_push_score_just_counted {expr {[char::push_score 200.03e-12 200e-12] < 0}} 1
 
 puts "waveform files"
 set good [file join $cases good.txt]
@@ -462,11 +591,32 @@ test_error seq_relaxed_failing {stub_problems [file join $cases good.txt]; char:
     "ep_tspc_dffe at tt, setup_rising of D rise (E) at slews 0.05 and 0.05 ns: the relaxed run fails (*)"
 test_error seq_relaxed_absent {stub_problems [file join $cases good.txt]; char::seq_evaluate ep_tspc_dffe tt {0} {{0 0.1}}} \
     "ep_tspc_dffe at tt, setup_rising of D rise (E) at slews 0.05 and 0.05 ns: its row has no relaxed run"
+
+# Scores of evaluated runs, with the judge replaced by canned verdicts:
+# a pass and a push-out failure are scored, a late settling is not,
+# although its delay is known.
+rename char::judge char::real_judge
+proc char::judge {wave output spec} {
+    set verdict [lindex $::canned 0]
+    set ::canned [lrange $::canned 1 end]
+    return $verdict
+}
+test seq_evaluate_scores {
+    stub_problems [file join $cases good.txt]
+    dict set char::relaxed [dict get [lindex $char::problems 0] row] 200e-12
+    set ::canned [list {pass 1 delay 210e-12 rule {} reason {}} {pass 0 delay 240e-12 rule push reason late} \
+        {pass 0 delay 240e-12 rule settled reason unsettled} {pass 0 delay {} rule crossing reason none}]
+    lmap verdict [char::seq_evaluate ep_tspc_dffe tt {0} {{0 0.1} {0 0.2} {0 0.3} {0 0.4}}] {
+        lmap item $verdict {format %.3f $item}
+    }
+} {{1.000 -0.693} {0.000 0.693} 0.000 0.000}
+rename char::judge {}
+rename char::real_judge char::judge
 rename char::session_send {}
 rename char::real_session_send char::session_send
 
 puts "parts of a sequential cell"
-proc search_counts {} {dict create problems 2 runs 14 relaxed 1 cold 1 widened 3}
+proc search_counts {} {dict create problems 2 runs 14 relaxed 1 cold 1 widened 3 aimed 2}
 set merge_parts [dict create \
     delays {cell ep_tspc_dffe corner tt part delays arcs {} leakage {}} \
     D [dict create cell ep_tspc_dffe corner tt part D constraints {{type setup_rising pin D}} search [search_counts] points {{a}}] \
@@ -482,7 +632,7 @@ test seq_parts {char::seq_parts ep_tspc_dffe} {delays D E CLK}
 test seq_merge {
     printed {set merged [char::seq_merge ep_tspc_dffe tt $merge_parts]}
     list [dict get $merged constraints] [dict get $merged pulses] [dict get $merged search] [dict exists $merged part]
-} {{{type setup_rising pin D} {type setup_rising pin E}} {high 0.2 low 0.3} {problems 6 runs 42 relaxed 3 cold 3 widened 9} 0}
+} {{{type setup_rising pin D} {type setup_rising pin E}} {high 0.2 low 0.3} {problems 6 runs 42 relaxed 3 cold 3 widened 9 aimed 6} 0}
 test seq_merge_report {printed {char::seq_merge ep_tspc_dffe tt $merge_parts}} \
     {{char: ep_tspc_dffe at tt, every part: 6 problems in 42 runs, 7.00 a problem}}
 test_error seq_merge_missing {char::seq_merge ep_tspc_dffe tt [dict remove $merge_parts E]} "ep_tspc_dffe at tt: the part E is missing"

@@ -40,7 +40,7 @@ module ep_tspc_dff (
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - D_fall_at < 0.186 && $realtime - D_fall_at > 0.115) begin
+        if ($realtime - D_fall_at < 0.186 && $realtime - D_fall_at > 0.114) begin
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -73,7 +73,7 @@ module ep_tspc_dff (
         (posedge CLK => (Q +: D)) = (0.245, 0.378);
         (posedge CLK => (Q_N -: D)) = (0.439, 0.296);
         $setuphold(posedge CLK, posedge D, 0.066, 0.061, notifier);
-        $setuphold(posedge CLK, negedge D, 0.186, -0.115, notifier);
+        $setuphold(posedge CLK, negedge D, 0.186, -0.114, notifier);
         $width(posedge CLK, 0.194, 0, notifier);
         $width(negedge CLK, 0.499, 0, notifier);
     endspecify

@@ -40,7 +40,7 @@ module ep_tspc_dffe (
     // repeat the checks in procedural code, because iverilog skips those of the specify block
     realtime CLK_fall_at = -1.0e9, CLK_rise_at = -1.0e9, D_fall_at = -1.0e9, D_rise_at = -1.0e9, E_fall_at = -1.0e9;
     always @(posedge CLK) begin
-        if ($realtime - D_rise_at < 0.032) begin
+        if ($realtime - D_rise_at < 0.033) begin
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -48,11 +48,11 @@ module ep_tspc_dffe (
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - E_fall_at < 0.022) begin
+        if ($realtime - E_fall_at < 0.023) begin
             $display("%m: $setuphold(posedge CLK, negedge E) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.485) begin
+        if ($realtime - CLK_fall_at < 0.484) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -73,7 +73,7 @@ module ep_tspc_dffe (
         D_rise_at = $realtime;
     end
     always @(negedge D) begin
-        if ($realtime - CLK_rise_at < 0.009) begin
+        if ($realtime - CLK_rise_at < 0.010) begin
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -92,12 +92,12 @@ module ep_tspc_dffe (
         (posedge CLK => (Q +: D | ~E)) = (0.255, 0.405);
         (posedge CLK => (Q_N -: D | ~E)) = (0.467, 0.307);
         // a lone negative limit opens no window and is written as 0
-        $setuphold(posedge CLK, posedge D, 0.032, 0.042, notifier);
-        $setuphold(posedge CLK, negedge D, 0.143, 0.009, notifier);
+        $setuphold(posedge CLK, posedge D, 0.033, 0.042, notifier);
+        $setuphold(posedge CLK, negedge D, 0.143, 0.010, notifier);
         $setup(posedge E, posedge CLK, 0.000, notifier);
         $hold(negedge CLK, posedge E, 0.000, notifier);
-        $setuphold(posedge CLK, negedge E, 0.022, 0.116, notifier);
+        $setuphold(posedge CLK, negedge E, 0.023, 0.116, notifier);
         $width(posedge CLK, 0.212, 0, notifier);
-        $width(negedge CLK, 0.485, 0, notifier);
+        $width(negedge CLK, 0.484, 0, notifier);
     endspecify
 endmodule

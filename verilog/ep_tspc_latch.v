@@ -34,15 +34,15 @@ module ep_tspc_latch (
     // repeat the checks in procedural code, because iverilog skips those of the specify block
     realtime CLK_fall_at = -1.0e9, D_fall_at = -1.0e9, D_rise_at = -1.0e9;
     always @(posedge CLK) begin
-        if ($realtime - D_rise_at < 0.348 && $realtime - D_rise_at > 0.280) begin
+        if ($realtime - D_rise_at < 0.347 && $realtime - D_rise_at > 0.280) begin
             $display("%m: $setuphold(posedge CLK, posedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - D_fall_at < 0.255 && $realtime - D_fall_at > 0.142) begin
+        if ($realtime - D_fall_at < 0.256 && $realtime - D_fall_at > 0.142) begin
             $display("%m: $setuphold(posedge CLK, negedge D) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
-        if ($realtime - CLK_fall_at < 0.297) begin
+        if ($realtime - CLK_fall_at < 0.298) begin
             $display("%m: $width(negedge CLK) violated at %t", $realtime);
             notifier = (notifier === 1'b0);
         end
@@ -61,8 +61,8 @@ module ep_tspc_latch (
     specify
         (negedge CLK => (Q_N -: D)) = (0.378, 0.269);
         (D => Q_N) = (0.381, 0.364);
-        $setuphold(posedge CLK, posedge D, 0.348, -0.280, notifier);
-        $setuphold(posedge CLK, negedge D, 0.255, -0.142, notifier);
-        $width(negedge CLK, 0.297, 0, notifier);
+        $setuphold(posedge CLK, posedge D, 0.347, -0.280, notifier);
+        $setuphold(posedge CLK, negedge D, 0.256, -0.142, notifier);
+        $width(negedge CLK, 0.298, 0, notifier);
     endspecify
 endmodule
