@@ -630,22 +630,36 @@ Review of the constraint search and the slews across the two libraries
        process each, merged last, and CI runs ``make -j$(nproc)``. The
        runs of each part and cell are printed. Constraint runs take time
        steps of up to 10 ps, which moves their delays by under 0.3 ps.
-       With the wider D index below, a corner now holds 246 problems. At
-       tt the 174 at slews up to 0.8 ns took 6.5 search runs each and the
-       72 at D slews of 1.5 and 12 ns took 9.0, besides 60 relaxed runs,
-       so the mean of 7.5 runs a problem stays above half of 14
-       (``plan:budget:search_runs``). A shared relaxed run for the high
-       and the low CLK pulse moved ``min_pulse_width_low`` of ep_tspc_dff
-       by 59 ps, which ``seq_hand_dff_width_low`` caught, so each pulse
-       width keeps a relaxed run of its own.
+       With the wider D index below, a corner holds 246 problems, and
+       halving alone left 7.5 runs a problem. Each run's push-out now
+       gives a score, the logarithm of the push-out over its limit, and
+       the search aims where the line through two scores crosses zero,
+       with a halving after any trial that lands on the side it did not
+       expect or that leaves more than half of the bracket twice in a
+       row; steps are rounded to 2 ps times a power of two. That gives
+       6.0 runs a problem at tt and 5.8 at ss, relaxed runs included. A
+       shared relaxed run for the high and the low CLK pulse moved
+       ``min_pulse_width_low`` of ep_tspc_dff by 59 ps, which
+       ``seq_hand_dff_width_low`` caught, so each pulse width keeps a
+       relaxed run of its own. A relaxed run at the least data slew also
+       served the 12 ns data slew, whose edge ends 1 ns from CLK and moves
+       the delay by up to 3.5 ps; the setup of a falling D of ep_tspc_dff
+       at that slew then lay 2.2 ps from the cold bisection, past the
+       test's bound, so the points of each passing end share a run of
+       their own. That moved the 12 ns entries by up to 20 ps (setup of
+       a rising D of ep_tspc_dffe at tt and a CLK slew of 0.8 ns), and no
+       other entry by more than 2 ps.
      - Tests ``seq_search_holds`` to ``seq_search_short_verdicts``,
+       ``seq_scored_holds`` to ``seq_push_score_just_counted``,
        ``seq_relaxed_missing``, ``_garbled``, ``_failing`` and
        ``_absent`` and ``seq_merge`` to ``seq_part_unknown`` in
        tests/test_seq.tcl, and ``search_cold_setup_rising_rise_11``,
        ``search_cold_hold_rising_fall_23`` and
        ``search_cold_setup_rising_fall_04`` in tests/test_search_cold.tcl,
-       three points against a cold bisection to 1 ps within 2 ps. The
-       two-core time of a whole ``.ci/run`` is in doc/liberty.md.
+       three points against a cold bisection to 1 ps within 2 ps, and
+       ``relaxed_rows_dff_setup`` to ``relaxed_rows_middle_close`` in
+       tests/test_relaxed_rows.tcl. The two-core time of a whole
+       ``.ci/run`` is in doc/liberty.md.
    * - Finding 34, GDI outputs reach the flip-flops at slews past their tables
      - OpenSTA scales a slew by the ratio of the threshold spans between
        ep_weave_gdi (45 to 60 %) and ep_weave (20 to 80 %), a factor of 4.
@@ -666,7 +680,7 @@ Review of the constraint search and the slews across the two libraries
        ``char_reach_index`` in tests/test_char.tcl, and
        ``stage_sta_extrapolation``, ``stage_sta_extrapolation_ss`` and
        ``stage_sta_setup_against_ngspice`` in tests/test_stage_sta.tcl.
-       At tt OpenSTA gives 189.1 ps for the setup of the second flip-flop
+       At tt OpenSTA gives 189.4 ps for the setup of the second flip-flop
        and the ngspice sweep of the extracted stage 217.8 ps. FOUT then
        carries 30.6 fF, over its rated 20 fF (``plan:case:fout_load``).
 

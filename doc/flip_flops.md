@@ -36,15 +36,15 @@ ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt
 
 ## Liberty figures
 
-The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Setup, hold and the least CLK phases are from `make liberty` at commit 8550947, which writes constraints and pulse widths rounded up to the next 0.1 ps and 1 ps, toward the side on which the cell passes. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. The CLK energy is that of a CLK edge that changes no output, at the same slew, with E = 1 for ep_tspc_dffe. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
+The figures below come from the committed Liberty, which `tclsh char/characterise.tcl` wrote from the extracted netlists at commit 7f35566. Setup, hold and the least CLK phases are from `make liberty` at commit b4a1b7c, which writes constraints and pulse widths rounded up to the next 0.1 ps and 1 ps, toward the side on which the cell passes. Delays are at a CLK slew of 0.1 ns (20 to 80 %) and 5 fF on the output, as rise / fall in ps. The CLK energy is that of a CLK edge that changes no output, at the same slew, with E = 1 for ep_tspc_dffe. Setup and hold of D are at 0.2 ns slews of CLK and D, for a rising / falling D. The kit's thick-oxide flip-flop sky130_fd_sc_hvl__dfxtp_1 is given beside them with the figures of that library's Liberty at tt_025C_3v30 and ss_100C_3v00. That library is not installed on this machine, so its figures were not read from its files here, and the slew and load of its figures are not known here.
 
 | figure | ep_tspc_dff tt | ep_tspc_dff ss | ep_tspc_dffe tt | ep_tspc_dffe ss | dfxtp_1 tt | dfxtp_1 ss |
 |---|---|---|---|---|---|---|
 | CLK to Q (ps) | 225 / 371 | 309 / 520 | 236 / 398 | 325 / 560 | 522 / 633 | 849 / 1054 |
 | CLK to Q_N (ps) | 431 / 275 | 604 / 381 | 460 / 286 | 648 / 398 | | |
-| setup of D (ps) | 66 / 186 | 82 / 237 | 32 / 143 | 36 / 184 | | |
-| hold of D (ps) | 61 / -115 | 85 / -153 | 42 / 9 | 55 / -3 | | |
-| least CLK high / low (ns) | 0.194 / 0.499 | 0.320 / 0.529 | 0.212 / 0.485 | 0.356 / 0.512 | | |
+| setup of D (ps) | 66 / 186 | 81 / 238 | 33 / 143 | 36 / 183 | | |
+| hold of D (ps) | 61 / -114 | 85 / -154 | 42 / 10 | 55 / -4 | | |
+| least CLK high / low (ns) | 0.194 / 0.499 | 0.320 / 0.529 | 0.212 / 0.484 | 0.355 / 0.512 | | |
 | capacitance of CLK / D (fF) | 9.19 / 4.62 | 9.04 / 4.56 | 9.92 / 4.91 | 9.74 / 4.82 | | |
 | CLK energy, rise / fall, holding 0 (fJ) | 44.0 / 108.6 | 36.8 / 89.5 | 55.0 / 110.2 | 48.0 / 90.6 | | |
 | CLK energy, rise / fall, holding 1 with D = 1 (fJ) | -31.0 / 30.0 | -25.4 / 24.8 | -51.3 / 50.7 | -41.4 / 41.4 | | |
@@ -57,9 +57,9 @@ The latch ep_tspc_latch (37.54 um2) passes D while CLK is low and holds it while
 |---|---|---|
 | CLK falling to Q_N (ps) | 353 / 242 | 485 / 330 |
 | D to Q_N while CLK is low (ps) | 361 / 341 | 497 / 468 |
-| setup of D to rising CLK, 0.05 ns slews (ps) | 248 / 155 | 336 / 207 |
-| hold of D after rising CLK, 0.05 ns slews (ps) | -206 / -92 | -279 / -125 |
-| least CLK low (ns) | 0.297 | 0.455 |
+| setup of D to rising CLK, 0.05 ns slews (ps) | 248 / 155 | 336 / 206 |
+| hold of D after rising CLK, 0.05 ns slews (ps) | -206 / -92 | -278 / -124 |
+| least CLK low (ns) | 0.298 | 0.455 |
 
 ## Circuit
 

@@ -42,20 +42,19 @@ A sequential cell at one corner runs as several make jobs, one for each part of 
 | E | setup and holds of E | | 36 problems | |
 | CLK | `min_pulse_width_high` and `_low` | 12 problems | 12 problems | 6 problems |
 
-Each part is `tclsh char/characterise.tcl CELL CORNER PART`, with its own run folder `build/char/CORNER/CELL.PART/` and one ngspice process with one thread, driven through a pipe. It writes `build/char/CORNER/CELL.PART.part`, and `tclsh char/characterise.tcl CELL CORNER merge` joins the parts into `CELL.dict`. The merge stops when a part is missing, belongs to another cell or corner, or is not a result file. Each part prints the runs that its constraint search took, and the merge prints the sum for the cell, for example `char: ep_tspc_dff at tt, every part: 72 problems in 542 runs, 7.53 a problem`. Run `make` with a job for each core (`-j$(nproc)`), because the D parts take longest.
+Each part is `tclsh char/characterise.tcl CELL CORNER PART`, with its own run folder `build/char/CORNER/CELL.PART/` and one ngspice process with one thread, driven through a pipe. It writes `build/char/CORNER/CELL.PART.part`, and `tclsh char/characterise.tcl CELL CORNER merge` joins the parts into `CELL.dict`. The merge stops when a part is missing, belongs to another cell or corner, or is not a result file. Each part prints the runs that its constraint search took, and the merge prints the sum for the cell, for example `char: ep_tspc_dff at tt, every part: 72 problems in 404 runs, 5.61 a problem`. Run `make` with a job for each core (`-j$(nproc)`), because the D parts take longest.
 
 ## Budget
 
-Most of the characterisation's time goes to the constraint searches of the sequential cells. A cold bisection to 1 ps from the ends of 2 ns and -1 ns takes 14 runs (15 for the two slowest pulse brackets), of which one is the relaxed run, so the 174 problems a corner of the 3 by 3 tables took 14.1 runs each. The tables now hold 246 problems a corner, because D takes five data slews. The run of `.ci/run` of commit 900b7f0 named below printed these counts, which include the relaxed runs.
+Most of the characterisation's time goes to the constraint searches of the sequential cells. A cold bisection to 1 ps from the ends of 2 ns and -1 ns takes 14 runs (15 for the two slowest pulse brackets), of which one is the relaxed run, so the 174 problems a corner of the 3 by 3 tables took 14.1 runs each. The tables now hold 246 problems a corner, because D takes five data slews. A warm search that only halved took 7.48 runs a problem at tt and at ss (1841 and 1839 runs, `.ci/run` of commit 900b7f0). The search described under Constraints and pulse widths, which aims by the push-out score, took these runs at commit b4a1b7c (`make liberty` for tt and ss, `make corners` for ff, sf and fs; every part prints its count, and CI prints the same). The counts include the relaxed runs, 84 a corner.
 
-| cell | problems | runs at tt | runs at ss | runs a problem at tt |
-|---|---|---|---|---|
-| ep_tspc_dff | 72 | 542 | 554 | 7.53 |
-| ep_tspc_dffe | 108 | 788 | 780 | 7.30 |
-| ep_tspc_latch | 66 | 511 | 505 | 7.74 |
-| all three | 246 | 1841 | 1839 | 7.48 |
-
-At tt the 174 problems at slews up to 0.8 ns took 6.50 search runs each and the 72 at D slews of 1.5 and 12 ns took 9.03, besides 60 relaxed runs. The mean of 7.5 runs a problem is therefore above half of the 14 runs of a cold bisection, which signoff/pending keeps open.
+| cell | problems | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| ep_tspc_dff | 72 | 404 | 396 | 412 | 432 | 412 |
+| ep_tspc_dffe | 108 | 621 | 614 | 648 | 640 | 608 |
+| ep_tspc_latch | 66 | 442 | 420 | 452 | 445 | 421 |
+| all three | 246 | 1467 | 1430 | 1512 | 1517 | 1441 |
+| runs a problem | | 5.96 | 5.81 | 6.15 | 6.17 | 5.86 |
 
 A whole `.ci/run` of a clean clone of commit 900b7f0 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight with nothing else running, took 37 min 25 s and passed. The same run of commit 2d3ed6a, before the search, the parts and the wider D tables, took 43 min 36 s on the same machine right after it. Each part of a sequential cell ran in a make job of its own with one ngspice process, so its time is CPU seconds of one core.
 
@@ -116,14 +115,14 @@ Any GDI output can drive D of ep_tspc_dff, ep_tspc_dffe or ep_tspc_latch, so the
 
 The figures come from the Liberty that `make liberty` and `make corners` wrote at commit 8550947. The tests `char_reach_committed_tt` to `_fs` in tests/test_char.tcl compute them from the files and fail when any table that takes the slew of such a D pin stops short of them, and `char_reach_index` fails when the characteriser's index does. The input index of the GDI library itself reaches 1.2 ns, because in the stage the AND drives the multiplexer's A0 with falling slews of up to 1.03 ns at ss and 1.19 ns at sf.
 
-When you time a design, count on each net that drives a GDI diffusion input the load that the cell passes through to Y (see Pin capacitance), because the GDI tables cannot state it. `make sta-stage` times the stage this way. tools/sta_stage.tcl writes the stage's Verilog from cells/ep_div23_gdi.spice, sets MC = 0, adds to each net the wiring of the extracted stage and the passed-through load, and runs OpenSTA at 200 MHz. It reads every table lookup that OpenSTA reports (`report_dcalc`) and fails when a slew lies outside the index of its table. benches/stage_setup.tcl then sweeps, in the extracted stage in ngspice, the CLK edge that captures D2 after Q1 rises, by the characteriser's pass rule, to a step of 1 ps. A run of tests/test_stage_sta.tcl with the Liberty of commit 8550947 gave these figures at tt.
+When you time a design, count on each net that drives a GDI diffusion input the load that the cell passes through to Y (see Pin capacitance), because the GDI tables cannot state it. `make sta-stage` times the stage this way. tools/sta_stage.tcl writes the stage's Verilog from cells/ep_div23_gdi.spice, sets MC = 0, adds to each net the wiring of the extracted stage and the passed-through load, and runs OpenSTA at 200 MHz. It reads every table lookup that OpenSTA reports (`report_dcalc`) and fails when a slew lies outside the index of its table. benches/stage_setup.tcl then sweeps, in the extracted stage in ngspice, the CLK edge that captures D2 after Q1 rises, by the characteriser's pass rule, to a step of 1 ps. A run of tests/test_stage_sta.tcl with the Liberty of commit b4a1b7c gave these figures at tt.
 
 | figure | OpenSTA | ngspice sweep |
 |---|---|---|
-| setup of the second flip-flop, D2 rising through the AND's A and the multiplexer | 189.1 ps | 217.8 ps |
+| setup of the second flip-flop, D2 rising through the AND's A and the multiplexer | 189.4 ps | 217.8 ps |
 | slew of D2, rising, converted to 20 to 80 % | 1.45 ns | 1.97 ns (2.55 ns in the shortened cycle) |
 
-The bound of that test is 15 % or 20 ps, whichever is larger, and the two lie 28.7 ps apart. Without the passed-through load OpenSTA put D2's slew at half of what the stage shows. OpenSTA takes the worst slew at a pin for every path through it, so its setup on the path from Q1 equals that on the path from FOUT. At ff and sf the comparison does not hold. `make sta-stage STAGE_CORNER=ff` and `STAGE_CORNER=sf` at commit f0919a0 gave OpenSTA setups of 95.5 and 82.6 ps against sweeps of 136.4 and 145.5 ps, 41 and 63 ps apart. The cause was not examined further, and the test runs at tt only. In the same run every slew of the 128 table lookups lay inside its index at tt and ss, and `tclsh tools/sta_stage.tcl -corner ff`, `sf` and `fs` gave the same. FOUT then carries 30.6 fF, over the 20 fF that ep_tspc_dff is rated for, so its CLK to Q_N delay is extrapolated in load. The check reports loads outside the index without failing on them.
+The bound of that test is 15 % or 20 ps, whichever is larger, and the two lie 28.4 ps apart. Without the passed-through load OpenSTA put D2's slew at half of what the stage shows. OpenSTA takes the worst slew at a pin for every path through it, so its setup on the path from Q1 equals that on the path from FOUT. At ff and sf the comparison does not hold. `make sta-stage STAGE_CORNER=ff` and `STAGE_CORNER=sf` at commit f0919a0 gave OpenSTA setups of 95.5 and 82.6 ps against sweeps of 136.4 and 145.5 ps, 41 and 63 ps apart. The cause was not examined further, and the test runs at tt only. In the same run every slew of the 128 table lookups lay inside its index at tt and ss, and `tclsh tools/sta_stage.tcl -corner ff`, `sf` and `fs` gave the same. FOUT then carries 30.6 fF, over the 20 fF that ep_tspc_dff is rated for, so its CLK to Q_N delay is extrapolated in load. The check reports loads outside the index without failing on them.
 
 ## Pin capacitance
 
@@ -192,15 +191,24 @@ Setup and hold tables have the three CLK slews 0.05, 0.2 and 0.8 ns as their fir
 
 Each point is a search to 2 ps between a passing and a failing value. The cold ends of a search are 2 ns on the passing side and 1 ns (setup) or 1.5 ns (hold) on the failing side, widened for a slow data edge to half its ramp plus 1 ns and half its ramp plus 0.25 or 0.5 ns, and a pulse width lies between 4 ns and minus the CLK ramp. The first point of each table starts from zero with a step of 48 ps. Every other point starts from the points of its table that are already solved, which is why each part runs its points in waves along the table's diagonals.
 
-| start | guess | first step |
+| start | guess | first step before rounding |
 |---|---|---|
 | inside the table | the point before it along the data slews, plus the step that the row before takes between the same slews | 3 ps, or an eighth of that step if more |
 | on the table's edge, two points before it | their trend extended in the logarithm of the slew | 3 ps, or half the distance from the nearest point if more |
 | on the table's edge, one point before it | its figure | 12 ps |
 
-The search simulates the guess and then steps away from it to the side that its verdict points to. Each further step on the same side doubles, at most 8 times and never past a cold end, and the search then halves the bracket until it is 2 ps wide, in at most 14 halvings. A search that runs out of doublings or halvings, or whose cold end gives the wrong verdict, stops with an error that names the point, rather than returning a bound. Every open search of a wave runs in one ngspice batch a step.
+The first step is rounded up to 2 ps times a power of two (3 ps becomes 4 ps, 48 ps becomes 64 ps), so that halving a bracket ends on 2 ps. The search simulates the guess and then steps away from it to the side that its verdict points to. Each further step on the same side doubles, at most 8 times and never past a cold end.
 
-The relaxed run is the point's own run at its cold passing end, and one run serves every point that measures the same delay. A flip-flop's delay runs from the CLK edge, so one relaxed run at the least data slew serves every setup and hold point of a part with the same CLK slew and the same stored and captured states. Their relaxed delays agree within 0.7 ps at tt. Each pulse width keeps a relaxed run of its own, because a wide low pulse moves the data 6 ns before the edge, where the others move it 2 ns before, and that moves the delay by up to 13 ps (ep_tspc_dff at tt, CLK slew 0.8 ns). The latch's setup delay runs from the data edge, so its relaxed run follows the data slew, and its hold delay runs from a fast data edge long before CLK, so one run serves a whole table.
+A run that passes, or fails by its push-out alone, also gives a score, the natural logarithm of its push-out (its delay less the relaxed delay) over the 10 % limit: zero at the limit, negative where the run passes and positive where it fails. A run that fails by another rule (its output leaves the old rail early, never arrives, or has not settled when the phase ends), or whose push-out is under a thousandth of the limit, has no score, and a score whose sign disagrees with the run's verdict is set aside. Near the limit the push-out grows smoothly and steeply, so the score is close to a straight line there. For the setup of a rising D of ep_tspc_dff at tt at the least slews, a copy of char/sequential.tcl at commit 9fff461 that printed each trial's delay gave a push-out of 1.4 ps with D 144 ps before CLK, 7.4 ps at 72 ps and 18.2 ps at 51 ps, against a limit of 18.6 ps: a factor of e for each 23 ps over the last 21 ps. Once a search holds two scores, it aims where the line through the two nearest the limit crosses zero:
+
+- before it holds a bracket, the next trial goes 0.9 ps past the aim, or one step as before where the aim lies further than that step would go;
+- inside the bracket, the trial goes 0.9 ps past the aim on the side of its nearer end, or 1.9 ps from the nearer end where the aim lies within that of it, so that a trial on the expected side closes the bracket;
+- a halving follows a trial that lands on the side it did not expect, and a second aimed trial that leaves more than half of the bracket that the last halving left, so the bracket halves at least every three trials;
+- after 12 trials inside the bracket, and in a search with fewer than two scores, the search only halves.
+
+The search stops when the bracket is 2 ps wide or less, after at most 24 trials inside it. A search that runs out of doublings or trials, or whose cold end gives the wrong verdict, stops with an error that names the point, rather than returning a bound. Every open search of a wave runs in one ngspice batch a step. The hold of a falling D of ep_tspc_dff shows almost no push-out at most of its points in that printed run: the output settles on time or never switches, so those searches halve.
+
+The relaxed run is the point's own run at its cold passing end, and one run serves every point that measures the same delay. A flip-flop's delay runs from the CLK edge, so one relaxed run serves every setup and hold point of a part with the same CLK slew, the same stored and captured states and the same passing end, which is where the moving data edge is centred: 2 ns from CLK for data slews up to 0.2 ns, 2.25 ns for 1.5 ns and 11 ns for 12 ns. A 12 ns data edge ends only 1 ns from CLK and moves the delay, by 3.50 ps for the hold of a falling D of ep_tspc_dffe at tt and a CLK slew of 0.8 ns, where the 0.2 ns and 1.5 ns edges move it by under 0.01 ps (`tclsh tests/test_relaxed_rows.tcl`). Each pulse width keeps a relaxed run of its own, because a wide low pulse moves the data 6 ns before the edge, where the others move it 2 ns before, and that moves the delay by up to 13 ps (ep_tspc_dff at tt, CLK slew 0.8 ns). The latch's setup delay runs from the data edge, so its relaxed run follows the data slew, and its hold delay runs from a fast data edge long before CLK, so one run serves a whole table.
 
 E disturbs ep_tspc_dffe only with D = 0. Its runs keep D = 0, with Q = 1 before a rising E and Q = 0 before a falling one. A rising E while CLK is high drops Q without a clock edge, so its hold is stated to the falling CLK edge. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of CLK are the widest of the three CLK slews and both stored values, by the same rule. The latch states only its low phase, because its high phase only holds.
 
@@ -236,13 +244,13 @@ The power test rebuilds the energy drawn from all sources for every arc of the t
 
 tests/test_seq_hand.tcl checks the constraints of ep_tspc_dffe and the CLK pulse widths of the sequential cells in decks of its own in tests/cases/seq_hand/, which build their sources without the characteriser's run builder. For each of the eight constraint tables of ep_tspc_dffe, the test takes the first entry, row by row, that lies at least 20 ps from zero and simulates that point three times, at a relaxed value of 2 ns, at the stated value and at a shortened value. The shortened value is the stated one less 30 % of its magnitude or three steps of the bisection's resolution, whichever is more, so a negative figure moves further from zero. A point holds when the stated run passes and the shortened run fails by the characteriser's pass rule, with the delay of the relaxed run as the bound. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of ep_tspc_dff and ep_tspc_dffe and `min_pulse_width_low` of ep_tspc_latch are run in the same way, with a relaxed width of 4 ns, at the three constraint slews and both stored values. Every stated run must pass and at least one shortened run must fail, and the test names the runs that fail. The latch states no high width, because it only holds while CLK is high. The runs of each cell share one ngspice process, and the test prints each point with its values, verdicts and delays.
 
-tests/test_search_cold.tcl checks the constraint search against a cold bisection to 1 ps, in which each point starts from its cold ends and takes its own relaxed run. It takes three points of ep_tspc_dff at tt that the search reaches in different ways, and its run with the Liberty of commit 8550947 gave these figures.
+tests/test_search_cold.tcl checks the constraint search against a cold bisection to 1 ps, in which each point starts from its cold ends and takes its own relaxed run. It takes three points of ep_tspc_dff at tt that the search reaches in different ways, and its run with the Liberty of commit b4a1b7c gave these figures.
 
 | point | slews of CLK and D (ns) | Liberty (ps) | cold bisection (ps) |
 |---|---|---|---|
 | setup of a rising D, inside the table | 0.2, 0.1 | 43.5 | 43.0 |
-| hold of a falling D, on the table's edge | 0.8, 1.5 | -222.0 | -222.7 |
-| setup of a falling D, at the slowest D | 0.05, 12 | 836.0 | 834.1 |
+| hold of a falling D, on the table's edge | 0.8, 1.5 | -222.2 | -222.7 |
+| setup of a falling D, at the slowest D | 0.05, 12 | 834.7 | 834.1 |
 
 The bound is 2 ps, the search's resolution, plus the 0.1 ps to which Liberty rounds up.
 

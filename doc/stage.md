@@ -29,9 +29,9 @@ What is left is a setup of MC to the rising CLK edge, which is the setup of D of
 | setup of D (ps) | tt, 0.05 ns slews | tt, 0.2 ns slews | ss, 0.05 ns slews | ss, 0.2 ns slews |
 |---|---|---|---|---|
 | D rising | 248 | 348 | 336 | 436 |
-| D falling | 155 | 255 | 207 | 311 |
+| D falling | 155 | 256 | 206 | 311 |
 
-Every edge of MC raises D of one latch and drops D of the other, so the stage's setup of MC is the row of a rising D. The figures come from `make liberty` at commit 8550947. A sweep of the extracted latch at tt with 0.05 ns slews in steps of 5 ps (tests/test_seq_hand.tcl) passes from 250 ps on for a rising D and from 160 ps on for a falling D, within one step of the Liberty figures. The sweep finds the mid-level band 35 to 45 ps wide for a rising D (setups of 210 to 245 ps) and under 5 ps wide for a falling D. An earlier sweep of the schematic latch with 0.1 ns edges, which is not kept, put that band at 50 to 150 ps. The mode-change bench, whose MC comes 0, 1/4, 1/2 and 3/4 of a period after FOUT, does not hit it.
+Every edge of MC raises D of one latch and drops D of the other, so the stage's setup of MC is the row of a rising D. The figures come from `make liberty` at commit b4a1b7c. A sweep of the extracted latch at tt with 0.05 ns slews in steps of 5 ps (tests/test_seq_hand.tcl) passes from 250 ps on for a rising D and from 160 ps on for a falling D, within one step of the Liberty figures. The sweep finds the mid-level band 35 to 45 ps wide for a rising D (setups of 210 to 245 ps) and under 5 ps wide for a falling D. An earlier sweep of the schematic latch with 0.1 ns edges, which is not kept, put that band at 50 to 150 ps. The mode-change bench, whose MC comes 0, 1/4, 1/2 and 3/4 of a period after FOUT, does not hit it.
 
 The logic of the stage is the GDI AND and the multiplexer with its auxiliary pair, 6 transistors. The GDI/TSPC 2/3 divider paper (section 2) counts 4 for its GDI logic, without the auxiliary pair, and 12 for the static OR and AND of the usual stage. These counts are reported, not judged. The whole stage has 49 transistors, the count that lvs matches.
 
