@@ -56,26 +56,29 @@ Most of the characterisation's time goes to the constraint searches of the seque
 | all three | 246 | 1467 | 1430 | 1512 | 1517 | 1441 |
 | runs a problem | | 5.96 | 5.81 | 6.15 | 6.17 | 5.86 |
 
-A whole `.ci/run` of a clean clone of commit 900b7f0 with an empty HOME, pinned to two cores (`taskset -c 0,1`) of a machine of eight with nothing else running, took 37 min 25 s and passed. The same run of commit 2d3ed6a, before the search, the parts and the wider D tables, took 43 min 36 s on the same machine right after it. Each part of a sequential cell ran in a make job of its own with one ngspice process, so its time is CPU seconds of one core.
+Whole runs of `.ci/run` on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1`) of one machine of eight with nothing else running on it, took these times. Each part of a sequential cell ran in a make job of its own with one ngspice process, so its time is CPU seconds of one core. The phases are read from the times of each run's log lines.
 
-| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) | 2d3ed6a, whole cell at tt / ss (s) |
-|---|---|---|---|---|---|---|---|
-| ep_tspc_dff | 54.1 / 51.8 | 109.4 / 142.1 | | 25.8 / 35.5 | 189.3 | 229.4 | 307.3 / 285.2 |
-| ep_tspc_dffe | 105.7 / 116.9 | 140.7 / 152.6 | 52.3 / 53.5 | 29.3 / 36.2 | 328.0 | 359.2 | 661.1 / 572.6 |
-| ep_tspc_latch | 41.1 / 40.8 | 79.4 / 82.4 | | 12.4 / 12.4 | 132.9 | 135.6 | 220.7 / 171.1 |
+| phase | 2d3ed6a | 900b7f0 | f2a9474 |
+|---|---|---|---|
+| packages and `make test` | 6 min 21 s | 6 min 10 s (1075 tests) | 8 min 35 s (1116 tests) |
+| `make -j2 OUT=build` | 20 min 50 s | 13 min 20 s | 14 min 32 s |
+| the synthesiser's cases and the report digests | 16 s | 22 s | 27 s |
+| `make -j2 bench-tspc` | 2 min 30 s (four corners) | 3 min 9 s (five corners) | 5 min 31 s (five corners) |
+| `signoff run` | 13 min 35 s | 14 min 24 s | 20 min 50 s |
+| whole run | 43 min 36 s | 37 min 25 s | 49 min 55 s |
 
-Each part entry is tt / ss. The sequential cells took 1374 s of CPU in all, against 2218 s for 2d3ed6a, although the wider D tables add 72 problems a corner and their runs at a D slew of 12 ns last about 35 ns instead of 13 ns. The three GDI cells took 71.4 s at tt and 69.7 s at ss, and the three fill cells 17.1 s and 18.2 s.
+| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) |
+|---|---|---|---|---|---|---|
+| ep_tspc_dff, 900b7f0 | 54.1 / 51.8 | 109.4 / 142.1 | | 25.8 / 35.5 | 189.3 | 229.4 |
+| ep_tspc_dff, f2a9474 | 68.5 / 58.6 | 92.2 / 99.5 | | 24.0 / 32.4 | 184.7 | 190.5 |
+| ep_tspc_dffe, 900b7f0 | 105.7 / 116.9 | 140.7 / 152.6 | 52.3 / 53.5 | 29.3 / 36.2 | 328.0 | 359.2 |
+| ep_tspc_dffe, f2a9474 | 132.0 / 142.5 | 135.3 / 143.8 | 44.6 / 63.3 | 25.6 / 41.6 | 337.5 | 391.2 |
+| ep_tspc_latch, 900b7f0 | 41.1 / 40.8 | 79.4 / 82.4 | | 12.4 / 12.4 | 132.9 | 135.6 |
+| ep_tspc_latch, f2a9474 | 50.8 / 66.3 | 89.3 / 92.5 | | 15.5 / 19.3 | 155.6 | 178.1 |
 
-| phase | 2d3ed6a | 900b7f0 |
-|---|---|---|
-| packages and `make test` | 6 min 21 s | 6 min 10 s (1075 tests) |
-| `make -j2 OUT=build` | 20 min 50 s | 13 min 20 s |
-| the synthesiser's cases and the report digests | 16 s | 22 s |
-| `make -j2 bench-tspc` | 2 min 30 s (four corners) | 3 min 9 s (five corners) |
-| `signoff run` | 13 min 35 s | 14 min 24 s |
-| whole run | 43 min 36 s | 37 min 25 s |
+Each part entry is tt / ss. The 2d3ed6a run took 307.3 / 285.2 s for the whole of ep_tspc_dff, 661.1 / 572.6 s for ep_tspc_dffe and 220.7 / 171.1 s for ep_tspc_latch.
 
-The phases are read from the times of each run's build folders and of its log's lines. In signoff run the checks run side by side, among them spec (484 s and 545 s), faults (333 s and 320 s), logic (244 s and 252 s) and arcs (182 s and 176 s). Another machine of the same kind took 51 min 24 s for 2d3ed6a pinned to two cores, 1.18 times this machine's time, where 900b7f0 would take about 44 min. That is inside CI's limit of 60 min on two cores but above the target of 40 min on that machine before more cells are added, so signoff/pending keeps the budget open.
+The machine ran slower during the f2a9474 run than during the other two: the parts whose code did not change between 900b7f0 and f2a9474 took longer, the delay parts 26 % (518.7 s against 410.4 s), the three GDI cells 40 % (198.0 s against 141.1 s), the flip-flop benches 75 % and signoff's spec, logic and arcs checks 47 %, 37 % and 41 % (800, 344 and 249 s against 545, 252 and 176 s). The constraint parts took 919 s of CPU against 964 s, with 20 % fewer runs at tt and 22 % fewer at ss, 84 relaxed runs a corner against 60, and the same slowdown. The times of different days on this machine therefore differ by more than the changes between these commits, and only runs side by side compare them. Another machine of the same kind took 51 min 24 s for 2d3ed6a pinned to two cores. signoff/pending keeps the budget of 40 min open.
 
 ## Tables
 
