@@ -400,7 +400,7 @@ test_error seq_scored_three_items {
     char::search [list [warm 0.1 0.003]] [list apply {{trials} {list {1 -1.0 2.0}}}] 0.002 14 8
 } "the evaluator returned '1 -1.0 2.0' for problem 0 at 0.1"
 
-# The push-out score, by hand: a relaxed delay of 200 ps allows 20 ps;
+# The push-out score against a hand calculation: a relaxed delay of 200 ps allows 20 ps;
 # 220 ps scores ln 1 = 0 and 240 ps ln 2 = 0.693. A negative relaxed
 # delay of -200 ps allows 20 ps as well. No delay, a delay at or under
 # the relaxed one and a push-out under 0.02 ps give no score.
