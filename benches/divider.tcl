@@ -13,8 +13,10 @@ namespace eval divider {
     # clock periods that the ratio deck leaves to settle
     variable settle 6
 
-    # time for which MC stays 1 before the switch, in s
-    variable idle 1e-6
+    # input periods for which MC stays 1 before the switch: the register
+    # that drives MC starts at 1 from the operating point, where its D is
+    # 1, and the stage settles in the 6 periods of the ratio deck
+    variable idle 10
 
     # name that progress lines start with
     variable bench divider
@@ -306,6 +308,7 @@ proc divider::switches {vdd} {
     set figure 3
     set longest 2
     foreach frequency $rated {
+        set hold [expr {$idle / $frequency}]
         for {set phase 0} {$phase < 4} {incr phase} {
             set case [label $frequency]_phase$phase
             lassign [waveforms [file join $folder switch_${frequency}_$phase.txt] 3] times columns
@@ -316,8 +319,8 @@ proc divider::switches {vdd} {
 
             # find the fall of MC
             set fall [falls $times $mode $vdd]
-            if {[llength $fall] != 1 || [lindex $fall 0] < $idle} {
-                error "MC of $case falls [llength $fall] times, not once after [expr {$idle * 1e6}] us, while FOUT rises [llength $edges] times"
+            if {[llength $fall] != 1 || [lindex $fall 0] < $hold} {
+                error "MC of $case falls [llength $fall] times, not once after [format %g [expr {$hold * 1e9}]] ns, while FOUT rises [llength $edges] times"
             }
             set fall [lindex $fall 0]
 
@@ -325,7 +328,7 @@ proc divider::switches {vdd} {
             # Once MC has left 70 % of VDD on its fall, it must not return.
             set falling 0
             foreach t $times v $mode {
-                if {$t < $idle / 2 || $t >= $fall} continue
+                if {$t < $hold / 2 || $t >= $fall} continue
                 if {$v < 0.7 * $vdd} {
                     set falling 1
                 } elseif {$falling} {

@@ -5,7 +5,7 @@ Mode change of the 2/3 stage from a register clocked by FOUT
 * clock, load and phase
 * CLK, its edges and the load on FOUT are those of the ratio deck. The
 * register's clock is FOUT delayed by phase quarters of a clock period.
-.param period = 5n slew = 0.5n load = 20f phase = 0 idle = @IDLE@
+.param period = 5n slew = 0.5n load = 20f phase = 0 idle = 50n
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ adrive [delayed] [tap] drive
 
 * register data, high for the idle time
 * CLK rises half a period after each multiple of its period, and the
-* idle time is such a multiple at either rated frequency. D falls the
+* idle time is a whole number of periods. D falls the
 * register's delay after it, so about half a clock period away from the
 * register's clock edges.
 vmode mode 0 pwl(0 {vdd} {idle + phase * period / 4} {vdd} {idle + phase * period / 4 + slew} 0)
@@ -45,17 +45,19 @@ foreach frequency @FREQUENCIES@
   foreach quarter 0 1 2 3
     echo switch run at $frequency Hz, phase $quarter
 
-    * set the clock period and the delay
+    * set the clock period, the delay and the idle time of @IDLE@ periods
     let cycle = 1 / $frequency
+    let hold = @IDLE@ * cycle
     alterparam period = $&cycle
     alterparam phase = $quarter
+    alterparam idle = $&hold
     reset
 
     * run past the switch
     * MC falls within 2 periods after the idle time, and 45 periods then
     * hold the period of the switch and at least 13 rising FOUT edges.
     let step = cycle / 10
-    let stop = @IDLE@ + 45 * cycle
+    let stop = hold + 45 * cycle
     tran $&step $&stop
 
     * write the waveforms for the bench script

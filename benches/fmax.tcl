@@ -4,13 +4,15 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 
 namespace eval fmax {
-    # frequencies in Hz that the first pass spans
+    # frequencies in Hz: the lowest, at which each mode must divide, and
+    # the highest, at which it must fail
     variable range {250e6 4e9}
 
-    # frequencies a pass runs, passes at most, and the ratio of the
-    # bracket's ends at which the search stops
-    variable points 7
-    variable passes 3
+    # ratio of the first pass's frequencies, from the lowest up, the last
+    # at the highest; halvings of the bracket at most, and the ratio of
+    # the bracket's ends at which the search stops
+    variable scan 3.2
+    variable halvings 7
     variable resolution 1.01
 
     # factor of the second run over the figure, which must not divide
@@ -39,112 +41,109 @@ proc fmax::width {bracket} {
     return [expr {$high / $low}]
 }
 
-# count frequencies spaced by one ratio from low to high, both included
-proc fmax::grid {low high count} {
+# frequencies of the first pass: from low up by the ratio scan, and high
+proc fmax::scan_grid {low high scan} {
     set found {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend found [expr {$low * pow($high / $low, double($k) / ($count - 1))}]
+    for {set frequency $low} {$frequency < $high / (1 + 1e-9)} {set frequency [expr {$frequency * $scan}]} {
+        lappend found $frequency
     }
+    lappend found $high
     return $found
 }
 
-# count frequencies spaced by one ratio strictly between low and high
-proc fmax::inside {low high count} {
-    return [lrange [grid $low $high [expr {$count + 2}]] 1 end-1]
-}
-
-# new bracket of a mode from one pass
-# The bracket's low end is the highest frequency that divides with every
-# frequency below it in the pass, so a stage that fails and then divides
-# again higher up is bounded by its first failure.
-proc fmax::narrow {bracket frequencies outcomes} {
-    lassign $bracket low high
-    foreach frequency $frequencies outcome $outcomes {
-        if {$outcome ni {0 1}} {
-            error "a run gave '$outcome', not 0 or 1"
-        }
-        if {!$outcome} {
-            return [list $low $frequency]
-        }
-        set low $frequency
-    }
-    return [list $low $high]
-}
-
-# highest frequency at which each mode divides
+# Highest frequency at which each mode divides.
 #
-# probe is a command prefix that takes a dict of mode -> frequencies, runs
-# them and returns a dict of mode -> list of 1 (divides) or 0. Returns a
-# dict of mode -> {low high}, the bracket that the last pass left.
-proc fmax::search {probe modes range points passes resolution} {
+# The first pass runs one frequency of its grid a step, from the lowest
+# up, and stops at the first that fails, so a stage that fails and then
+# divides again higher up is bounded by its first failure there. The
+# bracket between the last frequency that divided and that failure is
+# then halved in the logarithm of the frequency, each failure lowering
+# its high end, until its ends lie within the resolution. Every mode takes
+# one frequency a step. probe is a command prefix that takes a dict of
+# mode -> list of one frequency, runs them and returns a dict of mode ->
+# list of 1 (divides) or 0. Returns a dict of mode -> {low high runs}.
+proc fmax::search {probe modes range scan resolution halvings} {
     lassign $range low high
     if {!($low > 0 && $high > $low)} {
         error "the search range '$range' needs 0 < low < high"
     }
-    if {$points < 2 || $passes < 1} {
-        error "the search needs 2 or more points and 1 or more passes"
+    if {!($scan > 1) || !($resolution > 1) || $halvings < 1} {
+        error "the search needs a scan ratio and a resolution above 1 and 1 or more halvings"
     }
-
-    # first pass over the whole range, its ends included
-    set asked {}
+    set grid [scan_grid $low $high $scan]
+    set states {}
     foreach mode $modes {
-        dict set asked $mode [grid $low $high $points]
+        dict set states $mode [dict create low {} high {} next 0 halved 0 runs 0]
+    }
+    set step 0
+    while 1 {
+        # the next frequency of each open mode
+        set asked {}
+        dict for {mode state} $states {
+            dict with state {}
+            if {$high ne ""} {
+                if {$high / $low <= $resolution} continue
+                if {$halved >= $halvings} {
+                    error [format "after %d halvings the bracket of %s is still %.4g to %.4g GHz, wider than the ratio %g" \
+                        $halved $mode [expr {$low / 1e9}] [expr {$high / 1e9}] $resolution]
+                }
+                dict set asked $mode [list [expr {sqrt($low * $high)}]]
+            } else {
+                dict set asked $mode [list [lindex $grid $next]]
+            }
+        }
+        if {![dict size $asked]} break
+        incr step
+        set outcomes [{*}$probe $asked]
+
+        # each mode's outcome moves one end of its bracket
+        dict for {mode frequencies} $asked {
+            if {![dict exists $outcomes $mode] || [llength [dict get $outcomes $mode]] != 1} {
+                error "step $step gave no outcome for the frequency of $mode"
+            }
+            set outcome [dict get $outcomes $mode]
+            if {$outcome ni {0 1}} {
+                error "a run gave '$outcome', not 0 or 1"
+            }
+            set frequency [lindex $frequencies 0]
+            dict with states $mode {
+                incr runs
+                if {$high ne ""} {
+                    incr halved
+                    if {$outcome} {set low $frequency} else {set high $frequency}
+                } elseif {$outcome} {
+                    set low $frequency
+                    incr next
+                    if {$next == [llength $grid]} {
+                        error [format "%s still divides at %.4g GHz, the highest frequency of the search" $mode [expr {$frequency / 1e9}]]
+                    }
+                } else {
+                    if {$next == 0} {
+                        error [format "%s does not divide at %.4g GHz, the lowest frequency of the search" $mode [expr {$frequency / 1e9}]]
+                    }
+                    set high $frequency
+                }
+            }
+        }
     }
     set brackets {}
-    set pass 1
-    while 1 {
-        set outcomes [{*}$probe $asked]
-        dict for {mode frequencies} $asked {
-            if {![dict exists $outcomes $mode] || [llength [dict get $outcomes $mode]] != [llength $frequencies]} {
-                error "pass $pass gave no outcome for each frequency of $mode"
-            }
-            set result [dict get $outcomes $mode]
-            if {$pass == 1} {
-                if {![lindex $result 0]} {
-                    error [format "%s does not divide at %.4g GHz, the lowest frequency of the search" $mode [expr {$low / 1e9}]]
-                }
-                if {[lsearch -exact $result 0] < 0} {
-                    error [format "%s still divides at %.4g GHz, the highest frequency of the search" $mode [expr {$high / 1e9}]]
-                }
-                dict set brackets $mode [narrow [list $low $high] [lrange $frequencies 1 end] [lrange $result 1 end]]
-            } else {
-                dict set brackets $mode [narrow [dict get $brackets $mode] $frequencies $result]
-            }
-        }
-
-        # stop once every bracket is narrow enough
-        set wide {}
-        dict for {mode bracket} $brackets {
-            if {[width $bracket] > $resolution} {
-                lappend wide $mode
-            }
-        }
-        if {![llength $wide]} {
-            return $brackets
-        }
-        if {$pass >= $passes} {
-            set mode [lindex $wide 0]
-            lassign [dict get $brackets $mode] from to
-            error [format "after %d passes the bracket of %s is still %.4g to %.4g GHz, wider than the ratio %g" \
-                $pass $mode [expr {$from / 1e9}] [expr {$to / 1e9}] $resolution]
-        }
-
-        # next pass inside each bracket
-        incr pass
-        set asked {}
-        dict for {mode bracket} $brackets {
-            dict set asked $mode [inside {*}$bracket $points]
-        }
+    dict for {mode state} $states {
+        dict set brackets $mode [list [dict get $state low] [dict get $state high] [dict get $state runs]]
     }
+    return $brackets
 }
 
 # control lines of one run for each set of periods
+# A mode that asks nothing runs at the other's frequency, unread.
 proc fmax::runs {asked} {
     variable settle
     variable length
     set lines {}
-    set threes [dict get $asked div3]
-    set twos [dict get $asked div2]
+    if {![dict exists $asked div3] && ![dict exists $asked div2]} {
+        error "neither mode asks for a run"
+    }
+    set threes [expr {[dict exists $asked div3] ? [dict get $asked div3] : [dict get $asked div2]}]
+    set twos [expr {[dict exists $asked div2] ? [dict get $asked div2] : [dict get $asked div3]}]
     if {[llength $threes] != [llength $twos]} {
         error "the modes ask for [llength $threes] and [llength $twos] runs, not as many"
     }
@@ -182,11 +181,13 @@ proc fmax::probe {asked} {
     dict for {mode frequencies} $asked {
         dict set outcomes $mode {}
     }
-    set index 0
-    foreach three [dict get $asked div3] two [dict get $asked div2] {
+    set count [llength [lindex [dict values $asked] 0]]
+    for {set index 0} {$index < $count} {incr index} {
         lassign [divider::waveforms [file join $folder fmax_$index.txt] 4] times columns
         lassign $columns clock3 output3 clock2 output2
-        foreach mode {div3 div2} frequency [list $three $two] clock [list $clock3 $clock2] output [list $output3 $output2] {
+        foreach mode {div3 div2} clock [list $clock3 $clock2] output [list $output3 $output2] {
+            if {![dict exists $asked $mode]} continue
+            set frequency [lindex [dict get $asked $mode] $index]
             set expected [dict get $modes $mode]
             set from [expr {$settle / $frequency}]
             lassign [divider::count $times $clock $output $vdd $from $expected "of $mode at [format %.4g [expr {$frequency / 1e9}]] GHz"] ratio counts
@@ -195,7 +196,6 @@ proc fmax::probe {asked} {
             divider::report [format "deck %d, %s at %.4g GHz: %s (%s)" $deck $mode [expr {$frequency / 1e9}] \
                 [expr {$divides ? "divides" : "fails"}] [join [lrange $counts 0 15] { }]]
         }
-        incr index
     }
     return $outcomes
 }
@@ -205,8 +205,8 @@ proc fmax::main {} {
     variable values
     variable vdd
     variable range
-    variable points
-    variable passes
+    variable scan
+    variable halvings
     variable resolution
     variable faster
     variable ramp
@@ -219,7 +219,10 @@ proc fmax::main {} {
     set where [expr {$seed eq "" ? $corner : "$corner sample $seed"}]
     divider::report "search at $where"
 
-    set brackets [search fmax::probe [dict keys $modes] $range $points $passes $resolution]
+    set brackets [search fmax::probe [dict keys $modes] $range $scan $resolution $halvings]
+    dict for {mode bracket} $brackets {
+        divider::report "$mode: [lindex $bracket 2] runs"
+    }
 
     # the second opinion, a run 10 % above each figure
     set asked {}

@@ -35,36 +35,59 @@ proc holds {bracket limit resolution} {
     return [expr {$low <= $limit && $high > $limit && $high / $low <= $resolution}]
 }
 
-puts "grids of the search"
-test fmax_grid_ends {lmap f [fmax::grid 1.0 4.0 3] {format %.3f $f}} {1.000 2.000 4.000}
-test fmax_inside {lmap f [fmax::inside 1.0 8.0 2] {format %.3f $f}} {2.000 4.000}
-test fmax_narrow_first_fail {fmax::narrow {1 16} {2 4 8} {1 0 1}} {2 4}
-test fmax_narrow_all_divide {fmax::narrow {1 16} {2 4 8} {1 1 1}} {8 16}
-test_error fmax_narrow_garbled {fmax::narrow {1 16} {2 4 8} {1 x 1}} "*gave 'x'*"
+# a probe that answers with a word
+proc garbled_probe {asked} {
+    dict map {mode frequencies} $asked {list x}
+}
+
+puts "the first pass of the search"
+test fmax_scan_grid {lmap f [fmax::scan_grid 250e6 4e9 3.2] {format %.3f [expr {$f / 1e9}]}} {0.250 0.800 2.560 4.000}
+test fmax_scan_grid_exact_end {lmap f [fmax::scan_grid 1.0 4.0 2.0] {format %.3f $f}} {1.000 2.000 4.000}
 
 puts "search on stages of known limits"
 set range {250e6 4e9}
 set limits {div3 1.3e9 div2 1.1e9}
-set brackets [fmax::search [list divides_below $limits] {div3 div2} $range 7 3 1.01]
+set brackets [fmax::search [list divides_below $limits] {div3 div2} $range 3.2 1.01 7]
 test fmax_search_div3 {holds [dict get $brackets div3] 1.3e9 1.01} 1
 test fmax_search_div2 {holds [dict get $brackets div2] 1.1e9 1.01} 1
+# 0.25, 0.8 and 2.56 GHz, then seven halvings of the ratio 3.2
+test fmax_search_runs {list [lindex [dict get $brackets div3] 2] [lindex [dict get $brackets div2] 2]} {10 10}
 # the same limits the other way round give each mode its own figure
-set brackets [fmax::search [list divides_below {div3 1.1e9 div2 1.3e9}] {div3 div2} $range 7 3 1.01]
+set brackets [fmax::search [list divides_below {div3 1.1e9 div2 1.3e9}] {div3 div2} $range 3.2 1.01 7]
 test fmax_search_swapped_div3 {holds [dict get $brackets div3] 1.1e9 1.01} 1
 test fmax_search_swapped_div2 {holds [dict get $brackets div2] 1.3e9 1.01} 1
+# Limits in the first and the last interval of the first pass: 2 and 4
+# frequencies of it, then 7 and 6 halvings; the mode that ends first asks
+# for nothing more.
+set brackets [fmax::search [list divides_below {div3 3e9 div2 0.5e9}] {div3 div2} $range 3.2 1.01 7]
+test fmax_search_unequal_div3 {holds [dict get $brackets div3] 3e9 1.01} 1
+test fmax_search_unequal_div2 {holds [dict get $brackets div2] 0.5e9 1.01} 1
+test fmax_search_unequal_runs {list [lindex [dict get $brackets div3] 2] [lindex [dict get $brackets div2] 2]} {10 9}
+set brackets [fmax::search [list divides_below {div3 0.5e9 div2 3e9}] {div3 div2} $range 3.2 1.01 7]
+test fmax_search_unequal_swapped_runs {list [lindex [dict get $brackets div3] 2] [lindex [dict get $brackets div2] 2]} {9 10}
 # a stage that fails at 0.5 to 0.9 GHz and divides again above is bounded by its first failure
-set brackets [fmax::search [list divides_outside 0.5e9 0.9e9] {div3 div2} $range 7 3 1.01]
+set brackets [fmax::search [list divides_outside 0.5e9 0.9e9] {div3 div2} $range 3.2 1.01 7]
 test fmax_search_first_failure {holds [dict get $brackets div3] 0.5e9 1.01} 1
+# A band from 0.3 to 0.5 GHz lies between the first pass's 0.25 and
+# 0.8 GHz, which both divide, so the search finds the limit above it.
+proc divides_with_band {asked} {
+    dict map {mode frequencies} $asked {
+        lmap frequency $frequencies {expr {$frequency < 0.3e9 || ($frequency > 0.5e9 && $frequency <= 2e9)}}
+    }
+}
+set brackets [fmax::search divides_with_band {div3 div2} $range 3.2 1.01 7]
+test fmax_search_narrow_band {holds [dict get $brackets div3] 0.3e9 1.01} 1
 
 puts "bounds of the search"
-# 7 points in 3 passes reach a ratio of 1.0072; 1.005 needs a fourth pass
-test_error fmax_search_past_count {fmax::search [list divides_below $limits] {div3 div2} $range 7 3 1.005} "after 3 passes the bracket of div3 is still*"
-set brackets [fmax::search [list divides_below $limits] {div3 div2} $range 7 4 1.005]
-test fmax_search_one_more_pass {holds [dict get $brackets div3] 1.3e9 1.005} 1
-test_error fmax_search_too_fast {fmax::search [list divides_below {div3 5e9 div2 1e9}] {div3 div2} $range 7 3 1.01} "div3 still divides at 4 GHz*"
-test_error fmax_search_too_slow {fmax::search [list divides_below {div3 1e9 div2 0.2e9}] {div3 div2} $range 7 3 1.01} "div2 does not divide at 0.25 GHz*"
-test_error fmax_search_missing {fmax::search only_div3 {div3 div2} $range 7 3 1.01} "pass 1 gave no outcome*div2"
-test_error fmax_search_range {fmax::search [list divides_below $limits] {div3 div2} {4e9 250e6} 7 3 1.01} "*needs 0 < low < high"
+# seven halvings of the ratio 3.2 reach 1.0092, so six are one too few
+test_error fmax_search_past_count {fmax::search [list divides_below $limits] {div3 div2} $range 3.2 1.01 6} \
+    "after 6 halvings the bracket of div3 is still*"
+test_error fmax_search_too_fast {fmax::search [list divides_below {div3 5e9 div2 1e9}] {div3 div2} $range 3.2 1.01 7} "div3 still divides at 4 GHz*"
+test_error fmax_search_too_slow {fmax::search [list divides_below {div3 1e9 div2 0.2e9}] {div3 div2} $range 3.2 1.01 7} "div2 does not divide at 0.25 GHz*"
+test_error fmax_search_missing {fmax::search only_div3 {div3 div2} $range 3.2 1.01 7} "step 1 gave no outcome for the frequency of div2"
+test_error fmax_search_garbled {fmax::search garbled_probe {div3 div2} $range 3.2 1.01 7} "a run gave 'x', not 0 or 1"
+test_error fmax_search_range {fmax::search [list divides_below $limits] {div3 div2} {4e9 250e6} 3.2 1.01 7} "*needs 0 < low < high"
+test_error fmax_search_scan_one {fmax::search [list divides_below $limits] {div3 div2} $range 1.0 1.01 7} "*scan ratio and a resolution above 1*"
 
 # waveforms as wrdata writes them: time and value for each vector
 set folder [file join $::harness_root build test_stage_benches]
@@ -109,6 +132,11 @@ proc divider::simulate {deck values} {
 }
 test_error fmax_probe_garbled {fmax::probe {div3 1e9 div2 1e9}} "*a line has 7 numbers, not 8"
 test_error fmax_runs_unequal {fmax::runs {div3 {1e9 2e9} div2 1e9}} "*ask for 2 and 1 runs*"
+# a mode that asks nothing runs at the other's frequency and is not read
+test fmax_runs_one_mode {regexp {alterparam period2 = 1e-09} [fmax::runs {div3 1e9}]} 1
+test_error fmax_runs_none {fmax::runs {}} "neither mode asks for a run"
+proc divider::simulate {deck values} {fmax_file 0 1e9 3 3 48}
+test fmax_probe_one_mode {fmax::probe {div3 1e9}} {div3 1}
 
 puts "the toggle-rate bench's second run"
 array set ::env {SIGNOFF_CORNER tt SIGNOFF_SEED "" SIGNOFF_VDD 3.3 SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice}
@@ -117,9 +145,18 @@ proc fmax::probe {asked} {divides_below {div3 1.3e9 div2 1.1e9} $asked}
 set lines [printed fmax::main]
 test fmax_main_div3 {expr {[lsearch -glob $lines "gdi_div3_ghz = 1.2*"] >= 0}} 1
 test fmax_main_div2 {expr {[lsearch -glob $lines "gdi_div2_ghz = 1.0*"] >= 0}} 1
-# one that fails from 1.0 to 1.05 GHz and divides again above must not pass
+# One that fails from 0.8 to 0.85 GHz and divides again above up to
+# 4 GHz has its figure just under 0.8 GHz, and divides 10 % above it.
+proc fmax::probe {asked} {
+    dict map {mode frequencies} $asked {
+        lmap frequency $frequencies {expr {$frequency < 0.8e9 || ($frequency > 0.85e9 && $frequency < 4e9)}}
+    }
+}
+test_error fmax_main_divides_faster {printed fmax::main} "div3 divides at 0.8* GHz, 1.1 times its figure of 0.79* GHz"
+# one that fails from 1.0 to 1.05 GHz, between the first pass's
+# frequencies, and divides at 4 GHz stops at the highest frequency
 proc fmax::probe {asked} {divides_outside 1.0e9 1.05e9 $asked}
-test_error fmax_main_divides_faster {printed fmax::main} "div3 divides at 1.09* GHz, 1.1 times its figure of 0.99* GHz"
+test_error fmax_main_band_missed {printed fmax::main} "div3 still divides at 4 GHz*"
 
 puts "integrals of the energy bench"
 test energy_integral_constant {energy::integral {0 1 2} {2 2 2} 0 2} 4.0

@@ -1,0 +1,2 @@
+# a test file that prints no result
+puts "nothing tested here"

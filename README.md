@@ -10,7 +10,7 @@ You need the machine's Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit unde
 
 ```
 make -j$(nproc)       # synthesise every cell into mag/ and lef/, GDS into build/gds, extract, route the block, characterise
-make test             # extracts every cell, then runs the tclsh tests; the last line reads "N passed, N failed"
+make test             # extracts every cell, then runs the tclsh test files, a job a core; the last line reads "N passed, N failed"
 make -j$(nproc) liberty  # Liberty at tt and ss into lib/, a make job for each part of a cell (doc/liberty.md)
 make models           # timed Verilog models from the typical Liberty
 make dynamic-hold     # the longest CLK phases of the TSPC cells (doc/dynamic_hold.md)
@@ -24,7 +24,7 @@ make block            # the routed block of the row cells in OpenROAD (doc/block
 make sta-stage        # OpenSTA on the stage at tt against an ngspice sweep of its setup (doc/liberty.md)
 ```
 
-CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j$(nproc) OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md`, `doc/dynamic_hold.md` and `doc/mismatch.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`.
+CI runs `.ci/run`, which installs the Debian packages it uses, runs `make test`, rebuilds every view into `build/` with `make -j$(nproc) OUT=build` (Liberty and models included), checks the extracted netlists against the digests in `doc/corners.md`, `doc/gdi_levels.md`, `doc/dynamic_hold.md` and `doc/mismatch.md` (and, for `doc/corners.md`, the corner Liberty and the characteriser's sources too), runs the flip-flop benches and then `signoff run signoff/ep_weave.toml`. It prints the time of each phase as the phase ends and a table of all phases at the end.
 
 ## Cells
 
