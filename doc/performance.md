@@ -4,29 +4,29 @@ This guide gives the toggle rate of ep_div23_gdi in each mode, its power and pow
 
 | corner | fmax, MC = 0 (GHz) | fmax, MC = 1 (GHz) | power, MC = 0 (uW) | power, MC = 1 (uW) | PDP, MC = 0 (fJ) | PDP, MC = 1 (fJ) | PDP sigma/mean, MC = 0 / MC = 1 |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 1.3252 | 1.1225 | 198.4 | 180.8 | 114.0 | 110.9 | 0.30 % / 0.35 % (20 samples) |
-| ss, 3.0 V, 100 C | 0.8348 | 0.7880 | 163.8 | 149.4 | 129.9 | 126.0 | not sampled |
-| ff, 3.6 V, -40 C | 1.7818 | 1.5422 | 237.5 | 217.6 | 105.1 | 102.3 | not sampled |
-| sf, 3.3 V, 25 C | 1.3348 | 1.1470 | 194.3 | 180.3 | 113.2 | 111.7 | not sampled |
-| fs, 3.3 V, 25 C | 1.0000 | 1.1064 | 207.2 | 181.8 | 119.6 | 112.0 | not sampled |
+| tt, 3.3 V, 25 C | 1.3187 | 1.1299 | 198.4 | 180.8 | 114.0 | 110.9 | 0.30 % / 0.35 % (20 samples) |
+| ss, 3.0 V, 100 C | 0.8372 | 0.7856 | 163.8 | 149.4 | 129.9 | 126.0 | not sampled |
+| ff, 3.6 V, -40 C | 1.7798 | 1.5390 | 237.5 | 217.6 | 105.1 | 102.3 | not sampled |
+| sf, 3.3 V, 25 C | 1.3307 | 1.1403 | 194.3 | 180.3 | 113.2 | 111.7 | not sampled |
+| fs, 3.3 V, 25 C | 1.0040 | 1.1096 | 207.2 | 181.8 | 119.6 | 112.0 | not sampled |
 
-MC = 0 divides by 3 and MC = 1 by 2. The tt and ss rows come from `signoff sim signoff/ep_weave.toml fmax --samples 0` and `signoff sim signoff/ep_weave.toml energy --samples 20` at commit ca3eaed, and the ff, sf and fs rows from `make corners` at commit 6c83155 (doc/corners.md), on the same extracted netlist. Over 500 samples at tt the spread is 0.38 % for MC = 0 and 0.39 % for MC = 1 (doc/mismatch.md, `make mc` at commit 6396e46), and every sample divides.
+MC = 0 divides by 3 and MC = 1 by 2. The toggle rates at tt and ss come from `signoff sim signoff/ep_weave.toml fmax --corner tt` and `--corner ss` with `--samples 0` at commit 4896286, the power figures at tt and ss from `signoff sim signoff/ep_weave.toml energy --samples 20` at commit ca3eaed, and the ff, sf and fs rows from `make corners` at commit 4896286 (doc/corners.md), on the same extracted netlist. Over 500 samples at tt the spread is 0.38 % for MC = 0 and 0.39 % for MC = 1 (doc/mismatch.md, `make mc` at commit 6396e46), and every sample divides.
 
 ## Toggle rate
 
 The toggle rate is the highest input frequency at which the stage still divides, with every lower frequency of the search dividing as well. A run settles for 6 input periods and runs 42 more, and the divider bench's counting (doc/stage.md) judges it, so every one of at least 12 output periods must last exactly 3 or 2 input periods.
 
-The search is bounded by a count of runs. The first pass runs 7 frequencies from 0.25 to 4 GHz, spaced by a ratio of 1.59. Each later pass runs 7 frequencies inside the bracket that the last one left, between the highest frequency that divided and the lowest that did not. The search stops when the bracket's ends lie within 1 % of each other, which takes three passes, and the bench fails if three passes are not enough, if the stage does not divide at 0.25 GHz, or if it still divides at 4 GHz. The figure is the low end of the bracket. As a second opinion the bench then runs the stage 10 % faster than that figure, where it must fail to divide, and the bench fails if it does not. Each corner's search takes about 90 s.
+The search is bounded by counts. Its first pass runs one frequency a step, 0.25, 0.8 and 2.56 GHz (a ratio of 3.2 from the lowest) and then 4 GHz, and stops at the first frequency at which the stage fails to divide. The bracket between the last frequency that divided and that failure is then halved in the logarithm of the frequency until its ends lie within 1 % of each other, in at most 7 halvings. A mode therefore takes at most 10 runs: 2 to 4 of the first pass and 6 or 7 halvings. The bench fails if the stage does not divide at 0.25 GHz, if it still divides at 4 GHz, or if 7 halvings are not enough. The figure is the low end of the bracket. A stage that fails in a band of frequencies and divides again above it is bounded by the first failure that the search runs into; a band that lies between two frequencies of the first pass and that no halving lands in is not seen (tests/misses lists such a case, a band from 0.3 to 0.5 GHz below a limit of 2 GHz). As a second opinion the bench then runs the stage 10 % faster than that figure, where it must fail to divide, and the bench fails if it does not. Each run simulates both modes, the mode that has finished at the other's frequency.
 
 | corner | MC = 0: divides at / fails at (GHz) | MC = 1: divides at / fails at (GHz) |
 |---|---|---|
-| tt | 1.3252 / 1.3348 | 1.1225 / 1.1306 |
-| ss | 0.8348 / 0.8409 | 0.7880 / 0.7937 |
-| ff | 1.7818 / 1.7947 | 1.5422 / 1.5534 |
-| sf | 1.3348 / 1.3445 | 1.1470 / 1.1554 |
-| fs | 1.0000 / 1.0072 | 1.1064 / 1.1144 |
+| tt | 1.3187 / 1.3307 | 1.1299 / 1.1403 |
+| ss | 0.8372 / 0.8448 | 0.7856 / 0.7928 |
+| ff | 1.7798 / 1.7961 | 1.5390 / 1.5530 |
+| sf | 1.3307 / 1.3429 | 1.1403 / 1.1507 |
+| fs | 1.0040 / 1.0132 | 1.1096 / 1.1197 |
 
-Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.74 ns from CLK at tt in divide-by-2, against 0.49 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.0000 GHz, above which the stage counts 4 input periods in some or all output periods.
+Divide-by-2 has the lower toggle rate at every corner but fs. Just above its rate, the divide-by-2 stage first counts 3 input periods in some output periods, and a little faster in all of them. In divide-by-2, D of DFF2 follows both edges of FOUT, including its slower rise (0.74 ns from CLK at tt in divide-by-2, against 0.49 ns for the fall, with the next stage on FOUT). In divide-by-3, D of DFF2 rises after Q1 of the lightly loaded first flip-flop and falls after FOUT's faster fall. This reading of the measured delays has not been tested by a separate run. At fs the divide-by-3 rate drops to 1.0040 GHz, above which the stage counts 4 input periods in some or all output periods.
 
 The rated input range of the stage (10 to 200 MHz, doc/stage.md) lies far below these rates. A change of MC has a lower limit of its own, which no bench bounds yet, because the new select must pass the retiming latch and reach DFF2 within one CLK-low phase.
 
@@ -60,7 +60,7 @@ The GDI/TSPC 2/3 divider paper (section 3 and Table 2) reports its stage in a 65
 |---|---|---|
 | process, supply | SKY130 thick oxide, 3.3 V | 65 nm CMOS, 0.8 V |
 | area | 225.2 um2 (the slice's LEF) | 248 um2 |
-| toggle rate, divide by 3 / by 2 | 1.3252 / 1.1225 GHz | 4.5 GHz (range 0.2 to 4.5 GHz) |
+| toggle rate, divide by 3 / by 2 | 1.3187 / 1.1299 GHz | 4.5 GHz (range 0.2 to 4.5 GHz) |
 | power, divide by 3 / by 2 | 198.4 / 180.8 uW at 200 MHz | 16.9 / 13.6 uW at 2.4 GHz |
 | PDP, divide by 3 / by 2 | 114.0 / 110.9 fJ | 1.51 / 1.12 fJ |
 | spread of the PDP (sigma/mean), divide by 3 / by 2 | 0.30 / 0.35 %, mismatch, 20 samples | 8.6 / 8.8 %, process and mismatch, 500 runs |

@@ -46,9 +46,9 @@ benches/divider.tcl is the signoff bench `divider`, run on the netlist that sign
 | deck | what it runs | figures |
 |---|---|---|
 | benches/divider_ratio.sp | one stage with MC = 0 and one with MC = 1, 48 clocks at each rated frequency, 20 fF on FOUT, 0.5 ns CLK edges | ratio_div3, ratio_div2 |
-| benches/divider_switch.sp | MC from an ep_tspc_dff clocked by FOUT, delayed by 0, 1/4, 1/2 and 3/4 of a clock period, falling after 1 us, at both frequencies | ratio_after_switch, period_at_switch |
+| benches/divider_switch.sp | MC from an ep_tspc_dff clocked by FOUT, delayed by 0, 1/4, 1/2 and 3/4 of a clock period, falling after 10 clocks, at both frequencies | ratio_after_switch, period_at_switch |
 
-A ratio is the number of rising CLK edges in each output period, counted over at least 12 periods after 6 settling clocks. The figure is the count that differs most from the expected ratio, so one wrong period fails the row. The period in which MC falls must last 2 clocks. A third clock there would be the first flip-flop dropping Q when E rises, so the bench adds that error to ratio_after_switch. Mismatch samples run the ratio deck alone.
+A ratio is the number of rising CLK edges in each output period, counted over at least 12 periods after 6 settling clocks. In the switch deck MC stays 1 for 10 clocks before it falls. The register that drives MC starts at 1 from the operating point, where its D is 1, so the stage settles in divide-by-2 as in the ratio deck. The figure is the count that differs most from the expected ratio, so one wrong period fails the row. The period in which MC falls must last 2 clocks. A third clock there would be the first flip-flop dropping Q when E rises, so the bench adds that error to ratio_after_switch. Mismatch samples run the ratio deck alone.
 
 | corner | ratio_div3 | ratio_div2 | ratio_after_switch | CLK to FOUT, MC = 0 (ns) |
 |---|---|---|---|---|
