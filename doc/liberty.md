@@ -56,29 +56,44 @@ Most of the characterisation's time goes to the constraint searches of the seque
 | all three | 246 | 1467 | 1430 | 1512 | 1517 | 1441 |
 | runs a problem | | 5.96 | 5.81 | 6.15 | 6.17 | 5.86 |
 
-Whole runs of `.ci/run` on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1`) of one machine of eight with nothing else running on it, took these times. Each part of a sequential cell ran in a make job of its own with one ngspice process, so its time is CPU seconds of one core. The phases are read from the times of each run's log lines.
+### CI on two cores
 
-| phase | 2d3ed6a | 900b7f0 | f2a9474 |
+`.ci/run` prints the time of each phase as the phase ends and a table of all phases at the end. Whole runs on clean clones with an empty HOME, each pinned to two cores (`taskset -c 0,1`, `2,3` or `4,5`) of one machine of eight, took these times. The three runs of the last columns ran side by side, so they compare with each other but each took longer than it would alone; the runs of 2d3ed6a and 900b7f0 ran alone, one after the other, on another day.
+
+| phase | 2d3ed6a | 900b7f0 | 9fff461 | f2a9474 | f473d9e |
+|---|---|---|---|---|---|
+| packages and `make test` | 6 min 21 s | 6 min 10 s | 8 min 07 s | 8 min 23 s | 5 min 12 s |
+| `make -j2 OUT=build` | 20 min 50 s | 13 min 20 s | 18 min 06 s | 16 min 10 s | 16 min 02 s |
+| the synthesiser's cases and the report digests | 16 s | 22 s | 26 s | 30 s | 28 s |
+| `make -j2 bench-tspc` | 2 min 30 s | 3 min 9 s | 4 min 46 s | 4 min 42 s | 4 min 39 s |
+| `signoff run` | 13 min 35 s | 14 min 24 s | 16 min 40 s | 17 min 25 s | 11 min 15 s |
+| whole run | 43 min 36 s | 37 min 25 s | 48 min 05 s | 47 min 10 s | 37 min 36 s |
+
+9fff461 has the constraint search that only halves, f2a9474 the scored search (described above), and f473d9e adds test files run as parallel jobs, the toggle-rate search of at most 10 runs a mode (doc/performance.md), the mode-change run's idle time of 10 clocks (doc/stage.md) and faults that redraw one cell and run only the item that catches them. All five runs passed. Inside `signoff run` the checks run side by side; the longest took, for 9fff461, f2a9474 and f473d9e:
+
+| check | 9fff461 | f2a9474 | f473d9e |
 |---|---|---|---|
-| packages and `make test` | 6 min 21 s | 6 min 10 s (1075 tests) | 8 min 35 s (1116 tests) |
-| `make -j2 OUT=build` | 20 min 50 s | 13 min 20 s | 14 min 32 s |
-| the synthesiser's cases and the report digests | 16 s | 22 s | 27 s |
-| `make -j2 bench-tspc` | 2 min 30 s (four corners) | 3 min 9 s (five corners) | 5 min 31 s (five corners) |
-| `signoff run` | 13 min 35 s | 14 min 24 s | 20 min 50 s |
-| whole run | 43 min 36 s | 37 min 25 s | 49 min 55 s |
+| spec | 720 s | 753 s | 636 s |
+| logic | 397 s | 387 s | 287 s |
+| arcs | 292 s | 288 s | 202 s |
+| faults | 279 s | 289 s | 37 s |
 
-| cell | delays (s) | D (s) | E (s) | CLK (s) | sum at tt (s) | sum at ss (s) |
-|---|---|---|---|---|---|---|
-| ep_tspc_dff, 900b7f0 | 54.1 / 51.8 | 109.4 / 142.1 | | 25.8 / 35.5 | 189.3 | 229.4 |
-| ep_tspc_dff, f2a9474 | 68.5 / 58.6 | 92.2 / 99.5 | | 24.0 / 32.4 | 184.7 | 190.5 |
-| ep_tspc_dffe, 900b7f0 | 105.7 / 116.9 | 140.7 / 152.6 | 52.3 / 53.5 | 29.3 / 36.2 | 328.0 | 359.2 |
-| ep_tspc_dffe, f2a9474 | 132.0 / 142.5 | 135.3 / 143.8 | 44.6 / 63.3 | 25.6 / 41.6 | 337.5 | 391.2 |
-| ep_tspc_latch, 900b7f0 | 41.1 / 40.8 | 79.4 / 82.4 | | 12.4 / 12.4 | 132.9 | 135.6 |
-| ep_tspc_latch, f2a9474 | 50.8 / 66.3 | 89.3 / 92.5 | | 15.5 / 19.3 | 155.6 | 178.1 |
+Within spec, each bench's decks took, at tt / ss, in seconds of one core: the divider 121.9 / 114.1 against 57.4 / 56.8, the toggle-rate search 212.4 / 207.5 against 115.9 / 157.8, the chain 87.0 / 79.9 against 83.0 / 77.9 (f2a9474 against f473d9e). The energy bench with its 20 mismatch samples at tt took 304.6 and 408.0 s; its code did not change, so that difference is the machine's. The characterisation of the sequential cells took 1835.7 s of CPU for 9fff461 and 1610.9 s for f2a9474; their constraint parts alone took 1246.4 and 1033.2 s.
 
-Each part entry is tt / ss. The 2d3ed6a run took 307.3 / 285.2 s for the whole of ep_tspc_dff, 661.1 / 572.6 s for ep_tspc_dffe and 220.7 / 171.1 s for ep_tspc_latch.
+On a run alone, on a day on which this machine took 37 min 25 s for 900b7f0, f2a9474 took 49 min 55 s, and parts whose code had not changed ran 26 to 75 % slower than on the day of 900b7f0. Times of different days on this machine differ by more than the changes between commits, so only runs side by side compare commits.
 
-The machine ran slower during the f2a9474 run than during the other two: the parts whose code did not change between 900b7f0 and f2a9474 took longer, the delay parts 26 % (518.7 s against 410.4 s), the three GDI cells 40 % (198.0 s against 141.1 s), the flip-flop benches 75 % and signoff's spec, logic and arcs checks 47 %, 37 % and 41 % (800, 344 and 249 s against 545, 252 and 176 s). The constraint parts took 919 s of CPU against 964 s, with 20 % fewer runs at tt and 22 % fewer at ss, 84 relaxed runs a corner against 60, and the same slowdown. The times of different days on this machine therefore differ by more than the changes between these commits, and only runs side by side compare them. Another machine of the same kind took 51 min 24 s for 2d3ed6a pinned to two cores. signoff/pending keeps the budget of 40 min open.
+Another machine of the same kind took 51 min 24 s for 2d3ed6a, 1.18 times the 43 min 36 s of this machine on the day of 900b7f0. Scaled by the runs side by side (f473d9e took 0.78 times as long as 9fff461, and 900b7f0 0.86 times as long as 2d3ed6a; 9fff461 runs what 900b7f0 runs, as the commits between them change documents and how two tools read their command lines), f473d9e would take about 35 min there. That is an estimate from ratios, not a run on that machine.
+
+The parts still to come add runs. Estimated from the figures of the f473d9e run, in CPU seconds and in minutes on two cores:
+
+| part | what it adds | CPU (s) | two cores |
+|---|---|---|---|
+| the static cells ep_inv_1, ep_inv_4, ep_cmos_and2, ep_cmos_or2, ep_tie and ep_guard | characterisation of five combinational cells at tt and ss (the three GDI cells took 212.8 s), about 22 logic items at 8.2 s and 60 arcs at 0.56 s | 600 | 5 min |
+| a drive variant of ep_tspc_dff | characterisation as ep_tspc_dff (444.8 s at tt and ss), 8 logic items, 50 arcs | 540 | 4.5 min |
+| the conventional stage ep_div23_cmos | the divider, toggle-rate and energy benches at tt and ss and the 20 energy samples, as for ep_div23_gdi | 800 | 7 min |
+| the working block | a larger routed block and a gate-level run in Icarus | 120 | 1 to 2 min |
+
+With all four the run would take about 55 min on this machine in the conditions of the f473d9e run, inside CI's 60 min but above the target of 40 min. The phases that then exceed their share are the characterisation (about 23 min with the new cells) and `signoff run` (about 20 min with the new stage's benches and samples), because each cell and stage adds its own simulations and two cores run them; signoff/pending keeps the budget open.
 
 ## Tables
 
