@@ -63,14 +63,15 @@ proc fmax::scan_grid {low high scan} {
 # mode -> list of one frequency, runs them and returns a dict of mode ->
 # list of 1 (divides) or 0. Returns a dict of mode -> {low high runs}.
 proc fmax::search {probe modes range scan resolution halvings} {
-    lassign $range low high
-    if {!($low > 0 && $high > $low)} {
+    lassign $range lowest highest
+    if {!($lowest > 0 && $highest > $lowest)} {
         error "the search range '$range' needs 0 < low < high"
     }
     if {!($scan > 1) || !($resolution > 1) || $halvings < 1} {
         error "the search needs a scan ratio and a resolution above 1 and 1 or more halvings"
     }
-    set grid [scan_grid $low $high $scan]
+    # low and high below are each mode's bracket
+    set grid [scan_grid $lowest $highest $scan]
     set states {}
     foreach mode $modes {
         dict set states $mode [dict create low {} high {} next 0 halved 0 runs 0]
