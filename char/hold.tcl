@@ -638,10 +638,12 @@ proc char::read_hold_limits {text} {
     return $limits
 }
 
-# least hold of each cell and phase from a report, checked against its limits table
+# least hold of each cell and phase from a report, checked against its
+# limits table, and the least of each stored value in that phase
 proc char::read_holds {path} {
     set text [slurp $path "the dynamic hold report"]
-    set least [hold_least [read_hold_rows $text]]
+    set rows [read_hold_rows $text]
+    set least [hold_least $rows]
     set limits [read_hold_limits $text]
     set holds {}
     set cells [lsort -unique [lmap key [dict keys $least] {lindex $key 0}]]
@@ -663,6 +665,20 @@ proc char::read_holds {path} {
             }
             dict set holds $cell ${phase}_ns [dict get $item ns]
             dict set holds $cell ${phase}_bound [dict get $item bound]
+
+            # the least of each stored value, for the models
+            foreach value {0 1} {
+                set least_value [hold_least [lmap row $rows {
+                    if {[dict get $row cell] ne $cell || [dict get $row phase] ne $phase || [dict get $row value] ne $value} continue
+                    set row
+                }]]
+                if {![dict size $least_value]} {
+                    error "$path has no CLK $phase measurement of $cell with a stored $value"
+                }
+                set item [dict get $least_value [list $cell $phase]]
+                dict set holds $cell ${phase}_${value}_ns [dict get $item ns]
+                dict set holds $cell ${phase}_${value}_bound [dict get $item bound]
+            }
         }
     }
     dict for {key limit} $limits {

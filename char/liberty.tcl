@@ -140,6 +140,10 @@ proc char::header {name corner results} {
         foreach line [list \
             "define (ep_max_clock_low, pin, float);" \
             "define (ep_max_clock_high, pin, float);" \
+            "define (ep_max_clock_low_stored_0, pin, float);" \
+            "define (ep_max_clock_low_stored_1, pin, float);" \
+            "define (ep_max_clock_high_stored_0, pin, float);" \
+            "define (ep_max_clock_high_stored_1, pin, float);" \
             "power_lut_template (clock_energy_template) \{" \
             "    variable_1 : input_transition_time;" \
             "    index_1 ([numbers $slews]);" \
@@ -213,6 +217,11 @@ proc char::cell_group {results lef} {
             if {[dict exists $results holds]} {
                 foreach level {low high} {
                     lappend lines "${pad}    ep_max_clock_$level : [number [dict get $results holds ${level}_ns]];"
+                }
+                foreach level {low high} {
+                    foreach value {0 1} {
+                        lappend lines "${pad}    ep_max_clock_${level}_stored_$value : [number [dict get $results holds ${level}_${value}_ns]];"
+                    }
                 }
             }
 

@@ -256,17 +256,27 @@ proc char::verilog_sequential {library group} {
             dict set widths $level $value
         }
     }
+    # the longest phases: the least of each phase, and the limit of each
+    # stored value, which was measured with the data at the other value
+    # (in a latch's open phase, at the stored value that it passes)
     set holds {}
     foreach level {low high} {
-        set attribute_name ep_max_clock_$level
-        if {![has_attribute $clock_pin $attribute_name]} {
-            error "the clock pin $clock of $cell has no $attribute_name, the longest $clock $level phase for which the cell holds its state"
+        foreach {key attribute_name what} [list \
+            least ep_max_clock_$level "the longest $clock $level phase for which the cell holds its state" \
+            0 ep_max_clock_${level}_stored_0 "the longest $clock $level phase for which the cell holds a stored 0" \
+            1 ep_max_clock_${level}_stored_1 "the longest $clock $level phase for which the cell holds a stored 1"] {
+            if {![has_attribute $clock_pin $attribute_name]} {
+                error "the clock pin $clock of $cell has no $attribute_name, $what"
+            }
+            set value [attribute $clock_pin $attribute_name]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the $attribute_name of $clock in $cell is '$value', not a time"
+            }
+            dict set holds $level $key $value
         }
-        set value [attribute $clock_pin $attribute_name]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "the $attribute_name of $clock in $cell is '$value', not a time"
+        if {[dict get $holds $level least] != min([dict get $holds $level 0], [dict get $holds $level 1])} {
+            error "the ep_max_clock_$level of $clock in $cell is [dict get $holds $level least], not the lesser of ep_max_clock_${level}_stored_0 and ep_max_clock_${level}_stored_1"
         }
-        dict set holds $level $value
     }
 
     # read the pins
@@ -470,7 +480,7 @@ proc char::verilog_sequential {library group} {
 
     # keep internal names apart from the pins
     set pin_names [lmap pin [children $group pin] {lindex [dict get $pin arguments] 0}]
-    foreach internal [list $state $inverse notifier phases expired {*}$stamps] {
+    foreach internal [list $state $inverse notifier phases expired_0 expired_1 {*}$stamps] {
         if {$internal in $pin_names} {
             error "pin $internal of $cell has the name of a variable of the model"
         }
@@ -500,18 +510,35 @@ proc char::verilog_sequential {library group} {
             "    always @([join $window { or }]) if ($clock === 1'b[expr {$edge eq "posedge"}]) $state <= 1'bx;"
     }
 
-    # dynamic hold
-    lappend lines "" "    // lose the state when a $clock phase outlasts the dynamic hold" \
+    # dynamic hold: a stored value is lost when a phase outlasts its limit
+    # with the data at the other value, as in the runs that measured it; an
+    # open latch passes its data, so there the stored value alone counts
+    lappend lines "" "    // lose a stored value when a $clock phase outlasts the dynamic hold of" \
+        "    // that value while the data is at the other value" \
         "    integer phases = 0;" \
-        "    integer expired = 0;" \
+        "    integer expired_0 = 0;" \
+        "    integer expired_1 = 0;" \
         "    always @($clock) begin" \
         "        phases = phases + 1;" \
-        "        if ($clock === 1'b0)" \
-        "            expired <= #([verilog_time [dict get $holds low]]) phases;" \
-        "        else if ($clock === 1'b1)" \
-        "            expired <= #([verilog_time [dict get $holds high]]) phases;" \
-        "    end" \
-        "    always @(expired) if (expired == phases) $state <= 1'bx;" ""
+        "        if ($clock === 1'b0) begin" \
+        "            expired_0 <= #([verilog_time [dict get $holds low 0]]) phases;" \
+        "            expired_1 <= #([verilog_time [dict get $holds low 1]]) phases;" \
+        "        end else if ($clock === 1'b1) begin" \
+        "            expired_0 <= #([verilog_time [dict get $holds high 0]]) phases;" \
+        "            expired_1 <= #([verilog_time [dict get $holds high 1]]) phases;" \
+        "        end" \
+        "    end"
+    set data [expr {[regexp {^\w+$} $stored] ? $stored : "($stored)"}]
+    if {$kind eq "ff"} {
+        set data_condition "$data !== 1'bVALUE"
+    } else {
+        lappend lines "    // while the latch is open its stored value is its data"
+        set data_condition "($clock === 1'b[expr {$opening eq "posedge"}] || $data !== 1'bVALUE)"
+    }
+    foreach value {0 1} {
+        lappend lines "    always @(expired_$value) if (expired_$value == phases && $state === 1'b$value && [string map [list VALUE $value] $data_condition]) $state <= 1'bx;"
+    }
+    lappend lines ""
 
     # outputs
     foreach entry $assigns {

@@ -282,8 +282,9 @@ names the part that is built now, or the open item that stands for the rest.
      - doc/dynamic_hold.md (``make dynamic-hold``) gives the longest CLK
        low and high phase of both flip-flops and the latch at 100 C and
        3.6 V at five processes. Liberty states the least of each as
-       ``ep_max_clock_low`` and ``ep_max_clock_high`` of CLK, and the models
-       give X beyond it. With CLK low a stored 0 is lost on QI, first at sf
+       ``ep_max_clock_low`` and ``ep_max_clock_high`` of CLK and the limit
+       of each stored value, and the models give X beyond the limit of the
+       value stored while the data is at the other value. With CLK low a stored 0 is lost on QI, first at sf
        after 18.5 us (ep_tspc_dff). The datasheet is
        ``plan:view:datasheets``.
    * - Case 4, the power method misses the energy that GDI cells draw
@@ -683,4 +684,9 @@ Review of the constraint search and the slews across the two libraries
        At tt OpenSTA gives 189.4 ps for the setup of the second flip-flop
        and the ngspice sweep of the extracted stage 217.8 ps. FOUT then
        carries 30.6 fF, over its rated 20 fF (``plan:case:fout_load``).
-
+   * - Finding 35, models lost values in long phases
+     - Models dropped any value after a phase's least hold, stopping the
+       stage's model below 12 MHz.
+     - High
+     - A limit per stored value, applied with the data at the other value.
+     - tests/test_stage_models.tcl

@@ -50,7 +50,18 @@ test hold_least {lmap key $fields {dict get [char::hold_least [list $first $seco
 test hold_least_reversed {lmap key $fields {dict get [char::hold_least [list $second $first]] {ep_tspc_dff low} $key}} {18500.0 0 sf 1}
 
 puts "reading a report"
-set expected {ep_tspc_dff {low_ns 18500.0 low_bound 0 high_ns 27800.0 high_bound 0} ep_tspc_latch {low_ns 10000000.0 low_bound 1 high_ns 23700.0 high_bound 0}}
+set expected {
+    ep_tspc_dff {
+        low_ns 18500.0 low_bound 0 low_0_ns 18500.0 low_0_bound 0 low_1_ns 10000000.0 low_1_bound 1
+        high_ns 27800.0 high_bound 0 high_0_ns 10000000.0 high_0_bound 1 high_1_ns 27800.0 high_1_bound 0
+    }
+    ep_tspc_latch {
+        low_ns 10000000.0 low_bound 1 low_0_ns 10000000.0 low_0_bound 1 low_1_ns 10000000.0 low_1_bound 1
+        high_ns 23700.0 high_bound 0 high_0_ns 10000000.0 high_0_bound 1 high_1_ns 23700.0 high_1_bound 0
+    }
+}
+set expected [lmap {cell items} $expected {list $cell [string trim [regsub -all {\s+} $items " "]]}]
+set expected [concat {*}$expected]
 test hold_read {char::read_holds [file join $cases order_ab.md]} $expected
 test hold_read_reversed {char::read_holds [file join $cases order_ba.md]} $expected
 test hold_read_bound {dict get [char::read_holds [file join $cases order_ab.md]] ep_tspc_latch low_bound} 1
@@ -61,6 +72,7 @@ test_error hold_read_garbled {char::read_holds [file join $cases garbled.md]} \
     "cannot read the time of the measurement line '| ep_tspc_dff | low | 0 | tt | 94.3S us |  |'"
 test_error hold_read_garbled_limit {char::read_holds [file join $cases garbled_limit.md]} \
     "cannot read the limit line '| ep_tspc_dff | high | 27.8 us | | sf |'"
+test_error hold_read_one_value {char::read_holds [file join $cases one_value.md]} "*one_value.md has no CLK high measurement of ep_tspc_dff with a stored 0"
 test_error hold_read_one_phase {char::read_holds [file join $cases one_phase.md]} "*one_phase.md has no CLK high measurement of ep_tspc_dff"
 test_error hold_read_not_least {char::read_holds [file join $cases not_least.md]} \
     "*not_least.md: the CLK low limit of ep_tspc_dff is not the least of its measurements"

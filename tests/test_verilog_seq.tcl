@@ -13,11 +13,12 @@ set fixture [char::read_liberty $fixture_text]
 set cells {ep_tspc_dff ep_tspc_dffe ep_tspc_latch}
 
 # Middle entries of the fixture, in ns: the setup of D rising and the
-# hold of the latch's D rising, and the longest CLK phases.
+# hold of the latch's D rising, and the longest CLK phases of each stored
+# value.
 set limits {
-    ep_tspc_dff {setup 0.12 max_low 185 max_high 278}
-    ep_tspc_dffe {setup 0.13 max_low 194 max_high 36}
-    ep_tspc_latch {setup 0.09 hold 0.02 max_low 10000000 max_high 237}
+    ep_tspc_dff {setup 0.12 max_low_0 185 max_low_1 400 max_high_0 500 max_high_1 278}
+    ep_tspc_dffe {setup 0.13 max_low_0 194 max_low_1 450 max_high_0 300 max_high_1 36}
+    ep_tspc_latch {setup 0.09 hold 0.02 max_low_0 10000000 max_low_1 10000000 max_high_0 600 max_high_1 237}
 }
 
 # the fixture with one table replaced: the anchors lead to its first
@@ -75,8 +76,14 @@ test verilog_seq_latch {lsearch -all -inline $lines(ep_tspc_latch) "*always @\\*
 test verilog_seq_outputs {lsearch -all -inline $lines(ep_tspc_dff) "*assign*"} {{    assign Q = IQ;} {    assign Q_N = IQN;}}
 test verilog_seq_window {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(E)*"} {{    always @(E) if (CLK === 1'b1) IQ <= 1'bx;}}
 test verilog_seq_no_window {lsearch -all -inline $lines(ep_tspc_dff) "*=== 1'b1) IQ*"} {}
-test verilog_seq_dynamic_hold {lsearch -all -inline $lines(ep_tspc_dffe) "*expired <= #*"} \
-    {{            expired <= #(194.000) phases;} {            expired <= #(36.000) phases;}}
+test verilog_seq_dynamic_hold {lsearch -all -inline $lines(ep_tspc_dffe) "*expired_? <= #*"} [list \
+    "            expired_0 <= #(194.000) phases;" "            expired_1 <= #(450.000) phases;" \
+    "            expired_0 <= #(300.000) phases;" "            expired_1 <= #(36.000) phases;"]
+test verilog_seq_dynamic_hold_data {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(expired*"} [list \
+    "    always @(expired_0) if (expired_0 == phases && IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
+    "    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
+test verilog_seq_dynamic_hold_open {lsearch -all -inline $lines(ep_tspc_latch) "*always @(expired_1*"} \
+    [list "    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (CLK === 1'b0 || D !== 1'b1)) IQ <= 1'bx;"]
 
 # middle entries: D setup 0.12 and 0.15, hold -0.04 and -0.03
 test verilog_seq_dff_specify {
@@ -138,12 +145,21 @@ test verilog_seq_dff_between_edges {dict get $plain between_edges} 01
 test verilog_seq_dff_setup_unchecked {dict get $plain setup_violation} 10
 test verilog_seq_dff_setup_checked {dict get $checked setup_violation} xx
 test verilog_seq_dff_recovered {dict get $checked recovered} 10
-foreach results [list $plain $checked] suffix {{} _checked} {
-    foreach phase {high low} {
-        test verilog_seq_dff_${phase}_short$suffix {dict get $results ${phase}_short} 0
-        test verilog_seq_dff_${phase}_long$suffix {dict get $results ${phase}_long} 1
+# the dynamic hold: lost past the limit of the stored value with D at the
+# other value, and kept short of it or with D at the stored value
+proc hold_rows {prefix results cases} {
+    foreach {name expected} $cases {
+        test ${prefix}_$name {dict get $results $name} $expected
     }
 }
+set flip_flop_holds {}
+foreach phase {high low} {
+    foreach value {0 1} {
+        lappend flip_flop_holds ${phase}_${value}_short 0 ${phase}_${value}_long 1 ${phase}_${value}_same 0
+    }
+}
+hold_rows verilog_seq_dff $plain $flip_flop_holds
+hold_rows verilog_seq_dff_checked $checked $flip_flop_holds
 
 puts "simulating ep_tspc_dffe"
 set plain [simulate ep_tspc_dffe {}]
@@ -159,10 +175,9 @@ test verilog_seq_dffe_e_while_low {dict get $plain e_while_low} "01 0"
 test verilog_seq_dffe_e_while_low_checked {dict get $checked e_while_low} "01 0"
 test verilog_seq_dffe_setup_unchecked {dict get $plain setup_violation} 10
 test verilog_seq_dffe_setup_checked {dict get $checked setup_violation} xx
-foreach phase {high low} {
-    test verilog_seq_dffe_${phase}_short {dict get $plain ${phase}_short} 0
-    test verilog_seq_dffe_${phase}_long {dict get $plain ${phase}_long} 1
-}
+hold_rows verilog_seq_dffe $plain $flip_flop_holds
+# a 1 set while E is low is kept with D low, because D | ~E stays 1
+test verilog_seq_dffe_high_1_disabled {dict get $plain high_1_disabled} 0
 
 puts "simulating ep_tspc_latch"
 set plain [simulate ep_tspc_latch {}]
@@ -176,9 +191,10 @@ test verilog_seq_latch_setup_unchecked {dict get $plain setup_violation} 1
 test verilog_seq_latch_setup_checked {dict get $checked setup_violation} x
 test verilog_seq_latch_hold_unchecked {dict get $plain hold_violation} 1
 test verilog_seq_latch_hold_checked {dict get $checked hold_violation} x
-foreach phase {high low} {
-    test verilog_seq_latch_${phase}_short {dict get $plain ${phase}_short} 0
-    test verilog_seq_latch_${phase}_long {dict get $plain ${phase}_long} 1
+# while the latch is open, D is the stored value
+hold_rows verilog_seq_latch $plain {
+    high_0_short 0 high_0_long 1 high_0_same 0 high_1_short 0 high_1_long 1 high_1_same 0
+    low_0_short 0 low_0_long 1 low_1_short 0 low_1_long 1
 }
 
 puts "Liberty the generator refuses"
@@ -188,6 +204,29 @@ foreach level {low high} {
         model_of $text ep_tspc_latch
     } "the clock pin CLK of ep_tspc_latch has no ep_max_clock_$level, *"
 }
+foreach level {low high} {
+    foreach value {0 1} {
+        test_error verilog_seq_no_max_clock_${level}_stored_$value {
+            regsub -all "\n *ep_max_clock_${level}_stored_$value : \[^;\]*;" $fixture_text "" text
+            model_of $text ep_tspc_dff
+        } "the clock pin CLK of ep_tspc_dff has no ep_max_clock_${level}_stored_$value, the longest CLK $level phase for which the cell holds a stored $value"
+    }
+}
+test_error verilog_seq_max_clock_stored_garbled {
+    model_of [string map {"ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : -36;"} $fixture_text] ep_tspc_dffe
+} "the ep_max_clock_high_stored_1 of CLK in ep_tspc_dffe is '-36', not a time"
+# the least of a phase must be the lesser of its stored values, in either order
+test_error verilog_seq_max_clock_greater {
+    model_of [string map {"ep_max_clock_high : 36;" "ep_max_clock_high : 300;"} $fixture_text] ep_tspc_dffe
+} "the ep_max_clock_high of CLK in ep_tspc_dffe is 300, not the lesser of ep_max_clock_high_stored_0 and ep_max_clock_high_stored_1"
+test_error verilog_seq_max_clock_just_past {
+    model_of [string map {"ep_max_clock_high : 36;" "ep_max_clock_high : 36.001;"} $fixture_text] ep_tspc_dffe
+} "the ep_max_clock_high of CLK in ep_tspc_dffe is 36.001, not the lesser of *"
+test verilog_seq_max_clock_swapped {
+    set text [string map {"ep_max_clock_high_stored_0 : 300;" "ep_max_clock_high_stored_0 : 36;" "ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : 300;"} $fixture_text]
+    lsearch -all -inline [split [model_of $text ep_tspc_dffe] \n] "*expired_? <= #*"
+} [list "            expired_0 <= #(194.000) phases;" "            expired_1 <= #(450.000) phases;" \
+    "            expired_0 <= #(36.000) phases;" "            expired_1 <= #(300.000) phases;"]
 test_error verilog_seq_max_clock_garbled {
     model_of [string map {"ep_max_clock_low : 185;" "ep_max_clock_low : soon;"} $fixture_text] ep_tspc_dff
 } "the ep_max_clock_low of CLK in ep_tspc_dff is 'soon', not a time"

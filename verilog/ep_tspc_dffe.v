@@ -21,17 +21,23 @@ module ep_tspc_dffe (
     // lose the state when E moves while CLK is high
     always @(E) if (CLK === 1'b1) IQ <= 1'bx;
 
-    // lose the state when a CLK phase outlasts the dynamic hold
+    // lose a stored value when a CLK phase outlasts the dynamic hold of
+    // that value while the data is at the other value
     integer phases = 0;
-    integer expired = 0;
+    integer expired_0 = 0;
+    integer expired_1 = 0;
     always @(CLK) begin
         phases = phases + 1;
-        if (CLK === 1'b0)
-            expired <= #(19400.000) phases;
-        else if (CLK === 1'b1)
-            expired <= #(41.700) phases;
+        if (CLK === 1'b0) begin
+            expired_0 <= #(19400.000) phases;
+            expired_1 <= #(10000000.000) phases;
+        end else if (CLK === 1'b1) begin
+            expired_0 <= #(10000000.000) phases;
+            expired_1 <= #(41.700) phases;
+        end
     end
-    always @(expired) if (expired == phases) IQ <= 1'bx;
+    always @(expired_0) if (expired_0 == phases && IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;
+    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;
 
     assign Q = IQ;
     assign Q_N = IQN;

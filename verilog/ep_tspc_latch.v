@@ -16,17 +16,24 @@ module ep_tspc_latch (
     // The X waits for #0 so that it lands after a capture in the same time step.
     always @(notifier) #0 IQ <= 1'bx;
 
-    // lose the state when a CLK phase outlasts the dynamic hold
+    // lose a stored value when a CLK phase outlasts the dynamic hold of
+    // that value while the data is at the other value
     integer phases = 0;
-    integer expired = 0;
+    integer expired_0 = 0;
+    integer expired_1 = 0;
     always @(CLK) begin
         phases = phases + 1;
-        if (CLK === 1'b0)
-            expired <= #(10000000.000) phases;
-        else if (CLK === 1'b1)
-            expired <= #(23700.000) phases;
+        if (CLK === 1'b0) begin
+            expired_0 <= #(10000000.000) phases;
+            expired_1 <= #(10000000.000) phases;
+        end else if (CLK === 1'b1) begin
+            expired_0 <= #(10000000.000) phases;
+            expired_1 <= #(23700.000) phases;
+        end
     end
-    always @(expired) if (expired == phases) IQ <= 1'bx;
+    // while the latch is open its stored value is its data
+    always @(expired_0) if (expired_0 == phases && IQ === 1'b0 && (CLK === 1'b0 || D !== 1'b0)) IQ <= 1'bx;
+    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (CLK === 1'b0 || D !== 1'b1)) IQ <= 1'bx;
 
     assign Q_N = IQN;
 

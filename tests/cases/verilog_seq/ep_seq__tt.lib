@@ -11,6 +11,10 @@ library (ep_seq__tt) {
     define (ep_complement_of, pin, string);
     define (ep_max_clock_low, pin, float);
     define (ep_max_clock_high, pin, float);
+    define (ep_max_clock_low_stored_0, pin, float);
+    define (ep_max_clock_low_stored_1, pin, float);
+    define (ep_max_clock_high_stored_0, pin, float);
+    define (ep_max_clock_high_stored_1, pin, float);
     nom_process : 1;
     nom_voltage : 3.3;
     nom_temperature : 25;
@@ -74,6 +78,10 @@ library (ep_seq__tt) {
             min_pulse_width_low : 0.3;
             ep_max_clock_low : 185;
             ep_max_clock_high : 278;
+            ep_max_clock_low_stored_0 : 185;
+            ep_max_clock_low_stored_1 : 400;
+            ep_max_clock_high_stored_0 : 500;
+            ep_max_clock_high_stored_1 : 278;
         }
         pin (D) {
             direction : input;
@@ -279,6 +287,10 @@ library (ep_seq__tt) {
             min_pulse_width_low : 0.31;
             ep_max_clock_low : 194;
             ep_max_clock_high : 36;
+            ep_max_clock_low_stored_0 : 194;
+            ep_max_clock_low_stored_1 : 450;
+            ep_max_clock_high_stored_0 : 300;
+            ep_max_clock_high_stored_1 : 36;
         }
         pin (D) {
             direction : input;
@@ -529,6 +541,10 @@ library (ep_seq__tt) {
             min_pulse_width_low : 0.28;
             ep_max_clock_low : 10000000;
             ep_max_clock_high : 237;
+            ep_max_clock_low_stored_0 : 10000000;
+            ep_max_clock_low_stored_1 : 10000000;
+            ep_max_clock_high_stored_0 : 600;
+            ep_max_clock_high_stored_1 : 237;
         }
         pin (D) {
             direction : input;

@@ -22,7 +22,7 @@ While ep_tspc_dffe holds a 0, each rising CLK edge lifts Q by about 0.35 V at tt
 
 ## Dynamic hold
 
-The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, with D moved to the other value 0.3 ns after the rising edge as in the 2/3 stage. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the models drive Q to X when a phase lasts longer.
+The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, with D moved to the other value 0.3 ns after the rising edge as in the 2/3 stage. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the limit of each stored value as ep_max_clock_low_stored_0 and its three siblings. The models drive Q to X when a phase outlasts the limit of the value stored while D is at the other value (doc/liberty.md, "Verilog models").
 
 | cell | CLK low | CLK high |
 |---|---|---|

@@ -16,6 +16,7 @@ A made-up report of two cells, the measurements of ep_tspc_dff with CLK low in o
 |---|---|---|---|---|---|
 | ep_tspc_dff | low | 0 | tt | 94.3 us |  |
 | ep_tspc_dff | low | 0 | sf | 18.5 us |  |
+| ep_tspc_dff | low | 1 | sf | 10000 us | held at the longest phase tried |
 | ep_tspc_latch | low | 0 | sf | 10000 us | held at the longest phase tried |
 | ep_tspc_latch | low | 1 | sf | 10000 us | held at the longest phase tried |
 | ep_tspc_latch | high | 0 | sf | 10000 us | held at the longest phase tried |

@@ -17,6 +17,8 @@ A made-up report of two cells, the measurements of ep_tspc_dff with CLK low in t
 |---|---|---|---|---|---|
 | ep_tspc_dff | low | 0 | sf | 18.5 us |  |
 | ep_tspc_dff | low | 0 | tt | 94.3 us |  |
+| ep_tspc_dff | low | 1 | sf | 10000 us | held at the longest phase tried |
+| ep_tspc_dff | high | 0 | sf | 10000 us | held at the longest phase tried |
 | ep_tspc_dff | high | 1 | sf | 27.8 us |  |
 | ep_tspc_latch | low | 0 | sf | 10000 us | held at the longest phase tried |
 | ep_tspc_latch | low | 1 | sf | 10000 us | held at the longest phase tried |

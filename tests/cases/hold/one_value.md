@@ -1,0 +1,31 @@
+# Dynamic hold of the TSPC cells
+
+A made-up report of two cells, with no measurement of ep_tspc_dff holding a stored 0 while CLK is high.
+
+## Limits
+
+| cell | CLK phase | limit | note | process | stored value |
+|---|---|---|---|---|---|
+| ep_tspc_dff | low | 18.5 us |  | sf | 0 |
+| ep_tspc_dff | high | 27.8 us |  | sf | 1 |
+| ep_tspc_latch | low | 10000 us | held at the longest phase tried | every | both |
+| ep_tspc_latch | high | 23.7 us |  | sf | 1 |
+
+## Measurements
+
+| cell | CLK phase | stored value | process | held for | note |
+|---|---|---|---|---|---|
+| ep_tspc_dff | low | 0 | tt | 94.3 us |  |
+| ep_tspc_dff | low | 0 | sf | 18.5 us |  |
+| ep_tspc_dff | low | 1 | sf | 10000 us | held at the longest phase tried |
+| ep_tspc_dff | high | 1 | sf | 27.8 us |  |
+| ep_tspc_latch | low | 0 | sf | 10000 us | held at the longest phase tried |
+| ep_tspc_latch | low | 1 | sf | 10000 us | held at the longest phase tried |
+| ep_tspc_latch | high | 0 | sf | 10000 us | held at the longest phase tried |
+| ep_tspc_latch | high | 1 | sf | 23.7 us |  |
+
+## Netlists
+
+| netlist | sha256 |
+|---|---|
+| ep_tspc_dff | 08a5e77f7ea3309295bde7c521756d7d02f59d176d71289c2ea5bffdd40e882c |
