@@ -4,11 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 
 namespace eval chain {
-    # rated input range of the chain, lowest and highest frequency in Hz
-    # While stage 0 divides by 3, stage 1 sees CLK high for two input
-    # periods, so the lowest frequency keeps that phase inside the
-    # shortest CLK-high hold of the flip-flops (41.7 ns, ep_tspc_dffe at
-    # sf, 100 C and 3.6 V): 2 / 41.7 ns is 48.0 MHz.
+    # rated input range of the chain, lowest and highest frequency in Hz,
+    # the two frequencies at which the bench runs each mode
     variable rated {50e6 200e6}
 
     # levels of MC0 and MC1 of each mode

@@ -545,9 +545,7 @@ Review of the characterisation plan
        after 41.7 ns at sf, against 27.8 us for ep_tspc_dff. A deck of the
        test's own (``hold_hand_dffe_rerun``) gives the same 41.7 ns, while
        the hand level of X by charge sharing (``hold_hand_dffe_share``,
-       1.43 V against 0.62 V simulated) is a listed miss. The limit holds
-       the 2/3 stage to 12.0 MHz and above at sf and 100 C
-       (``plan:case:stage_lowest_frequency``).
+       1.43 V against 0.62 V simulated) is a listed miss.
 
 Review of the constraint checks and the GDI energy
 --------------------------------------------------
@@ -690,3 +688,9 @@ Review of the constraint search and the slews across the two libraries
      - High
      - A limit per stored value, applied with the data at the other value.
      - tests/test_stage_models.tcl
+   * - Finding 36, a false lowest frequency
+     - Guides bounded the stage at 12.0 MHz and the chain at 48.0 MHz,
+       though the first flip-flop's D falls in CLK high only while FOUT is 0.
+     - Medium
+     - Floors withdrawn.
+     - doc/stage.md and doc/dynamic_hold.md

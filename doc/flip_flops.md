@@ -32,7 +32,7 @@ The core is dynamic, so neither phase of CLK may last longer than the cell holds
 
 In ep_tspc_dff a stored 1 is lost through Y. Y is precharged high, floats while CLK is high and leaks down through XMN2 and the clocked XMN3 until stage 3 drops Q. X stays near 0 V, because the off XMN1 leaks far more than the off clocked PMOS XMP2. With CLK low, a stored 0 is lost on QI.
 
-ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt and 302 ns at ss, both at 100 C and 3.6 V). Its first stage has the clocked PMOS XMP2 at VDD, so the node N1 between XMP2 and XMP1 charges to VDD while CLK is low and floats while CLK is high. When D falls during CLK high, XMP1 turns on and shares N1's charge with X, which rises far enough for XMN2 to conduct and discharge Y slowly. In the 2/3 stage this sets the lowest input frequency (doc/stage.md).
+ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt and 302 ns at ss, both at 100 C and 3.6 V). Its first stage has the clocked PMOS XMP2 at VDD, so the node N1 between XMP2 and XMP1 charges to VDD while CLK is low and floats while CLK is high. When D falls during CLK high, XMP1 turns on and shares N1's charge with X, which rises far enough for XMN2 to conduct and discharge Y slowly.
 
 ## Liberty figures
 

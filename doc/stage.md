@@ -37,7 +37,7 @@ The logic of the stage is the GDI AND and the multiplexer with its auxiliary pai
 
 ## Rated input range
 
-The benches run the stage at 10 MHz and 200 MHz. The dynamic hold of the flip-flops (doc/dynamic_hold.md) bounds the lowest input frequency. In divide-by-3, D of the first flip-flop (FOUT) falls during CLK high while that flip-flop holds a 1, which is the case in which ep_tspc_dffe holds for the shortest time, 41.7 ns at sf, 100 C and 3.6 V. With a clock of 50 % duty cycle the stage's lowest input frequency is therefore 1 / (2 x 41.7 ns) = 12.0 MHz at that corner. At tt and ss the same limit is 230 ns and 302 ns (100 C, 3.6 V), so the runs at 10 MHz at tt and ss lie inside it, but a stage at sf and 100 C must not run below 12.0 MHz. signoff/pending keeps this gap open. The top of the range lies far below the stage's toggle rate, which doc/performance.md states for each mode and corner with the stage's power.
+The benches run the stage at 10 MHz and 200 MHz. The CLK-high hold of ep_tspc_dffe does not bound the stage or the chain. D of the first flip-flop falls during CLK high only while FOUT is 0, where S2 is 0 whatever Q1 holds and the next rising edge loads Q1 from FOUT. The top of the range lies far below the stage's toggle rate, which doc/performance.md states for each mode and corner with the stage's power.
 
 ## Benches
 
@@ -76,15 +76,7 @@ ep_div23x2 is two slices of ep_div23_gdi abutted in one row, 66.24 x 6.80 um (45
 | 1 | 0 | 6 | chain_mc10 |
 | 1 | 1 | 4 | chain_mc11 |
 
-The chain is rated from 50 MHz to 200 MHz at its CLK. The top is the stage's own highest rated frequency, because stage 0 runs at the input rate. The bottom comes from the dynamic hold of the flip-flops (doc/dynamic_hold.md). Stage 1 is clocked by FOUT0, which in divide-by-3 is high for two input periods and low for one. A CLK-high phase must stay under the shortest CLK-high hold of the cells, 41.7 ns (ep_tspc_dffe at sf, 100 C and 3.6 V, with D falling in that phase, as it does in the stage).
-
-| mode of stage 0 | longest CLK-high phase | in stage | lowest input frequency at sf, 100 C and 3.6 V |
-|---|---|---|---|
-| MC0 = 0 (ratios 9 and 6) | 2 input periods | 1 | 2 / 41.7 ns = 48.0 MHz |
-| MC0 = 1 (ratios 6 and 4) | 1 input period | 1 | 1 / 41.7 ns = 24.0 MHz |
-| either | half an input period | 0 | 12.0 MHz |
-
-The longest CLK-low phase of either stage is one input period, far inside the shortest CLK-low hold (18.5 us). 50 MHz lies above the highest of these floors, so one range holds for every ratio. The floors come from doc/dynamic_hold.md, and no bench has run the chain at sf, 100 C and 3.6 V yet.
+The chain is rated from 50 MHz to 200 MHz at its CLK, the frequencies at which its bench runs it. The top is the stage's own highest rated frequency, because stage 0 runs at the input rate.
 
 benches/chain.tcl is the signoff bench `chain`. It runs benches/chain_ratio.sp on the extracted chain with each of the four mode settings at 50 and 200 MHz, with 20 fF on FOUT and 0.5 ns CLK edges. It counts with the divider bench's own procedures: the rising CLK edges in each output period after 18 settling input periods, over at least 12 output periods, and the figure is the count that differs most from the ratio, so one wrong period fails the row.
 
