@@ -70,7 +70,7 @@ proc run {bench prefixes parameters options} {
     char::spill [file join $folder start.vh] [start_lines $prefixes]
     set target [file join $folder run.vvp]
     set defines [lmap {key value} $parameters {string cat -Ptb_$bench.$key=$value}]
-    exec iverilog -g2012 {*}$options -I $folder {*}$defines -Ptb_$bench.outputs=$::outputs \
+    exec iverilog -g2012 {*}$options -I $folder -I $::cases {*}$defines -Ptb_$bench.outputs=$::outputs \
         -o $target {*}$::models $::stage_verilog [file join $::cases tb_$bench.v] 2>@1
     return [read_run [exec vvp -n $target]]
 }

@@ -51,7 +51,7 @@ proc simulate {cell options} {
     set tb [file join $::cases tb_$cell.v]
     set target [file join $::scratch tb_$cell[join $options {}].vvp]
     set parameters [lmap {key value} [dict get $::limits $cell] {string cat -Ptb_$cell.$key=$value}]
-    compile $target [concat $options $parameters] [file join $::scratch $cell.v] $tb
+    compile $target [concat $options [list -I $::cases] $parameters] [file join $::scratch $cell.v] $tb
     set results {}
     foreach line [split [exec vvp -n $target] \n] {
         if {[regexp {^(\w+) ([01xz ]+)$} $line -> name value]} {
