@@ -480,7 +480,7 @@ proc char::verilog_sequential {library group} {
 
     # keep internal names apart from the pins
     set pin_names [lmap pin [children $group pin] {lindex [dict get $pin arguments] 0}]
-    foreach internal [list $state $inverse notifier phases expired_0 expired_1 {*}$stamps] {
+    foreach internal [list $state $inverse notifier dynamic_hold hold_phase {*}$stamps] {
         if {$internal in $pin_names} {
             error "pin $internal of $cell has the name of a variable of the model"
         }
@@ -512,33 +512,52 @@ proc char::verilog_sequential {library group} {
 
     # dynamic hold: a stored value is lost when a phase outlasts its limit
     # with the data at the other value, as in the runs that measured it; an
-    # open latch passes its data, so there the stored value alone counts
-    lappend lines "" "    // lose a stored value when a $clock phase outlasts the dynamic hold of" \
-        "    // that value while the data is at the other value" \
-        "    integer phases = 0;" \
-        "    integer expired_0 = 0;" \
-        "    integer expired_1 = 0;" \
-        "    always @($clock) begin" \
-        "        phases = phases + 1;" \
-        "        if ($clock === 1'b0) begin" \
-        "            expired_0 <= #([verilog_time [dict get $holds low 0]]) phases;" \
-        "            expired_1 <= #([verilog_time [dict get $holds low 1]]) phases;" \
-        "        end else if ($clock === 1'b1) begin" \
-        "            expired_0 <= #([verilog_time [dict get $holds high 0]]) phases;" \
-        "            expired_1 <= #([verilog_time [dict get $holds high 1]]) phases;" \
-        "        end" \
-        "    end"
+    # open latch passes its data, so there the stored value alone counts.
+    # One wait runs at a time, for the value with the shorter limit first,
+    # in steps of at most 10 ns, and a CLK edge ends it, so that a phase
+    # leaves no long wait in the simulator's queue.
+    set hold_step 10000
     set data [expr {[regexp {^\w+$} $stored] ? $stored : "($stored)"}]
-    if {$kind eq "ff"} {
-        set data_condition "$data !== 1'bVALUE"
-    } else {
-        lappend lines "    // while the latch is open its stored value is its data"
-        set data_condition "($clock === 1'b[expr {$opening eq "posedge"}] || $data !== 1'bVALUE)"
+    lappend lines "" "    // lose a stored value when a $clock phase outlasts the dynamic hold of" \
+        "    // that value while the data is at the other value; the wait runs in" \
+        "    // steps of at most [format %g [expr {$hold_step / 1000.0}]] ns, and the next $clock edge ends it" \
+        "    always begin : dynamic_hold" \
+        "        fork : hold_phase" \
+        "            @($clock) disable hold_phase;"
+    set branch "            if"
+    foreach level {low high} {
+        set bit [expr {$level eq "high"}]
+        set open [expr {$kind eq "latch" && $bit == ($opening eq "posedge")}]
+        set order [lsort -real -index 1 [list [list 0 [dict get $holds $level 0]] [list 1 [dict get $holds $level 1]]]]
+        lappend lines "$branch ($clock === 1'b$bit) begin" \
+            "                // a stored [lindex $order 0 0] after [verilog_time [lindex $order 0 1]] ns, a stored [lindex $order 1 0] after [verilog_time [lindex $order 1 1]] ns"
+        if {$open} {
+            lappend lines "                // while the latch is open its stored value is its data"
+        }
+        set waited 0.0
+        foreach entry $order {
+            lassign $entry value limit
+            set condition "$state === 1'b$value"
+            if {!$open} {
+                append condition " && $data !== 1'b$value"
+            }
+            # wait in steps of at most the longest step, so that a phase
+            # that ends leaves at most one short wait behind
+            set wait ""
+            set picoseconds [expr {round(($limit - $waited) * 1000.0)}]
+            if {$picoseconds > 0} {
+                set steps [expr {($picoseconds - 1) / $hold_step}]
+                if {$steps > 0} {
+                    lappend lines "                repeat ($steps) #([verilog_time [expr {$hold_step / 1000.0}]]);"
+                }
+                set wait "#([verilog_time [expr {($picoseconds - $steps * $hold_step) / 1000.0}]]) "
+            }
+            lappend lines "                ${wait}if ($condition) $state <= 1'bx;"
+            set waited $limit
+        }
+        set branch "            end else if"
     }
-    foreach value {0 1} {
-        lappend lines "    always @(expired_$value) if (expired_$value == phases && $state === 1'b$value && [string map [list VALUE $value] $data_condition]) $state <= 1'bx;"
-    }
-    lappend lines ""
+    lappend lines "            end" "        join" "    end" ""
 
     # outputs
     foreach entry $assigns {

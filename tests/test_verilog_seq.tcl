@@ -76,14 +76,37 @@ test verilog_seq_latch {lsearch -all -inline $lines(ep_tspc_latch) "*always @\\*
 test verilog_seq_outputs {lsearch -all -inline $lines(ep_tspc_dff) "*assign*"} {{    assign Q = IQ;} {    assign Q_N = IQN;}}
 test verilog_seq_window {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(E)*"} {{    always @(E) if (CLK === 1'b1) IQ <= 1'bx;}}
 test verilog_seq_no_window {lsearch -all -inline $lines(ep_tspc_dff) "*=== 1'b1) IQ*"} {}
-test verilog_seq_dynamic_hold {lsearch -all -inline $lines(ep_tspc_dffe) "*expired_? <= #*"} [list \
-    "            expired_0 <= #(194.000) phases;" "            expired_1 <= #(450.000) phases;" \
-    "            expired_0 <= #(300.000) phases;" "            expired_1 <= #(36.000) phases;"]
-test verilog_seq_dynamic_hold_data {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(expired*"} [list \
-    "    always @(expired_0) if (expired_0 == phases && IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
-    "    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
-test verilog_seq_dynamic_hold_open {lsearch -all -inline $lines(ep_tspc_latch) "*always @(expired_1*"} \
-    [list "    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && (CLK === 1'b0 || D !== 1'b1)) IQ <= 1'bx;"]
+# the value with the shorter limit waits first, then the other the rest
+# of its own limit, in either order of the two, in steps of 10 ns
+set hold_lines {^ +(repeat|#\(.*\) if \(IQ ===|if \(IQ ===)}
+test verilog_seq_dynamic_hold {lsearch -all -inline -regexp $lines(ep_tspc_dffe) $hold_lines} [list \
+    "                repeat (19) #(10.000);" \
+    "                #(4.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
+    "                repeat (25) #(10.000);" \
+    "                #(6.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;" \
+    "                repeat (3) #(10.000);" \
+    "                #(6.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;" \
+    "                repeat (26) #(10.000);" \
+    "                #(4.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;"]
+# an open latch: the stored value alone, and two equal limits at once
+test verilog_seq_dynamic_hold_open {lsearch -all -inline -regexp $lines(ep_tspc_latch) $hold_lines} [list \
+    "                repeat (999999) #(10.000);" \
+    "                #(10.000) if (IQ === 1'b0) IQ <= 1'bx;" \
+    "                if (IQ === 1'b1) IQ <= 1'bx;" \
+    "                repeat (23) #(10.000);" \
+    "                #(7.000) if (IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;" \
+    "                repeat (36) #(10.000);" \
+    "                #(3.000) if (IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;"]
+# a limit of one step waits once, and one just past it a step and 1 ps
+proc high_one_lines {limit} {
+    set text [string map [list "ep_max_clock_high : 36;" "ep_max_clock_high : $limit;" "ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : $limit;"] $::fixture_text]
+    lrange [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $::hold_lines] 4 end-2
+}
+test verilog_seq_dynamic_hold_one_step {high_one_lines 10} \
+    [list "                #(10.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
+test verilog_seq_dynamic_hold_past_step {high_one_lines 10.001} [list \
+    "                repeat (1) #(10.000);" \
+    "                #(0.001) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
 
 # middle entries: D setup 0.12 and 0.15, hold -0.04 and -0.03
 test verilog_seq_dff_specify {
@@ -224,9 +247,11 @@ test_error verilog_seq_max_clock_just_past {
 } "the ep_max_clock_high of CLK in ep_tspc_dffe is 36.001, not the lesser of *"
 test verilog_seq_max_clock_swapped {
     set text [string map {"ep_max_clock_high_stored_0 : 300;" "ep_max_clock_high_stored_0 : 36;" "ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : 300;"} $fixture_text]
-    lsearch -all -inline [split [model_of $text ep_tspc_dffe] \n] "*expired_? <= #*"
-} [list "            expired_0 <= #(194.000) phases;" "            expired_1 <= #(450.000) phases;" \
-    "            expired_0 <= #(36.000) phases;" "            expired_1 <= #(300.000) phases;"]
+    lrange [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $hold_lines] 4 end
+} [list "                repeat (3) #(10.000);" \
+    "                #(6.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
+    "                repeat (26) #(10.000);" \
+    "                #(4.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
 test_error verilog_seq_max_clock_garbled {
     model_of [string map {"ep_max_clock_low : 185;" "ep_max_clock_low : soon;"} $fixture_text] ep_tspc_dff
 } "the ep_max_clock_low of CLK in ep_tspc_dff is 'soon', not a time"

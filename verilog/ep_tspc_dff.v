@@ -18,22 +18,26 @@ module ep_tspc_dff (
     always @(notifier) #0 IQ <= 1'bx;
 
     // lose a stored value when a CLK phase outlasts the dynamic hold of
-    // that value while the data is at the other value
-    integer phases = 0;
-    integer expired_0 = 0;
-    integer expired_1 = 0;
-    always @(CLK) begin
-        phases = phases + 1;
-        if (CLK === 1'b0) begin
-            expired_0 <= #(18500.000) phases;
-            expired_1 <= #(10000000.000) phases;
-        end else if (CLK === 1'b1) begin
-            expired_0 <= #(10000000.000) phases;
-            expired_1 <= #(27800.000) phases;
-        end
+    // that value while the data is at the other value; the wait runs in
+    // steps of at most 10 ns, and the next CLK edge ends it
+    always begin : dynamic_hold
+        fork : hold_phase
+            @(CLK) disable hold_phase;
+            if (CLK === 1'b0) begin
+                // a stored 0 after 18500.000 ns, a stored 1 after 10000000.000 ns
+                repeat (1849) #(10.000);
+                #(10.000) if (IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;
+                repeat (998149) #(10.000);
+                #(10.000) if (IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;
+            end else if (CLK === 1'b1) begin
+                // a stored 1 after 27800.000 ns, a stored 0 after 10000000.000 ns
+                repeat (2779) #(10.000);
+                #(10.000) if (IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;
+                repeat (997219) #(10.000);
+                #(10.000) if (IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;
+            end
+        join
     end
-    always @(expired_0) if (expired_0 == phases && IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;
-    always @(expired_1) if (expired_1 == phases && IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;
 
     assign Q = IQ;
     assign Q_N = IQN;

@@ -244,7 +244,7 @@ Constraints and pulse widths are written rounded up, to 0.1 ps and 1 ps, because
 
 `char/verilog.tcl` reads the typical Liberty and writes `verilog/NAME.v` for every cell with an output. The function becomes an `assign` or, for the flip-flops and the latch, a clocked process. Each arc becomes a specify path whose rise and fall delays are the table entries at the middle of the index, as the first line of each file states. ep_gdi_mux2a carries its complementary pair in Liberty as the user attribute `ep_complement_of` on S_N, and its model drives Y to X whenever S and S_N are equal.
 
-The sequential models take their setup, hold and pulse-width checks from the middle entry of each constraint table (0.2 ns slews of CLK and data), with a notifier that drives the stored value to X. A setup and hold of the same edges become one `$setuphold`, which accepts a negative limit. A lone check with a negative limit is written as 0. Icarus Verilog parses timing checks but does not run them, so each model repeats its checks in plain Verilog, which you enable with `iverilog -DEP_WEAVE_TIMING_CHECKS`. Two rules hold in every simulation. A stored value goes to X when a CLK phase outlasts the `ep_max_clock_*_stored_*` figure of that value and phase, if at that moment the data (D, or D | !E in ep_tspc_dffe) is not at the stored value; in the latch's open phase the stored value alone counts. A stored value whose data stays at it is kept however long the phase lasts, because the runs measured no limit for that case. The models do not follow the value stored at the edge before: a 1 that ep_tspc_dffe stores after a 0 is held for less than its limit (doc/dynamic_hold.md), and the model keeps it up to the limit. The model of ep_tspc_dffe also drives Q to X when E changes while CLK is high. The models have no reset and start with every stored value at X, which the loop of the stage or the chain never leaves, so a testbench deposits a value in IQ of each flip-flop and latch after time zero. With a negative hold the cell keeps the old value when D changes just before the edge, while the model takes the new one, because Icarus Verilog does not delay the data of `$setuphold`.
+The sequential models take their setup, hold and pulse-width checks from the middle entry of each constraint table (0.2 ns slews of CLK and data), with a notifier that drives the stored value to X. A setup and hold of the same edges become one `$setuphold`, which accepts a negative limit. A lone check with a negative limit is written as 0. Icarus Verilog parses timing checks but does not run them, so each model repeats its checks in plain Verilog, which you enable with `iverilog -DEP_WEAVE_TIMING_CHECKS`. Two rules hold in every simulation. A stored value goes to X when a CLK phase outlasts the `ep_max_clock_*_stored_*` figure of that value and phase, if at that moment the data (D, or D | !E in ep_tspc_dffe) is not at the stored value; in the latch's open phase the stored value alone counts. A stored value whose data stays at it is kept however long the phase lasts, because the runs measured no limit for that case. The models do not follow the value stored at the edge before: a 1 that ep_tspc_dffe stores after a 0 is held for less than its limit (doc/dynamic_hold.md), and the model keeps it up to the limit. A model waits out a phase in steps of at most 10 ns, which the next CLK edge ends, so that a long simulation keeps no long waits in the simulator's queue. The model of ep_tspc_dffe also drives Q to X when E changes while CLK is high. The models have no reset and start with every stored value at X, which the loop of the stage or the chain never leaves, so a testbench deposits a value in IQ of each flip-flop and latch after time zero. With a negative hold the cell keeps the old value when D changes just before the edge, while the model takes the new one, because Icarus Verilog does not delay the data of `$setuphold`.
 
 ## Second opinions
 
