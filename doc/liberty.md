@@ -82,6 +82,8 @@ Within spec, each bench's decks took, at tt / ss, in seconds of one core: the di
 
 On a run alone, on a day on which this machine took 37 min 25 s for 900b7f0, f2a9474 took 49 min 55 s, and parts whose code had not changed ran 26 to 75 % slower than on the day of 900b7f0. Times of different days on this machine differ by more than the changes between commits, so only runs side by side compare commits.
 
+On a later day, whole runs side by side on two cores each took 15 min 10 s for both 4e5ebc7 and 5f15762, and then 15 min 38 s for 4e5ebc7 beside 15 min 51 s for 626fafc. 4e5ebc7 runs what f473d9e runs, as the commits between them change documents and a variable's name. 5f15762 and 626fafc add tests/test_stage_models.tcl, 23 Icarus Verilog runs of under 1 s in all, and the models' dynamic hold of each stored value; in the second pair `make test` took 2 min 35 s against 2 min 39 s and signoff's logic check 128 s against 131 s. On that day this machine ran 4e5ebc7 in 0.42 times the 37 min 36 s that f473d9e took in the table above.
+
 Another machine of the same kind took 51 min 24 s for 2d3ed6a, 1.18 times the 43 min 36 s of this machine on the day of 900b7f0. Scaled by the runs side by side (f473d9e took 0.78 times as long as 9fff461, and 900b7f0 0.86 times as long as 2d3ed6a; 9fff461 runs what 900b7f0 runs, as the commits between them change documents and how two tools read their command lines), f473d9e would take about 35 min there. That is an estimate from ratios, not a run on that machine.
 
 The parts still to come add runs. Estimated from the figures of the f473d9e run, in CPU seconds and in minutes on two cores:
