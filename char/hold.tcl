@@ -52,10 +52,12 @@ proc char::hold_setting {name} {
 
 # words for one case, used in every message about it
 proc char::hold_describe {case} {
-    return "[dict get $case cell] at [dict get $case process], CLK [dict get $case phase], stored value [dict get $case value]"
+    return "[dict get $case cell] at [dict get $case process], CLK [dict get $case phase], stored value [dict get $case value], D at [dict get $case data]"
 }
 
-# the four cases of one cell at one process, in deck order
+# the cases of one cell at one process, in deck order: each phase and
+# stored value with D moved after the storing edge, then with D kept at
+# the stored value where the first leaves D at the other value
 proc char::hold_cases {cell process} {
     variable hold_cells
     variable hold_phases
@@ -68,31 +70,36 @@ proc char::hold_cases {cell process} {
     set rise [expr {$period / 2.0 + ([hold_setting cycles] - 1) * $period}]
     set cases {}
     set index 0
-    foreach phase $hold_phases {
-        foreach value {0 1} {
-            # The latch passes D while CLK is low, so its value in that
-            # phase is the one D moves to, which it passes when CLK falls.
-            set switches [expr {$phase eq "low" && [dict get $settings transparent]}]
-            set from [expr {$switches ? !$value : $value}]
-            set rail [expr {[dict get $settings inverted] ? !$value : $value}]
+    foreach kept {0 1} {
+        foreach phase $hold_phases {
+            foreach value {0 1} {
+                # The latch passes D while CLK is low, so its value in that
+                # phase is the one D moves to, which it passes when CLK falls.
+                # D is then at the stored value, so no second case keeps it.
+                set switches [expr {$phase eq "low" && [dict get $settings transparent]}]
+                if {$kept && $switches} continue
+                set from [expr {$switches ? !$value : $value}]
+                set to [expr {$kept || $switches ? $value : !$value}]
+                set rail [expr {[dict get $settings inverted] ? !$value : $value}]
 
-            # stop the clock after the last rise or the next fall
-            if {$phase eq "high"} {
-                set fall {}
-                set start [expr {$rise + $edge / 2.0}]
-            } else {
-                set fall [expr {$rise + $period / 2.0}]
-                set start [expr {$fall + $edge / 2.0}]
+                # stop the clock after the last rise or the next fall
+                if {$phase eq "high"} {
+                    set fall {}
+                    set start [expr {$rise + $edge / 2.0}]
+                } else {
+                    set fall [expr {$rise + $period / 2.0}]
+                    set start [expr {$fall + $edge / 2.0}]
+                }
+
+                # D's edge starts move ns after CLK's, so their midpoints
+                # are move ns apart
+                lappend cases [dict create cell $cell process $process phase $phase value $value index $index \
+                    output [dict get $settings output] rail $rail from $from to $to data $to \
+                    rise $rise fall $fall move [expr {$rise + [hold_setting move]}] \
+                    start $start watch [expr {$start + [hold_setting settle]}] switches $switches \
+                    near [expr {$start + [hold_setting near]}] far [expr {$start + [hold_setting longest]}]]
+                incr index
             }
-
-            # D's edge starts move ns after CLK's, so their midpoints
-            # are move ns apart
-            lappend cases [dict create cell $cell process $process phase $phase value $value index $index \
-                output [dict get $settings output] rail $rail from $from to [expr {!$from}] \
-                rise $rise fall $fall move [expr {$rise + [hold_setting move]}] \
-                start $start watch [expr {$start + [hold_setting settle]}] switches $switches \
-                near [expr {$start + [hold_setting near]}] far [expr {$start + [hold_setting longest]}]]
-            incr index
         }
     }
     return $cases
@@ -467,16 +474,41 @@ proc char::hold_parse_time {text} {
     return [expr {$unit eq "us" ? $value * 1000.0 : double($value)}]
 }
 
-# least hold of each cell and phase, with the process and value that gave it
-proc char::hold_least {rows} {
+# least hold of each group of rows, with the process, stored value and
+# data that gave it; the rows are grouped by the fields named
+proc char::hold_least {rows {fields {cell phase}}} {
     set least {}
     foreach row $rows {
-        set key [list [dict get $row cell] [dict get $row phase]]
+        set key [lmap field $fields {dict get $row $field}]
         if {![dict exists $least $key] || [dict get $row ns] < [dict get $least $key ns]} {
-            dict set least $key [dict filter $row key ns bound process value]
+            dict set least $key [dict filter $row key ns bound process value data]
         }
     }
     return $least
+}
+
+# states that the runs measure for a cell, each a phase, a stored value
+# and the value of D in the phase
+proc char::hold_states {cell} {
+    return [lmap case [hold_cases $cell tt] {
+        list [dict get $case phase] [dict get $case value] [dict get $case data]
+    }]
+}
+
+# states of a cell in report order: by phase, stored value and data
+proc char::hold_state_order {cell} {
+    variable hold_phases
+    set states {}
+    foreach phase $hold_phases {
+        foreach value {0 1} {
+            foreach data {0 1} {
+                if {[list $phase $value $data] in [hold_states $cell]} {
+                    lappend states [list $phase $value $data]
+                }
+            }
+        }
+    }
+    return $states
 }
 
 # write the report
@@ -494,21 +526,22 @@ proc char::hold_write {rows} {
     set temp [hold_setting temp]
     set share [format %g [expr {[hold_setting share] * 100}]]
     set settle [format %g [hold_setting settle]]
+    set least [hold_least $rows]
+    set states [hold_least $rows {cell phase value data}]
 
     # The runs store the same value at every edge. A 1 stored after a 0
-    # is held for less in ep_tspc_dffe, below its CLK high limit.
-    set least [hold_least $rows]
-    if {![dict exists $least {ep_tspc_dffe high}]} {
-        error "no hold of ep_tspc_dffe with CLK high"
+    # is held for less in ep_tspc_dffe, below its limit with D moved.
+    if {![dict exists $states {ep_tspc_dffe high 1 0}]} {
+        error "no hold of ep_tspc_dffe with CLK high, a stored 1 and D at 0"
     }
-    set dffe_high [dict get $least {ep_tspc_dffe high}]
+    set dffe_high [dict get $states {ep_tspc_dffe high 1 0}]
 
     set lines [list "# Dynamic hold of the TSPC cells" ""]
     lappend lines "Generated by char/hold.tcl (make dynamic-hold), do not edit. Run: `make dynamic-hold` at commit $commit$dirty, on the extracted netlists of build/extracted." ""
-    lappend lines "ep_tspc_dff, ep_tspc_dffe and ep_tspc_latch keep part of their state on nodes that float in one phase of CLK. Leakage or charge sharing moves such a node until the output changes, so a CLK phase must not last longer than the cell holds its value. This applies to a stopped clock too. The limits below are the longest CLK low time and the longest CLK high time after which each cell still held both stored values at every process, at $temp C and $vdd V, where leakage is greatest. You must keep every CLK phase of a cell shorter than its limit. The limits were measured on a value that the cell also stored at the edge before. A 1 stored after a 0 is held for less, and at [dict get $dffe_high process], $temp C and $vdd V ep_tspc_dffe loses it before [hold_time [dict get $dffe_high ns]] of CLK high." ""
+    lappend lines "ep_tspc_dff, ep_tspc_dffe and ep_tspc_latch keep part of their state on nodes that float in one phase of CLK. Leakage or charge sharing moves such a node until the output changes, so a CLK phase must not last longer than the cell holds its value. This applies to a stopped clock too. The limits below are the longest CLK low time and the longest CLK high time after which each cell still held both stored values, with D at either value, at every process, at $temp C and $vdd V, where leakage is greatest. You must keep every CLK phase of a cell shorter than its limit. The limits were measured on a value that the cell also stored at the edge before. A 1 stored after a 0 is held for less, and at [dict get $dffe_high process], $temp C and $vdd V ep_tspc_dffe loses it before [hold_time [dict get $dffe_high ns]] of CLK high when D falls after the edge." ""
 
-    # limits
-    lappend lines "## Limits" "" "| cell | CLK phase | limit | note | process | stored value |" "|---|---|---|---|---|---|"
+    # limits of each phase
+    lappend lines "## Limits" "" "| cell | CLK phase | limit | note | process | stored value | D in the phase |" "|---|---|---|---|---|---|---|"
     dict for {cell settings} $hold_cells {
         foreach phase $hold_phases {
             if {![dict exists $least [list $cell $phase]]} {
@@ -516,13 +549,33 @@ proc char::hold_write {rows} {
             }
             set item [dict get $least [list $cell $phase]]
             if {[dict get $item bound]} {
-                lappend lines "| $cell | $phase | [hold_time [dict get $item ns]] | $hold_note | every | both |"
+                lappend lines "| $cell | $phase | [hold_time [dict get $item ns]] | $hold_note | every | both | any |"
             } else {
-                lappend lines "| $cell | $phase | [hold_time [dict get $item ns]] |  | [dict get $item process] | [dict get $item value] |"
+                lappend lines "| $cell | $phase | [hold_time [dict get $item ns]] |  | [dict get $item process] | [dict get $item value] | [dict get $item data] |"
             }
         }
     }
-    lappend lines "" "Each limit is the least over the processes [join $hold_processes {, }] and both stored values, and the process and value that gave it are named. A limit noted as $hold_note is a lower bound, because the cell still held both values at every process when the run ended after $longest. The latch passes D while CLK is low, so its CLK low limit is expected to be such a bound." ""
+    lappend lines "" "Each limit is the least over the processes [join $hold_processes {, }], both stored values and both levels of D in the phase, and the process, stored value and D that gave it are named. A limit noted as $hold_note is a lower bound, because the cell still held both values at every process when the run ended after $longest. The latch passes D while CLK is low, so its CLK low limit is expected to be such a bound." ""
+
+    # limits of each state
+    lappend lines "## Limits of each state" ""
+    lappend lines "The limit of each stored value and level of D in the phase is the least over the processes, with the process that gave it. While the latch is open, D is the value that it stores." ""
+    lappend lines "| cell | CLK phase | stored value | D in the phase | limit | note | process |" "|---|---|---|---|---|---|---|"
+    dict for {cell settings} $hold_cells {
+        foreach state [hold_state_order $cell] {
+            lassign $state phase value data
+            if {![dict exists $states [list $cell {*}$state]]} {
+                error "no hold of $cell with CLK $phase, a stored $value and D at $data"
+            }
+            set item [dict get $states [list $cell {*}$state]]
+            if {[dict get $item bound]} {
+                lappend lines "| $cell | $phase | $value | $data | [hold_time [dict get $item ns]] | $hold_note | every |"
+            } else {
+                lappend lines "| $cell | $phase | $value | $data | [hold_time [dict get $item ns]] |  | [dict get $item process] |"
+            }
+        }
+    }
+    lappend lines ""
 
     # method
     set edge {}
@@ -535,27 +588,26 @@ proc char::hold_write {rows} {
     }
     lassign $edge away row
     lappend lines "## Measurements" ""
-    lappend lines "Each run gives the cell [hold_setting cycles] clock cycles of [format %g [hold_setting period]] ns with edges of [format %g [hold_setting edge]] ns and D at the value to be stored, so that the last rising CLK edge stores it. E of ep_tspc_dffe is high throughout. D then moves to the other value [format %g [hold_setting move]] ns after the middle of that edge, as it does in the 2/3 stage. For the CLK high phase the clock stops high after that edge. For the CLK low phase it falls [format %g [expr {[hold_setting period] / 2.0}]] ns later and stops low. The outputs carry no load." ""
-    lappend lines "The hold is the time from the middle of the last CLK edge until the output (Q of the flip-flops, Q_N of the latch) leaves the $share % of VDD next to its correct rail. The output is watched from $settle ns after that edge, so that the edge itself is not counted. Within those $settle ns the output came at most [format %.3f $away] V ([format %.1f [expr {100.0 * $away / $vdd}]] % of VDD) from its rail, in [dict get $row cell] at [dict get $row process] with CLK [dict get $row phase] and a stored [dict get $row value], and every output was back within $share % of its rail when the watch began. For the latch with CLK low, the stored value is the one that D moves to, which the latch passes when CLK falls." ""
+    lappend lines "Each run gives the cell [hold_setting cycles] clock cycles of [format %g [hold_setting period]] ns with edges of [format %g [hold_setting edge]] ns and D at the value to be stored, so that the last rising CLK edge stores it. E of ep_tspc_dffe is high throughout. Each stored value has two cases. In one, D then moves to the other value [format %g [hold_setting move]] ns after the middle of that edge, as it does in the 2/3 stage, and in the other D stays at the stored value. For the CLK high phase the clock stops high after that edge. For the CLK low phase it falls [format %g [expr {[hold_setting period] / 2.0}]] ns later and stops low. The outputs carry no load." ""
+    lappend lines "The hold is the time from the middle of the last CLK edge until the output (Q of the flip-flops, Q_N of the latch) leaves the $share % of VDD next to its correct rail. The output is watched from $settle ns after that edge, so that the edge itself is not counted. Within those $settle ns the output came at most [format %.3f $away] V ([format %.1f [expr {100.0 * $away / $vdd}]] % of VDD) from its rail, in [dict get $row cell] at [dict get $row process] with CLK [dict get $row phase], a stored [dict get $row value] and D at [dict get $row data], and every output was back within $share % of its rail when the watch began. For the latch with CLK low, the stored value is the one that D moves to, which the latch passes when CLK falls, so that phase has one case of each value, with D at the stored value." ""
     lappend lines "Every run uses the kit's combined models at $temp C and $vdd V with `.option klu method=gear reltol=1e-4`. gmin is lowered to 1e-15 S, because the default adds currents as large as the leakage. Each case runs twice, up to [hold_time [hold_setting near]] after the edge with time steps of at most [format %g [hold_setting near_step]] ns and up to $longest with steps of at most [format %g [hold_setting step]] ns. A hold that ends within the first run is taken from it, because a hold of a few us comes out up to 15 % short with the longer steps." ""
 
     # every measurement
-    lappend lines "| cell | CLK phase | stored value | process | held for | note |" "|---|---|---|---|---|---|"
+    lappend lines "| cell | CLK phase | stored value | D in the phase | process | held for | note |" "|---|---|---|---|---|---|---|"
     dict for {cell settings} $hold_cells {
-        foreach phase $hold_phases {
-            foreach value {0 1} {
-                foreach process $hold_processes {
-                    set found 0
-                    foreach row $rows {
-                        if {[dict get $row cell] ne $cell || [dict get $row phase] ne $phase ||
-                            [dict get $row value] != $value || [dict get $row process] ne $process} continue
-                        set note [expr {[dict get $row bound] ? $hold_note : ""}]
-                        lappend lines "| $cell | $phase | $value | $process | [hold_time [dict get $row ns]] | $note |"
-                        set found 1
-                    }
-                    if {!$found} {
-                        error "no hold of $cell at $process, CLK $phase, stored value $value"
-                    }
+        foreach state [hold_state_order $cell] {
+            lassign $state phase value data
+            foreach process $hold_processes {
+                set found 0
+                foreach row $rows {
+                    if {[dict get $row cell] ne $cell || [dict get $row phase] ne $phase || [dict get $row value] != $value ||
+                        [dict get $row data] != $data || [dict get $row process] ne $process} continue
+                    set note [expr {[dict get $row bound] ? $hold_note : ""}]
+                    lappend lines "| $cell | $phase | $value | $data | $process | [hold_time [dict get $row ns]] | $note |"
+                    set found 1
+                }
+                if {!$found} {
+                    error "no hold of $cell at $process, CLK $phase, stored value $value, D at $data"
                 }
             }
         }
@@ -573,33 +625,48 @@ proc char::hold_write {rows} {
     return $text
 }
 
-# measurement rows of a report
-proc char::read_hold_rows {text} {
-    variable hold_note
-    set rows {}
+# table rows of one section of a report, without its header lines
+proc char::hold_section {text heading} {
+    set found {}
     set inside 0
     foreach line [split $text \n] {
-        if {$line eq "## Measurements"} {
+        if {$line eq $heading} {
             set inside 1
             continue
         }
         if {$inside && [string match "## *" $line]} break
         if {!$inside || ![string match "|*" $line]} continue
         if {[regexp {^\| cell |^\|---} $line]} continue
-        if {![regexp {^\| (ep_[a-z0-9_]+) \| (low|high) \| ([01]) \| ([a-z]+) \| ([^|]+) \| ([^|]*) \|$} $line -> cell phase value process time note]} {
-            error "cannot read the measurement line '$line'"
-        }
-        set note [string trim $note]
-        if {$note ni [list "" $hold_note]} {
-            error "cannot read the note of the measurement line '$line'"
-        }
-        if {[catch {hold_parse_time [string trim $time]} ns]} {
-            error "cannot read the time of the measurement line '$line'"
-        }
-        lappend rows [dict create cell $cell phase $phase value $value process $process ns $ns bound [expr {$note ne ""}]]
+        lappend found $line
     }
     if {!$inside} {
-        error "the report has no '## Measurements' section"
+        error "the report has no '$heading' section"
+    }
+    return $found
+}
+
+# time and note of a table line: ns and whether it is a bound
+proc char::hold_entry {time note line what} {
+    variable hold_note
+    set note [string trim $note]
+    if {$note ni [list "" $hold_note]} {
+        error "cannot read the note of the $what line '$line'"
+    }
+    if {[catch {hold_parse_time [string trim $time]} ns]} {
+        error "cannot read the time of the $what line '$line'"
+    }
+    return [list $ns [expr {$note ne ""}]]
+}
+
+# measurement rows of a report
+proc char::read_hold_rows {text} {
+    set rows {}
+    foreach line [hold_section $text "## Measurements"] {
+        if {![regexp {^\| (ep_[a-z0-9_]+) \| (low|high) \| ([01]) \| ([01]) \| ([a-z]+) \| ([^|]+) \| ([^|]*) \|$} $line -> cell phase value data process time note]} {
+            error "cannot read the measurement line '$line'"
+        }
+        lassign [hold_entry $time $note $line measurement] ns bound
+        lappend rows [dict create cell $cell phase $phase value $value data $data process $process ns $ns bound $bound]
     }
     if {![llength $rows]} {
         error "the report has no measurements under '## Measurements'"
@@ -607,51 +674,54 @@ proc char::read_hold_rows {text} {
     return $rows
 }
 
-# limits table of a report: {cell phase} -> {ns bound process value}
+# limits table of a report: {cell phase} -> {ns bound process value data}
 proc char::read_hold_limits {text} {
-    variable hold_note
     set limits {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {$line eq "## Limits"} {
-            set inside 1
-            continue
-        }
-        if {$inside && [string match "## *" $line]} break
-        if {!$inside || ![string match "|*" $line]} continue
-        if {[regexp {^\| cell |^\|---} $line]} continue
-        if {![regexp {^\| (ep_[a-z0-9_]+) \| (low|high) \| ([^|]+) \| ([^|]*) \| ([a-z]+) \| ([01]|both) \|$} $line -> cell phase time note process value]} {
+    foreach line [hold_section $text "## Limits"] {
+        if {![regexp {^\| (ep_[a-z0-9_]+) \| (low|high) \| ([^|]+) \| ([^|]*) \| ([a-z]+) \| ([01]|both) \| ([01]|any) \|$} $line -> cell phase time note process value data]} {
             error "cannot read the limit line '$line'"
         }
-        set note [string trim $note]
-        set bound [expr {$note eq $hold_note}]
-        if {$note ne "" && !$bound} {
-            error "cannot read the note of the limit line '$line'"
-        }
-        if {$bound != ($process eq "every" && $value eq "both")} {
-            error "the limit line '$line' names a process and value that do not fit its note"
-        }
-        if {[catch {hold_parse_time [string trim $time]} ns]} {
-            error "cannot read the time of the limit line '$line'"
+        lassign [hold_entry $time $note $line limit] ns bound
+        if {$bound != ($process eq "every" && $value eq "both" && $data eq "any")} {
+            error "the limit line '$line' names a process, value or D that does not fit its note"
         }
         if {[dict exists $limits [list $cell $phase]]} {
             error "the limit of $cell with CLK $phase is given twice"
         }
-        dict set limits [list $cell $phase] [dict create ns $ns bound $bound process $process value $value]
+        dict set limits [list $cell $phase] [dict create ns $ns bound $bound process $process value $value data $data]
     }
-    if {!$inside} {
-        error "the report has no '## Limits' section"
+    return $limits
+}
+
+# limits table of each state: {cell phase value data} -> {ns bound process}
+proc char::read_hold_state_limits {text} {
+    set limits {}
+    foreach line [hold_section $text "## Limits of each state"] {
+        if {![regexp {^\| (ep_[a-z0-9_]+) \| (low|high) \| ([01]) \| ([01]) \| ([^|]+) \| ([^|]*) \| ([a-z]+) \|$} $line -> cell phase value data time note process]} {
+            error "cannot read the state limit line '$line'"
+        }
+        lassign [hold_entry $time $note $line "state limit"] ns bound
+        if {$bound != ($process eq "every")} {
+            error "the state limit line '$line' names a process that does not fit its note"
+        }
+        set key [list $cell $phase $value $data]
+        if {[dict exists $limits $key]} {
+            error "the limit of $cell with CLK $phase, a stored $value and D at $data is given twice"
+        }
+        dict set limits $key [dict create ns $ns bound $bound process $process]
     }
     return $limits
 }
 
 # least hold of each cell and phase from a report, checked against its
-# limits table, and the least of each stored value in that phase
+# limits tables, and the least of each stored value and data in that phase
 proc char::read_holds {path} {
     set text [slurp $path "the dynamic hold report"]
     set rows [read_hold_rows $text]
     set least [hold_least $rows]
+    set least_states [hold_least $rows {cell phase value data}]
     set limits [read_hold_limits $text]
+    set state_limits [read_hold_state_limits $text]
     set holds {}
     set cells [lsort -unique [lmap key [dict keys $least] {lindex $key 0}]]
     foreach cell $cells {
@@ -667,25 +737,48 @@ proc char::read_holds {path} {
             if {[dict get $item ns] != [dict get $limit ns] || [dict get $item bound] != [dict get $limit bound]} {
                 error "$path: the CLK $phase limit of $cell is not the least of its measurements"
             }
-            if {![dict get $limit bound] && ([dict get $item process] ne [dict get $limit process] || [dict get $item value] ne [dict get $limit value])} {
-                error "$path: the CLK $phase limit of $cell names another process or value than its measurements"
+            if {![dict get $limit bound] && ([dict get $item process] ne [dict get $limit process] ||
+                    [dict get $item value] ne [dict get $limit value] || [dict get $item data] ne [dict get $limit data])} {
+                error "$path: the CLK $phase limit of $cell names another process, value or D than its measurements"
             }
             dict set holds $cell ${phase}_ns [dict get $item ns]
             dict set holds $cell ${phase}_bound [dict get $item bound]
+        }
 
-            # the least of each stored value, for the models
-            foreach value {0 1} {
-                set least_value [hold_least [lmap row $rows {
-                    if {[dict get $row cell] ne $cell || [dict get $row phase] ne $phase || [dict get $row value] ne $value} continue
-                    set row
-                }]]
-                if {![dict size $least_value]} {
-                    error "$path has no CLK $phase measurement of $cell with a stored $value"
-                }
-                set item [dict get $least_value [list $cell $phase]]
-                dict set holds $cell ${phase}_${value}_ns [dict get $item ns]
-                dict set holds $cell ${phase}_${value}_bound [dict get $item bound]
+        # the least of each state that the runs measure, for the models
+        foreach state [hold_state_order $cell] {
+            lassign $state phase value data
+            set key [list $cell {*}$state]
+            if {![dict exists $least_states $key]} {
+                error "$path has no CLK $phase measurement of $cell with a stored $value and D at $data"
             }
+            if {![dict exists $state_limits $key]} {
+                error "$path has no CLK $phase limit of $cell with a stored $value and D at $data"
+            }
+            set item [dict get $least_states $key]
+            set limit [dict get $state_limits $key]
+            if {[dict get $item ns] != [dict get $limit ns] || [dict get $item bound] != [dict get $limit bound] ||
+                (![dict get $limit bound] && [dict get $item process] ne [dict get $limit process])} {
+                error "$path: the CLK $phase limit of $cell with a stored $value and D at $data is not the least of its measurements"
+            }
+            dict set holds $cell ${phase}_${value}_${data}_ns [dict get $item ns]
+            dict set holds $cell ${phase}_${value}_${data}_bound [dict get $item bound]
+        }
+    }
+
+    # refuse states and cells that the runs do not make
+    dict for {key item} $least_states {
+        lassign $key cell phase value data
+        if {[list $phase $value $data] ni [hold_states $cell]} {
+            error "$path gives a CLK $phase measurement of $cell with a stored $value and D at $data, which the runs do not make"
+        }
+    }
+    foreach key [dict keys $state_limits] {
+        if {[lrange $key 1 end] ni [hold_states [lindex $key 0]]} {
+            error "$path gives a CLK [lindex $key 1] limit of [lindex $key 0] with a stored [lindex $key 2] and D at [lindex $key 3], which the runs do not make"
+        }
+        if {[lindex $key 0] ni $cells} {
+            error "$path gives a limit of [lindex $key 0] without its measurements"
         }
     }
     dict for {key limit} $limits {
@@ -715,7 +808,7 @@ proc char::hold_main {arguments} {
     }
     dict for {key item} [hold_least $rows] {
         lassign $key cell phase
-        set mark [expr {[dict get $item bound] ? ", $::char::hold_note" : " ([dict get $item process], stored value [dict get $item value])"}]
+        set mark [expr {[dict get $item bound] ? ", $::char::hold_note" : " ([dict get $item process], stored value [dict get $item value], D at [dict get $item data])"}]
         puts "hold: $cell CLK $phase [hold_time [dict get $item ns]]$mark"
     }
     puts "hold: wrote doc/dynamic_hold.md in [expr {[clock seconds] - $begun}] s"

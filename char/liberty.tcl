@@ -140,10 +140,14 @@ proc char::header {name corner results} {
         foreach line [list \
             "define (ep_max_clock_low, pin, float);" \
             "define (ep_max_clock_high, pin, float);" \
-            "define (ep_max_clock_low_stored_0, pin, float);" \
-            "define (ep_max_clock_low_stored_1, pin, float);" \
-            "define (ep_max_clock_high_stored_0, pin, float);" \
-            "define (ep_max_clock_high_stored_1, pin, float);" \
+            "define (ep_max_clock_low_stored_0_data_0, pin, float);" \
+            "define (ep_max_clock_low_stored_0_data_1, pin, float);" \
+            "define (ep_max_clock_low_stored_1_data_0, pin, float);" \
+            "define (ep_max_clock_low_stored_1_data_1, pin, float);" \
+            "define (ep_max_clock_high_stored_0_data_0, pin, float);" \
+            "define (ep_max_clock_high_stored_0_data_1, pin, float);" \
+            "define (ep_max_clock_high_stored_1_data_0, pin, float);" \
+            "define (ep_max_clock_high_stored_1_data_1, pin, float);" \
             "power_lut_template (clock_energy_template) \{" \
             "    variable_1 : input_transition_time;" \
             "    index_1 ([numbers $slews]);" \
@@ -218,9 +222,16 @@ proc char::cell_group {results lef} {
                 foreach level {low high} {
                     lappend lines "${pad}    ep_max_clock_$level : [number [dict get $results holds ${level}_ns]];"
                 }
+                # an open latch's data is its stored value, so it has
+                # no limit with the data at the other value
                 foreach level {low high} {
                     foreach value {0 1} {
-                        lappend lines "${pad}    ep_max_clock_${level}_stored_$value : [number [dict get $results holds ${level}_${value}_ns]];"
+                        foreach data {0 1} {
+                            set key ${level}_${value}_${data}_ns
+                            if {[dict exists $results holds $key]} {
+                                lappend lines "${pad}    ep_max_clock_${level}_stored_${value}_data_$data : [number [dict get $results holds $key]];"
+                            }
+                        }
                     }
                 }
             }

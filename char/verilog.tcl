@@ -257,14 +257,27 @@ proc char::verilog_sequential {library group} {
         }
     }
     # the longest phases: the least of each phase, and the limit of each
-    # stored value, which was measured with the data at the other value
-    # (in a latch's open phase, at the stored value that it passes)
+    # stored value with the data at each value; in a latch's open phase the
+    # data is the stored value, so that phase has no limit for the other
     set holds {}
     foreach level {low high} {
-        foreach {key attribute_name what} [list \
-            least ep_max_clock_$level "the longest $clock $level phase for which the cell holds its state" \
-            0 ep_max_clock_${level}_stored_0 "the longest $clock $level phase for which the cell holds a stored 0" \
-            1 ep_max_clock_${level}_stored_1 "the longest $clock $level phase for which the cell holds a stored 1"] {
+        set bit [expr {$level eq "high"}]
+        set open_phase [expr {$kind eq "latch" && $bit == ($opening eq "posedge")}]
+        set names [list least ep_max_clock_$level "the longest $clock $level phase for which the cell holds its state"]
+        foreach value {0 1} {
+            foreach data {0 1} {
+                set attribute_name ep_max_clock_${level}_stored_${value}_data_$data
+                if {$open_phase && $data != $value} {
+                    if {[has_attribute $clock_pin $attribute_name]} {
+                        error "the clock pin $clock of $cell has $attribute_name, but while the latch is open its data is its stored value"
+                    }
+                    continue
+                }
+                lappend names [list $value $data] $attribute_name \
+                    "the longest $clock $level phase for which the cell holds a stored $value with the data at $data"
+            }
+        }
+        foreach {key attribute_name what} $names {
             if {![has_attribute $clock_pin $attribute_name]} {
                 error "the clock pin $clock of $cell has no $attribute_name, $what"
             }
@@ -274,8 +287,9 @@ proc char::verilog_sequential {library group} {
             }
             dict set holds $level $key $value
         }
-        if {[dict get $holds $level least] != min([dict get $holds $level 0], [dict get $holds $level 1])} {
-            error "the ep_max_clock_$level of $clock in $cell is [dict get $holds $level least], not the lesser of ep_max_clock_${level}_stored_0 and ep_max_clock_${level}_stored_1"
+        set limits [dict values [dict remove [dict get $holds $level] least]]
+        if {[dict get $holds $level least] != [tcl::mathfunc::min {*}$limits]} {
+            error "the ep_max_clock_$level of $clock in $cell is [dict get $holds $level least], not the least of its ep_max_clock_${level}_stored_* limits"
         }
     }
 
@@ -480,7 +494,7 @@ proc char::verilog_sequential {library group} {
 
     # keep internal names apart from the pins
     set pin_names [lmap pin [children $group pin] {lindex [dict get $pin arguments] 0}]
-    foreach internal [list $state $inverse notifier dynamic_hold hold_phase {*}$stamps] {
+    foreach internal [list $state $inverse notifier dynamic_hold hold_phase hold_over {*}$stamps] {
         if {$internal in $pin_names} {
             error "pin $internal of $cell has the name of a variable of the model"
         }
@@ -510,54 +524,69 @@ proc char::verilog_sequential {library group} {
             "    always @([join $window { or }]) if ($clock === 1'b[expr {$edge eq "posedge"}]) $state <= 1'bx;"
     }
 
-    # dynamic hold: a stored value is lost when a phase outlasts its limit
-    # with the data at the other value, as in the runs that measured it; an
-    # open latch passes its data, so there the stored value alone counts.
-    # One wait runs at a time, for the value with the shorter limit first,
-    # in steps of at most 10 ns, and a CLK edge ends it, so that a phase
-    # leaves no long wait in the simulator's queue.
+    # dynamic hold: a stored value is lost once its phase has outlasted the
+    # limit of that value with the data where it is now. A timer marks in
+    # hold_over, at bit 2 * value + data, each limit that the phase has
+    # outlasted; it runs one wait at a time, in steps of at most 10 ns, and
+    # a CLK edge ends it and clears the marks, so that a phase leaves no
+    # long wait in the simulator's queue.
     set hold_step 10000
     set data [expr {[regexp {^\w+$} $stored] ? $stored : "($stored)"}]
     lappend lines "" "    // lose a stored value when a $clock phase outlasts the dynamic hold of" \
-        "    // that value while the data is at the other value; the wait runs in" \
-        "    // steps of at most [format %g [expr {$hold_step / 1000.0}]] ns, and the next $clock edge ends it" \
+        "    // that value with the data where it is; hold_over marks, at bit" \
+        "    // 2 * value + data, each hold that the phase has outlasted, timed in" \
+        "    // steps of at most [format %g [expr {$hold_step / 1000.0}]] ns, and the next $clock edge clears it" \
+        "    reg \[3:0\] hold_over;" \
         "    always begin : dynamic_hold" \
+        "        hold_over = 4'b0000;" \
         "        fork : hold_phase" \
         "            @($clock) disable hold_phase;"
     set branch "            if"
     foreach level {low high} {
         set bit [expr {$level eq "high"}]
-        set open [expr {$kind eq "latch" && $bit == ($opening eq "posedge")}]
-        set order [lsort -real -index 1 [list [list 0 [dict get $holds $level 0]] [list 1 [dict get $holds $level 1]]]]
-        lappend lines "$branch ($clock === 1'b$bit) begin" \
-            "                // a stored [lindex $order 0 0] after [verilog_time [lindex $order 0 1]] ns, a stored [lindex $order 1 0] after [verilog_time [lindex $order 1 1]] ns"
-        if {$open} {
+        set open_phase [expr {$kind eq "latch" && $bit == ($opening eq "posedge")}]
+        lappend lines "$branch ($clock === 1'b$bit) begin"
+        if {$open_phase} {
             lappend lines "                // while the latch is open its stored value is its data"
         }
-        set waited 0.0
-        foreach entry $order {
-            lassign $entry value limit
-            set condition "$state === 1'b$value"
-            if {!$open} {
-                append condition " && $data !== 1'b$value"
+
+        # group the limits by their time, shortest first
+        set times {}
+        dict for {key limit} [dict remove [dict get $holds $level] least] {
+            set picoseconds [expr {round($limit * 1000.0)}]
+            dict lappend times $picoseconds $key
+        }
+        set waited 0
+        foreach picoseconds [lsort -integer [dict keys $times]] {
+            set mask 0
+            set words {}
+            foreach key [lsort [dict get $times $picoseconds]] {
+                lassign $key value data_value
+                set mask [expr {$mask | (1 << (2 * $value + $data_value))}]
+                lappend words "a stored $value with the data at $data_value"
             }
+            lappend lines "                // [join $words {, }] after [verilog_time [expr {$picoseconds / 1000.0}]] ns"
+
             # wait in steps of at most the longest step, so that a phase
             # that ends leaves at most one short wait behind
             set wait ""
-            set picoseconds [expr {round(($limit - $waited) * 1000.0)}]
-            if {$picoseconds > 0} {
-                set steps [expr {($picoseconds - 1) / $hold_step}]
+            set rest [expr {$picoseconds - $waited}]
+            if {$rest > 0} {
+                set steps [expr {($rest - 1) / $hold_step}]
                 if {$steps > 0} {
                     lappend lines "                repeat ($steps) #([verilog_time [expr {$hold_step / 1000.0}]]);"
                 }
-                set wait "#([verilog_time [expr {($picoseconds - $steps * $hold_step) / 1000.0}]]) "
+                set wait "#([verilog_time [expr {($rest - $steps * $hold_step) / 1000.0}]]) "
             }
-            lappend lines "                ${wait}if ($condition) $state <= 1'bx;"
-            set waited $limit
+            lappend lines "                ${wait}hold_over = hold_over | 4'b[format %04b $mask];"
+            set waited $picoseconds
         }
         set branch "            end else if"
     }
-    lappend lines "            end" "        join" "    end" ""
+    lappend lines "            end" "        join" "    end" "" \
+        "    // lose the stored value once its hold with the data where it is has run out" \
+        "    always @* if ($state === 1'b0 && hold_over\[$data === 1'b0 ? 0 : 1\] ||" \
+        "        $state === 1'b1 && hold_over\[$data === 1'b1 ? 3 : 2\]) $state <= 1'bx;" ""
 
     # outputs
     foreach entry $assigns {

@@ -129,11 +129,12 @@ proc hold_hand_wiring {path net {skip {}}} {
     return [expr {$wiring * 1e15}]
 }
 
-# the least CLK high hold of a cell holding a 1 in the report
+# the least CLK high hold of a cell holding a 1 in the report, with D
+# moved to 0 after the edge as in the decks here
 proc hold_hand_least {cell} {
     set least {}
     foreach row [char::read_hold_rows [char::slurp [file join $::harness_root doc dynamic_hold.md] "the dynamic hold report"]] {
-        if {[dict get $row cell] ne $cell || [dict get $row phase] ne "high" || [dict get $row value] != 1} continue
+        if {[dict get $row cell] ne $cell || [dict get $row phase] ne "high" || [dict get $row value] != 1 || [dict get $row data] != 0} continue
         if {$least eq "" || [dict get $row ns] < [dict get $least ns]} {
             set least $row
         }
@@ -145,14 +146,7 @@ proc hold_hand_least {cell} {
 }
 
 puts "simulated hold of ep_tspc_dff with CLK high and a stored 1"
-set rows [char::read_hold_rows [char::slurp [file join $::harness_root doc dynamic_hold.md] "the dynamic hold report"]]
-set least {}
-foreach row $rows {
-    if {[dict get $row cell] ne "ep_tspc_dff" || [dict get $row phase] ne "high" || [dict get $row value] != 1} continue
-    if {$least eq "" || [dict get $row ns] < [dict get $least ns]} {
-        set least $row
-    }
-}
+set least [hold_hand_least ep_tspc_dff]
 set process [dict get $least process]
 set simulated [expr {[dict get $least ns] * 1e-9}]
 puts [format "  least at %s, %.1f us" $process [expr {$simulated * 1e6}]]
@@ -298,6 +292,23 @@ test hold_hand_y_end {expr {abs([dict get $level y_leave_v] - $end) <= 0.1}} 1
 # Within 35 % of the hand figure, which a factor of 2 would leave.
 test hold_hand_dff_high_y {expr {abs($simulated - $hand_y) <= 0.35 * $hand_y}} 1
 
+# compare with the run that keeps D at 1
+# XMN1 then holds X at 0 V, as the hand figure takes it. Within 35 %.
+set kept {}
+foreach row [char::read_hold_rows [char::slurp [file join $::harness_root doc dynamic_hold.md] "the dynamic hold report"]] {
+    if {[dict get $row cell] eq "ep_tspc_dff" && [dict get $row phase] eq "high" && [dict get $row value] == 1 &&
+        [dict get $row data] == 1 && [dict get $row process] eq $process} {
+        set kept $row
+    }
+}
+if {$kept eq "" || [dict get $kept bound]} {
+    error "the report has no ended CLK high hold of ep_tspc_dff at $process with a stored 1 and D at 1"
+}
+set simulated_kept [expr {[dict get $kept ns] * 1e-9}]
+puts [format "  hand integral %.1f us, simulated with D kept at 1 %.1f us (%+.0f %%)" [expr {$hand_y * 1e6}] \
+    [expr {$simulated_kept * 1e6}] [expr {($simulated_kept / $hand_y - 1) * 100}]]
+test hold_hand_dff_high_y_kept {expr {abs($simulated_kept - $hand_y) <= 0.35 * $hand_y}} 1
+
 set dffe [file join $::harness_root build extracted ep_tspc_dffe.spice]
 puts "simulated hold of ep_tspc_dffe with CLK high and a stored 1"
 set least_e [hold_hand_least ep_tspc_dffe]
@@ -339,7 +350,7 @@ puts "level of X while ep_tspc_dffe holds a 1 at $process_e"
 # fill the report's stimulus of the case
 set case_e {}
 foreach case [char::hold_cases ep_tspc_dffe $process_e] {
-    if {[dict get $case phase] eq "high" && [dict get $case value] == 1} {
+    if {[dict get $case phase] eq "high" && [dict get $case value] == 1 && [dict get $case data] == 0} {
         set case_e $case
     }
 }

@@ -82,4 +82,33 @@ puts "a stored 0 with CLK stopped low"
 # 1.2 times that must find the model's output unknown.
 test model_hold_dff_stopped_low_0_data_0 {phase_run [hold_case ep_tspc_dff low 0 0] 753600.0} lost
 
+puts "each state of the dynamic-hold guide"
+# Each state whose hold ended at every process must be lost in the model
+# after 1.2 times the longest of those holds, and every state must be
+# kept up to 0.99 times the least, the limit that the model applies.
+set report [char::read_hold_rows [char::slurp [file join $::harness_root doc dynamic_hold.md] "the dynamic hold report"]]
+foreach cell {ep_tspc_dff ep_tspc_dffe ep_tspc_latch} {
+    foreach state [char::hold_state_order $cell] {
+        lassign $state phase value data
+        set holds {}
+        set bound 0
+        foreach row $report {
+            if {[dict get $row cell] ne $cell || [dict get $row phase] ne $phase ||
+                [dict get $row value] != $value || [dict get $row data] != $data} continue
+            lappend holds [dict get $row ns]
+            set bound [expr {$bound || [dict get $row bound]}]
+        }
+        set name model_hold_${cell}_${phase}_${value}_$data
+        if {![llength $holds]} {
+            test $name {string cat "no measurement in the guide"} measured
+            continue
+        }
+        set case [hold_case $cell $phase $value $data]
+        test ${name}_kept {phase_run $case [format %.3f [expr {0.99 * [tcl::mathfunc::min {*}$holds]}]]} kept
+        if {!$bound} {
+            test ${name}_lost {phase_run $case [format %.3f [expr {1.2 * [tcl::mathfunc::max {*}$holds]}]]} lost
+        }
+    }
+}
+
 harness_done

@@ -13,12 +13,15 @@ set fixture [char::read_liberty $fixture_text]
 set cells {ep_tspc_dff ep_tspc_dffe ep_tspc_latch}
 
 # Middle entries of the fixture, in ns: the setup of D rising and the
-# hold of the latch's D rising, and the longest CLK phases of each stored
-# value.
+# hold of the latch's D rising, and the longest CLK phases of each level,
+# stored value and data.
 set limits {
-    ep_tspc_dff {setup 0.12 max_low_0 185 max_low_1 400 max_high_0 500 max_high_1 278}
-    ep_tspc_dffe {setup 0.13 max_low_0 194 max_low_1 450 max_high_0 300 max_high_1 36}
-    ep_tspc_latch {setup 0.09 hold 0.02 max_low_0 10000000 max_low_1 10000000 max_high_0 600 max_high_1 237}
+    ep_tspc_dff {setup 0.12 max_low_0_0 183 max_low_0_1 185 max_low_1_0 400 max_low_1_1 380
+        max_high_0_0 520 max_high_0_1 500 max_high_1_0 278 max_high_1_1 229}
+    ep_tspc_dffe {setup 0.13 max_low_0_0 192 max_low_0_1 194 max_low_1_0 450 max_low_1_1 470
+        max_high_0_0 300 max_high_0_1 310 max_high_1_0 36 max_high_1_1 224}
+    ep_tspc_latch {setup 0.09 hold 0.02 max_low_0_0 10000000 max_low_1_1 10000000
+        max_high_0_0 640 max_high_0_1 600 max_high_1_0 237 max_high_1_1 229}
 }
 
 # the fixture with one table replaced: the anchors lead to its first
@@ -72,41 +75,74 @@ test verilog_seq_header {lindex $lines(ep_tspc_dff) 0} \
 test verilog_seq_ports {lsearch -all -inline -regexp $lines(ep_tspc_dffe) {^    (input|output) }} \
     {{    input  CLK,} {    input  D,} {    input  E,} {    output Q,} {    output Q_N}}
 test verilog_seq_capture {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(posedge CLK) IQ*"} {{    always @(posedge CLK) IQ <= D | ~E;}}
-test verilog_seq_latch {lsearch -all -inline $lines(ep_tspc_latch) "*always @\\**"} {{    always @* if (~CLK) IQ <= D;}}
+test verilog_seq_latch {lsearch -all -inline $lines(ep_tspc_latch) "*always @\\* if (*CLK)*"} {{    always @* if (~CLK) IQ <= D;}}
 test verilog_seq_outputs {lsearch -all -inline $lines(ep_tspc_dff) "*assign*"} {{    assign Q = IQ;} {    assign Q_N = IQN;}}
 test verilog_seq_window {lsearch -all -inline $lines(ep_tspc_dffe) "*always @(E)*"} {{    always @(E) if (CLK === 1'b1) IQ <= 1'bx;}}
 test verilog_seq_no_window {lsearch -all -inline $lines(ep_tspc_dff) "*=== 1'b1) IQ*"} {}
-# the value with the shorter limit waits first, then the other the rest
-# of its own limit, in either order of the two, in steps of 10 ns
-set hold_lines {^ +(repeat|#\(.*\) if \(IQ ===|if \(IQ ===)}
+# the limits in order of their time, each marked in steps of 10 ns from
+# the one before, shortest first, in either order of the stored values
+# and data
+set hold_lines {^ +(repeat|#\(.*\) hold_over|hold_over =|// a stored)}
 test verilog_seq_dynamic_hold {lsearch -all -inline -regexp $lines(ep_tspc_dffe) $hold_lines} [list \
+    "        hold_over = 4'b0000;" \
+    "                // a stored 0 with the data at 0 after 192.000 ns" \
     "                repeat (19) #(10.000);" \
-    "                #(4.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
+    "                #(2.000) hold_over = hold_over | 4'b0001;" \
+    "                // a stored 0 with the data at 1 after 194.000 ns" \
+    "                #(2.000) hold_over = hold_over | 4'b0010;" \
+    "                // a stored 1 with the data at 0 after 450.000 ns" \
     "                repeat (25) #(10.000);" \
-    "                #(6.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;" \
+    "                #(6.000) hold_over = hold_over | 4'b0100;" \
+    "                // a stored 1 with the data at 1 after 470.000 ns" \
+    "                repeat (1) #(10.000);" \
+    "                #(10.000) hold_over = hold_over | 4'b1000;" \
+    "                // a stored 1 with the data at 0 after 36.000 ns" \
     "                repeat (3) #(10.000);" \
-    "                #(6.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;" \
-    "                repeat (26) #(10.000);" \
-    "                #(4.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;"]
-# an open latch: the stored value alone, and two equal limits at once
+    "                #(6.000) hold_over = hold_over | 4'b0100;" \
+    "                // a stored 1 with the data at 1 after 224.000 ns" \
+    "                repeat (18) #(10.000);" \
+    "                #(8.000) hold_over = hold_over | 4'b1000;" \
+    "                // a stored 0 with the data at 0 after 300.000 ns" \
+    "                repeat (7) #(10.000);" \
+    "                #(6.000) hold_over = hold_over | 4'b0001;" \
+    "                // a stored 0 with the data at 1 after 310.000 ns" \
+    "                #(10.000) hold_over = hold_over | 4'b0010;"]
+# the stored value is lost when the mark of its data is set
+test verilog_seq_dynamic_hold_rule {lsearch -all -inline -regexp $lines(ep_tspc_dffe) {IQ === 1'b[01] && hold_over}} [list \
+    "    always @* if (IQ === 1'b0 && hold_over\[(D | ~E) === 1'b0 ? 0 : 1\] ||" \
+    "        IQ === 1'b1 && hold_over\[(D | ~E) === 1'b1 ? 3 : 2\]) IQ <= 1'bx;"]
+# an open latch: its data is its stored value, and two equal limits at once
 test verilog_seq_dynamic_hold_open {lsearch -all -inline -regexp $lines(ep_tspc_latch) $hold_lines} [list \
+    "        hold_over = 4'b0000;" \
+    "                // a stored 0 with the data at 0, a stored 1 with the data at 1 after 10000000.000 ns" \
     "                repeat (999999) #(10.000);" \
-    "                #(10.000) if (IQ === 1'b0) IQ <= 1'bx;" \
-    "                if (IQ === 1'b1) IQ <= 1'bx;" \
-    "                repeat (23) #(10.000);" \
-    "                #(7.000) if (IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;" \
+    "                #(10.000) hold_over = hold_over | 4'b1001;" \
+    "                // a stored 1 with the data at 1 after 229.000 ns" \
+    "                repeat (22) #(10.000);" \
+    "                #(9.000) hold_over = hold_over | 4'b1000;" \
+    "                // a stored 1 with the data at 0 after 237.000 ns" \
+    "                #(8.000) hold_over = hold_over | 4'b0100;" \
+    "                // a stored 0 with the data at 1 after 600.000 ns" \
     "                repeat (36) #(10.000);" \
-    "                #(3.000) if (IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;"]
+    "                #(3.000) hold_over = hold_over | 4'b0010;" \
+    "                // a stored 0 with the data at 0 after 640.000 ns" \
+    "                repeat (3) #(10.000);" \
+    "                #(10.000) hold_over = hold_over | 4'b0001;"]
 # a limit of one step waits once, and one just past it a step and 1 ps
 proc high_one_lines {limit} {
-    set text [string map [list "ep_max_clock_high : 36;" "ep_max_clock_high : $limit;" "ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : $limit;"] $::fixture_text]
-    lrange [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $::hold_lines] 4 end-2
+    set text [string map [list "ep_max_clock_high : 36;" "ep_max_clock_high : $limit;" "ep_max_clock_high_stored_1_data_0 : 36;" "ep_max_clock_high_stored_1_data_0 : $limit;"] $::fixture_text]
+    set found [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $::hold_lines]
+    set at [lsearch -glob $found "*a stored 1 with the data at 0 after $limit*"]
+    lrange $found $at [expr {$at + 2}]
 }
-test verilog_seq_dynamic_hold_one_step {high_one_lines 10} \
-    [list "                #(10.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
+test verilog_seq_dynamic_hold_one_step {high_one_lines 10} [list \
+    "                // a stored 1 with the data at 0 after 10.000 ns" \
+    "                #(10.000) hold_over = hold_over | 4'b0100;" \
+    "                // a stored 1 with the data at 1 after 224.000 ns"]
 test verilog_seq_dynamic_hold_past_step {high_one_lines 10.001} [list \
+    "                // a stored 1 with the data at 0 after 10.001 ns" \
     "                repeat (1) #(10.000);" \
-    "                #(0.001) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
+    "                #(0.001) hold_over = hold_over | 4'b0100;"]
 
 # middle entries: D setup 0.12 and 0.15, hold -0.04 and -0.03
 test verilog_seq_dff_specify {
@@ -168,8 +204,9 @@ test verilog_seq_dff_between_edges {dict get $plain between_edges} 01
 test verilog_seq_dff_setup_unchecked {dict get $plain setup_violation} 10
 test verilog_seq_dff_setup_checked {dict get $checked setup_violation} xx
 test verilog_seq_dff_recovered {dict get $checked recovered} 10
-# the dynamic hold: lost past the limit of the stored value with D at the
-# other value, and kept short of it or with D at the stored value
+# the dynamic hold: lost past the limit of the stored value with D where
+# it is, kept short of it, and lost when D moves into a data whose limit
+# the phase has outlasted
 proc hold_rows {prefix results cases} {
     foreach {name expected} $cases {
         test ${prefix}_$name {dict get $results $name} $expected
@@ -178,7 +215,10 @@ proc hold_rows {prefix results cases} {
 set flip_flop_holds {}
 foreach phase {high low} {
     foreach value {0 1} {
-        lappend flip_flop_holds ${phase}_${value}_short 0 ${phase}_${value}_long 1 ${phase}_${value}_same 0
+        foreach data {0 1} {
+            lappend flip_flop_holds ${phase}_${value}_${data}_short 0 ${phase}_${value}_${data}_long 1
+        }
+        lappend flip_flop_holds ${phase}_${value}_moved 01
     }
 }
 hold_rows verilog_seq_dff $plain $flip_flop_holds
@@ -199,8 +239,10 @@ test verilog_seq_dffe_e_while_low_checked {dict get $checked e_while_low} "01 0"
 test verilog_seq_dffe_setup_unchecked {dict get $plain setup_violation} 10
 test verilog_seq_dffe_setup_checked {dict get $checked setup_violation} xx
 hold_rows verilog_seq_dffe $plain $flip_flop_holds
-# a 1 set while E is low is kept with D low, because D | ~E stays 1
+# a 1 set while E is low is held to its limit with the data at 1, because
+# D | ~E stays 1 with D low
 test verilog_seq_dffe_high_1_disabled {dict get $plain high_1_disabled} 0
+test verilog_seq_dffe_high_1_disabled_long {dict get $plain high_1_disabled_long} 1
 
 puts "simulating ep_tspc_latch"
 set plain [simulate ep_tspc_latch {}]
@@ -216,8 +258,10 @@ test verilog_seq_latch_hold_unchecked {dict get $plain hold_violation} 1
 test verilog_seq_latch_hold_checked {dict get $checked hold_violation} x
 # while the latch is open, D is the stored value
 hold_rows verilog_seq_latch $plain {
-    high_0_short 0 high_0_long 1 high_0_same 0 high_1_short 0 high_1_long 1 high_1_same 0
-    low_0_short 0 low_0_long 1 low_1_short 0 low_1_long 1
+    high_0_0_short 0 high_0_0_long 1 high_0_1_short 0 high_0_1_long 1
+    high_1_0_short 0 high_1_0_long 1 high_1_1_short 0 high_1_1_long 1
+    high_0_moved 01 high_1_moved 01
+    low_0_0_short 0 low_0_0_long 1 low_1_1_short 0 low_1_1_long 1
 }
 
 puts "Liberty the generator refuses"
@@ -229,31 +273,42 @@ foreach level {low high} {
 }
 foreach level {low high} {
     foreach value {0 1} {
-        test_error verilog_seq_no_max_clock_${level}_stored_$value {
-            regsub -all "\n *ep_max_clock_${level}_stored_$value : \[^;\]*;" $fixture_text "" text
-            model_of $text ep_tspc_dff
-        } "the clock pin CLK of ep_tspc_dff has no ep_max_clock_${level}_stored_$value, the longest CLK $level phase for which the cell holds a stored $value"
+        foreach data {0 1} {
+            set name ep_max_clock_${level}_stored_${value}_data_$data
+            test_error verilog_seq_no_max_clock_${level}_stored_${value}_data_$data {
+                regsub -all "\n *$name : \[^;\]*;" $fixture_text "" text
+                model_of $text ep_tspc_dff
+            } "the clock pin CLK of ep_tspc_dff has no $name, the longest CLK $level phase for which the cell holds a stored $value with the data at $data"
+        }
     }
 }
+# an open latch has no limit with the data at the other value
+test_error verilog_seq_open_other_data {
+    model_of [string map {"ep_max_clock_low_stored_1_data_1 : 10000000;" "ep_max_clock_low_stored_1_data_1 : 10000000;\n            ep_max_clock_low_stored_1_data_0 : 10000000;"} $fixture_text] ep_tspc_latch
+} "the clock pin CLK of ep_tspc_latch has ep_max_clock_low_stored_1_data_0, but while the latch is open its data is its stored value"
 test_error verilog_seq_max_clock_stored_garbled {
-    model_of [string map {"ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : -36;"} $fixture_text] ep_tspc_dffe
-} "the ep_max_clock_high_stored_1 of CLK in ep_tspc_dffe is '-36', not a time"
-# the least of a phase must be the lesser of its stored values, in either order
+    model_of [string map {"ep_max_clock_high_stored_1_data_0 : 36;" "ep_max_clock_high_stored_1_data_0 : -36;"} $fixture_text] ep_tspc_dffe
+} "the ep_max_clock_high_stored_1_data_0 of CLK in ep_tspc_dffe is '-36', not a time"
+# the least of a phase must be the least of its limits, in either order
 test_error verilog_seq_max_clock_greater {
-    model_of [string map {"ep_max_clock_high : 36;" "ep_max_clock_high : 300;"} $fixture_text] ep_tspc_dffe
-} "the ep_max_clock_high of CLK in ep_tspc_dffe is 300, not the lesser of ep_max_clock_high_stored_0 and ep_max_clock_high_stored_1"
+    model_of [string map {"ep_max_clock_high : 36;" "ep_max_clock_high : 224;"} $fixture_text] ep_tspc_dffe
+} "the ep_max_clock_high of CLK in ep_tspc_dffe is 224, not the least of its ep_max_clock_high_stored_* limits"
 test_error verilog_seq_max_clock_just_past {
     model_of [string map {"ep_max_clock_high : 36;" "ep_max_clock_high : 36.001;"} $fixture_text] ep_tspc_dffe
-} "the ep_max_clock_high of CLK in ep_tspc_dffe is 36.001, not the lesser of *"
+} "the ep_max_clock_high of CLK in ep_tspc_dffe is 36.001, not the least of *"
+test_error verilog_seq_max_clock_less {
+    model_of [string map {"ep_max_clock_low : 183;" "ep_max_clock_low : 182.999;"} $fixture_text] ep_tspc_dff
+} "the ep_max_clock_low of CLK in ep_tspc_dff is 182.999, not the least of *"
 test verilog_seq_max_clock_swapped {
-    set text [string map {"ep_max_clock_high_stored_0 : 300;" "ep_max_clock_high_stored_0 : 36;" "ep_max_clock_high_stored_1 : 36;" "ep_max_clock_high_stored_1 : 300;"} $fixture_text]
-    lrange [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $hold_lines] 4 end
-} [list "                repeat (3) #(10.000);" \
-    "                #(6.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;" \
-    "                repeat (26) #(10.000);" \
-    "                #(4.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;"]
+    set text [string map {"ep_max_clock_high_stored_0_data_0 : 300;" "ep_max_clock_high_stored_0_data_0 : 36;" "ep_max_clock_high_stored_1_data_0 : 36;" "ep_max_clock_high_stored_1_data_0 : 300;"} $fixture_text]
+    set found [lsearch -all -inline -regexp [split [model_of $text ep_tspc_dffe] \n] $hold_lines]
+    set at [lsearch -glob $found "*a stored 0 with the data at 0 after 36.*"]
+    lrange $found $at [expr {$at + 2}]
+} [list "                // a stored 0 with the data at 0 after 36.000 ns" \
+    "                repeat (3) #(10.000);" \
+    "                #(6.000) hold_over = hold_over | 4'b0001;"]
 test_error verilog_seq_max_clock_garbled {
-    model_of [string map {"ep_max_clock_low : 185;" "ep_max_clock_low : soon;"} $fixture_text] ep_tspc_dff
+    model_of [string map {"ep_max_clock_low : 183;" "ep_max_clock_low : soon;"} $fixture_text] ep_tspc_dff
 } "the ep_max_clock_low of CLK in ep_tspc_dff is 'soon', not a time"
 test_error verilog_seq_table_missing {
     model_of [fixture_edit {"cell (ep_tspc_dff)" "pin (D)" "timing_type : hold_rising;" "fall_constraint ("} ""] ep_tspc_dff

@@ -11,10 +11,14 @@ library (ep_seq__tt) {
     define (ep_complement_of, pin, string);
     define (ep_max_clock_low, pin, float);
     define (ep_max_clock_high, pin, float);
-    define (ep_max_clock_low_stored_0, pin, float);
-    define (ep_max_clock_low_stored_1, pin, float);
-    define (ep_max_clock_high_stored_0, pin, float);
-    define (ep_max_clock_high_stored_1, pin, float);
+    define (ep_max_clock_low_stored_0_data_0, pin, float);
+    define (ep_max_clock_low_stored_0_data_1, pin, float);
+    define (ep_max_clock_low_stored_1_data_0, pin, float);
+    define (ep_max_clock_low_stored_1_data_1, pin, float);
+    define (ep_max_clock_high_stored_0_data_0, pin, float);
+    define (ep_max_clock_high_stored_0_data_1, pin, float);
+    define (ep_max_clock_high_stored_1_data_0, pin, float);
+    define (ep_max_clock_high_stored_1_data_1, pin, float);
     nom_process : 1;
     nom_voltage : 3.3;
     nom_temperature : 25;
@@ -76,12 +80,16 @@ library (ep_seq__tt) {
             clock : true;
             min_pulse_width_high : 0.25;
             min_pulse_width_low : 0.3;
-            ep_max_clock_low : 185;
-            ep_max_clock_high : 278;
-            ep_max_clock_low_stored_0 : 185;
-            ep_max_clock_low_stored_1 : 400;
-            ep_max_clock_high_stored_0 : 500;
-            ep_max_clock_high_stored_1 : 278;
+            ep_max_clock_low : 183;
+            ep_max_clock_high : 229;
+            ep_max_clock_low_stored_0_data_0 : 183;
+            ep_max_clock_low_stored_0_data_1 : 185;
+            ep_max_clock_low_stored_1_data_0 : 400;
+            ep_max_clock_low_stored_1_data_1 : 380;
+            ep_max_clock_high_stored_0_data_0 : 520;
+            ep_max_clock_high_stored_0_data_1 : 500;
+            ep_max_clock_high_stored_1_data_0 : 278;
+            ep_max_clock_high_stored_1_data_1 : 229;
         }
         pin (D) {
             direction : input;
@@ -285,12 +293,16 @@ library (ep_seq__tt) {
             clock : true;
             min_pulse_width_high : 0.26;
             min_pulse_width_low : 0.31;
-            ep_max_clock_low : 194;
+            ep_max_clock_low : 192;
             ep_max_clock_high : 36;
-            ep_max_clock_low_stored_0 : 194;
-            ep_max_clock_low_stored_1 : 450;
-            ep_max_clock_high_stored_0 : 300;
-            ep_max_clock_high_stored_1 : 36;
+            ep_max_clock_low_stored_0_data_0 : 192;
+            ep_max_clock_low_stored_0_data_1 : 194;
+            ep_max_clock_low_stored_1_data_0 : 450;
+            ep_max_clock_low_stored_1_data_1 : 470;
+            ep_max_clock_high_stored_0_data_0 : 300;
+            ep_max_clock_high_stored_0_data_1 : 310;
+            ep_max_clock_high_stored_1_data_0 : 36;
+            ep_max_clock_high_stored_1_data_1 : 224;
         }
         pin (D) {
             direction : input;
@@ -540,11 +552,13 @@ library (ep_seq__tt) {
             clock : true;
             min_pulse_width_low : 0.28;
             ep_max_clock_low : 10000000;
-            ep_max_clock_high : 237;
-            ep_max_clock_low_stored_0 : 10000000;
-            ep_max_clock_low_stored_1 : 10000000;
-            ep_max_clock_high_stored_0 : 600;
-            ep_max_clock_high_stored_1 : 237;
+            ep_max_clock_high : 229;
+            ep_max_clock_low_stored_0_data_0 : 10000000;
+            ep_max_clock_low_stored_1_data_1 : 10000000;
+            ep_max_clock_high_stored_0_data_0 : 640;
+            ep_max_clock_high_stored_0_data_1 : 600;
+            ep_max_clock_high_stored_1_data_0 : 237;
+            ep_max_clock_high_stored_1_data_1 : 229;
         }
         pin (D) {
             direction : input;

@@ -2,10 +2,14 @@
 `timescale 1ns / 1ps
 module tb_ep_tspc_dffe;
     parameter real setup = 0.1;
-    parameter real max_low_0 = 100.0;
-    parameter real max_low_1 = 100.0;
-    parameter real max_high_0 = 100.0;
-    parameter real max_high_1 = 100.0;
+    parameter real max_low_0_0 = 100.0;
+    parameter real max_low_0_1 = 100.0;
+    parameter real max_low_1_0 = 100.0;
+    parameter real max_low_1_1 = 100.0;
+    parameter real max_high_0_0 = 100.0;
+    parameter real max_high_0_1 = 100.0;
+    parameter real max_high_1_0 = 100.0;
+    parameter real max_high_1_1 = 100.0;
 
     reg CLK = 0;
     reg D = 0;
@@ -63,9 +67,10 @@ module tb_ep_tspc_dffe;
         #4 CLK = 0;
         hold_cases;
 
-        // a 1 set while E is low, with D low through a long CLK high phase
+        // a 1 set while E is low, with D low through long CLK high phases
         #4 E = 0;
-        phase_case(0, 0, 1, max_high_1 + 0.001, "high_1_disabled");
+        phase_case(0, 0, 1, max_high_1_0 + 0.001, "high_1_disabled");
+        phase_case(0, 0, 1, max_high_1_1 + 0.001, "high_1_disabled_long");
         $finish;
     end
 endmodule

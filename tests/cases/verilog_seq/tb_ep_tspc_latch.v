@@ -3,10 +3,12 @@
 module tb_ep_tspc_latch;
     parameter real setup = 0.1;
     parameter real hold = 0.1;
-    parameter real max_low_0 = 100.0;
-    parameter real max_low_1 = 100.0;
-    parameter real max_high_0 = 100.0;
-    parameter real max_high_1 = 100.0;
+    parameter real max_low_0_0 = 100.0;
+    parameter real max_low_1_1 = 100.0;
+    parameter real max_high_0_0 = 100.0;
+    parameter real max_high_0_1 = 100.0;
+    parameter real max_high_1_0 = 100.0;
+    parameter real max_high_1_1 = 100.0;
 
     reg CLK = 0;
     reg D = 0;
@@ -18,10 +20,10 @@ module tb_ep_tspc_latch;
     // note an unknown output
     always @(Q_N) if (Q_N === 1'bx) lost = 1;
 
-    // Pass a value while CLK is low, close the latch, move D 1 ns later,
-    // and keep CLK high for a time from its rise. Print whether the output
-    // was unknown at any time in that phase.
-    task closed_case(input value, input data, input real length, input [8*24:1] name);
+    // Pass a value while CLK is low, close the latch, move D to the data
+    // 1 ns later, and keep CLK high for a time from its rise. Print whether
+    // the output was unknown at any time in that phase.
+    task closed_case(input value, input data, input real length, input [8*32:1] name);
         begin
             CLK = 0;
             D = value;
@@ -33,9 +35,28 @@ module tb_ep_tspc_latch;
         end
     endtask
 
+    // As closed_case, but move D to the other value at a time into the
+    // phase and keep the phase 1 ns longer. Print whether the output was
+    // unknown before the move and after it.
+    task moved_case(input value, input data, input real moved, input [8*32:1] name);
+        reg kept_before;
+        begin
+            CLK = 0;
+            D = value;
+            #5 CLK = 1;
+            #1 D = data;
+            lost = 0;
+            #(moved - 1.0);
+            kept_before = lost;
+            D = ~data;
+            #1 CLK = 0;
+            #1 $display("%0s %b%b", name, kept_before, lost);
+        end
+    endtask
+
     // Set D while CLK is high, and keep CLK low, the latch passing D, for a
     // time from its fall.
-    task open_case(input value, input real length, input [8*24:1] name);
+    task open_case(input value, input real length, input [8*32:1] name);
         begin
             CLK = 1;
             #1 D = value;
@@ -75,19 +96,23 @@ module tb_ep_tspc_latch;
         #1 $display("hold_violation %b", Q_N);
         #4 CLK = 0;
 
-        // for each level and stored value: one step short of its limit and
-        // one step past it, with D at the other value while the latch is
-        // closed, and past it with D at the stored value
-        closed_case(0, 1, max_high_0 - 0.001, "high_0_short");
-        closed_case(0, 1, max_high_0 + 0.001, "high_0_long");
-        closed_case(0, 0, max_high_0 + 0.001, "high_0_same");
-        closed_case(1, 0, max_high_1 - 0.001, "high_1_short");
-        closed_case(1, 0, max_high_1 + 0.001, "high_1_long");
-        closed_case(1, 1, max_high_1 + 0.001, "high_1_same");
-        open_case(0, max_low_0 - 0.001, "low_0_short");
-        open_case(0, max_low_0 + 0.001, "low_0_long");
-        open_case(1, max_low_1 - 0.001, "low_1_short");
-        open_case(1, max_low_1 + 0.001, "low_1_long");
+        // for each state: one step short of its limit and one step past it,
+        // with D at the data while the latch is closed, and D moved into
+        // the data with the shorter limit once the phase has outlasted it
+        closed_case(0, 0, max_high_0_0 - 0.001, "high_0_0_short");
+        closed_case(0, 0, max_high_0_0 + 0.001, "high_0_0_long");
+        closed_case(0, 1, max_high_0_1 - 0.001, "high_0_1_short");
+        closed_case(0, 1, max_high_0_1 + 0.001, "high_0_1_long");
+        closed_case(1, 0, max_high_1_0 - 0.001, "high_1_0_short");
+        closed_case(1, 0, max_high_1_0 + 0.001, "high_1_0_long");
+        closed_case(1, 1, max_high_1_1 - 0.001, "high_1_1_short");
+        closed_case(1, 1, max_high_1_1 + 0.001, "high_1_1_long");
+        moved_case(0, max_high_0_0 > max_high_0_1 ? 0 : 1, 0.5 * (max_high_0_0 + max_high_0_1), "high_0_moved");
+        moved_case(1, max_high_1_0 > max_high_1_1 ? 0 : 1, 0.5 * (max_high_1_0 + max_high_1_1), "high_1_moved");
+        open_case(0, max_low_0_0 - 0.001, "low_0_0_short");
+        open_case(0, max_low_0_0 + 0.001, "low_0_0_long");
+        open_case(1, max_low_1_1 - 0.001, "low_1_1_short");
+        open_case(1, max_low_1_1 + 0.001, "low_1_1_long");
         $finish;
     end
 endmodule
