@@ -281,11 +281,12 @@ names the part that is built now, or the open item that stands for the rest.
        when a clock phase lasts longer.
      - doc/dynamic_hold.md (``make dynamic-hold``) gives the longest CLK
        low and high phase of both flip-flops and the latch at 100 C and
-       3.6 V at five processes. Liberty states the least of each as
-       ``ep_max_clock_low`` and ``ep_max_clock_high`` of CLK and the limit
-       of each stored value, and the models give X beyond the limit of the
-       value stored while the data is at the other value. With CLK low a stored 0 is lost on QI, first at sf
-       after 18.5 us (ep_tspc_dff). The datasheet is
+       3.6 V at five processes, with D moved and with D kept. Liberty
+       states the least of each as ``ep_max_clock_low`` and
+       ``ep_max_clock_high`` of CLK and the limit of each stored value and
+       data level, and the models give X beyond the limit of the stored
+       value with the data where it is. With CLK low a stored 0 is lost on
+       QI, first at sf after 18.4 us (ep_tspc_dff). The datasheet is
        ``plan:view:datasheets``.
    * - Case 4, the power method misses the energy that GDI cells draw
        through their inputs
@@ -419,8 +420,8 @@ Review of the plan's changes after the first cells
        the least.
      - doc/dynamic_hold.md, from ``make dynamic-hold`` on the extracted
        netlists at tt, ss, ff, sf and fs, 100 C and 3.6 V. sf gives the
-       least limit of every cell and phase, for example 27.8 us against
-       364 us at ss for ep_tspc_dff with CLK high. CI recomputes the
+       least limit of every cell and phase, for example 22.8 us against
+       297 us at ss for ep_tspc_dff with CLK high. CI recomputes the
        report's netlist digests.
    * - Finding 19, GDI energy against signoff's comparison
      - Energy drawn through GDI inputs fails the arcs comparison.
@@ -533,15 +534,18 @@ Review of the characterisation plan
      - With D held, the first node lost is Y or QI, so the stated CLK-high
        limit would be too long.
      - Medium
-     - The CLK-high limit is measured with D moved to the other value 0.3 ns
-       after the rising edge, and compared once with a hand figure.
+     - Each limit is measured with D moved to the other value 0.3 ns
+       after the rising edge and with D kept, and compared with a hand
+       figure.
      - doc/dynamic_hold.md. In ep_tspc_dff the hand figure C V / I_off of X
        and XMP2 is about 140 times the simulated limit, because the off XMN1
        holds X near 0 V. Y, which leaks down through XMN2 and XMN3, is lost
        first. The test ``hold_hand_dff_high_1`` stays a listed miss, and so
        does ``hold_hand_dff_high_y``, whose hand figure from Y (18.5 us) is
-       34 % short of the simulated 27.8 us. In ep_tspc_dffe the moved D does
-       matter: XMP1 shares the charge of N1 with X, and a stored 1 is lost
+       34 % short of the simulated 27.8 us. With D kept at 1, XMN1 holds X
+       at 0 V, as that figure takes it, and it is 19 % short of the
+       simulated 22.8 us (``hold_hand_dff_high_y_kept``). In ep_tspc_dffe
+       the moved D does matter: XMP1 shares the charge of N1 with X, and a stored 1 is lost
        after 41.7 ns at sf, against 27.8 us for ep_tspc_dff. A deck of the
        test's own (``hold_hand_dffe_rerun``) gives the same 41.7 ns, while
        the hand level of X by charge sharing (``hold_hand_dffe_share``,
@@ -686,7 +690,7 @@ Review of the constraint search and the slews across the two libraries
      - Models dropped any value after a phase's least hold, stopping the
        stage's model below 12 MHz.
      - High
-     - A limit per stored value, applied with the data at the other value.
+     - A limit per stored value, and per data level since finding 37.
      - tests/test_stage_models.tcl
    * - Finding 36, a false lowest frequency
      - Guides bounded the stage at 12.0 MHz and the chain at 48.0 MHz,
@@ -694,3 +698,9 @@ Review of the constraint search and the slews across the two libraries
      - Medium
      - Floors withdrawn.
      - doc/stage.md and doc/dynamic_hold.md
+   * - Finding 37, values kept with the data held
+     - Models kept a stored value for ever while its data stayed at it,
+       which the cells lose.
+     - Medium
+     - Limits measured with the data kept too, applied by data level.
+     - tests/test_model_hold.tcl

@@ -22,26 +22,41 @@ module ep_tspc_dffe (
     always @(E) if (CLK === 1'b1) IQ <= 1'bx;
 
     // lose a stored value when a CLK phase outlasts the dynamic hold of
-    // that value while the data is at the other value; the wait runs in
-    // steps of at most 10 ns, and the next CLK edge ends it
+    // that value with the data where it is; hold_over marks, at bit
+    // 2 * value + data, each hold that the phase has outlasted, timed in
+    // steps of at most 10 ns, and the next CLK edge clears it
+    reg [3:0] hold_over;
     always begin : dynamic_hold
+        hold_over = 4'b0000;
         fork : hold_phase
             @(CLK) disable hold_phase;
             if (CLK === 1'b0) begin
-                // a stored 0 after 19400.000 ns, a stored 1 after 10000000.000 ns
-                repeat (1939) #(10.000);
-                #(10.000) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;
+                // a stored 0 with the data at 0 after 19300.000 ns
+                repeat (1929) #(10.000);
+                #(10.000) hold_over = hold_over | 4'b0001;
+                // a stored 0 with the data at 1 after 19400.000 ns
+                repeat (9) #(10.000);
+                #(10.000) hold_over = hold_over | 4'b0010;
+                // a stored 1 with the data at 0, a stored 1 with the data at 1 after 10000000.000 ns
                 repeat (998059) #(10.000);
-                #(10.000) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;
+                #(10.000) hold_over = hold_over | 4'b1100;
             end else if (CLK === 1'b1) begin
-                // a stored 1 after 41.700 ns, a stored 0 after 10000000.000 ns
+                // a stored 1 with the data at 0 after 41.700 ns
                 repeat (4) #(10.000);
-                #(1.700) if (IQ === 1'b1 && (D | ~E) !== 1'b1) IQ <= 1'bx;
-                repeat (999995) #(10.000);
-                #(8.300) if (IQ === 1'b0 && (D | ~E) !== 1'b0) IQ <= 1'bx;
+                #(1.700) hold_over = hold_over | 4'b0100;
+                // a stored 1 with the data at 1 after 22300.000 ns
+                repeat (2225) #(10.000);
+                #(8.300) hold_over = hold_over | 4'b1000;
+                // a stored 0 with the data at 0, a stored 0 with the data at 1 after 10000000.000 ns
+                repeat (997769) #(10.000);
+                #(10.000) hold_over = hold_over | 4'b0011;
             end
         join
     end
+
+    // lose the stored value once its hold with the data where it is has run out
+    always @* if (IQ === 1'b0 && hold_over[(D | ~E) === 1'b0 ? 0 : 1] ||
+        IQ === 1'b1 && hold_over[(D | ~E) === 1'b1 ? 3 : 2]) IQ <= 1'bx;
 
     assign Q = IQ;
     assign Q_N = IQN;

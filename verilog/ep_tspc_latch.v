@@ -17,26 +17,36 @@ module ep_tspc_latch (
     always @(notifier) #0 IQ <= 1'bx;
 
     // lose a stored value when a CLK phase outlasts the dynamic hold of
-    // that value while the data is at the other value; the wait runs in
-    // steps of at most 10 ns, and the next CLK edge ends it
+    // that value with the data where it is; hold_over marks, at bit
+    // 2 * value + data, each hold that the phase has outlasted, timed in
+    // steps of at most 10 ns, and the next CLK edge clears it
+    reg [3:0] hold_over;
     always begin : dynamic_hold
+        hold_over = 4'b0000;
         fork : hold_phase
             @(CLK) disable hold_phase;
             if (CLK === 1'b0) begin
-                // a stored 0 after 10000000.000 ns, a stored 1 after 10000000.000 ns
                 // while the latch is open its stored value is its data
+                // a stored 0 with the data at 0, a stored 1 with the data at 1 after 10000000.000 ns
                 repeat (999999) #(10.000);
-                #(10.000) if (IQ === 1'b0) IQ <= 1'bx;
-                if (IQ === 1'b1) IQ <= 1'bx;
+                #(10.000) hold_over = hold_over | 4'b1001;
             end else if (CLK === 1'b1) begin
-                // a stored 1 after 23700.000 ns, a stored 0 after 10000000.000 ns
-                repeat (2369) #(10.000);
-                #(10.000) if (IQ === 1'b1 && D !== 1'b1) IQ <= 1'bx;
+                // a stored 1 with the data at 1 after 20100.000 ns
+                repeat (2009) #(10.000);
+                #(10.000) hold_over = hold_over | 4'b1000;
+                // a stored 1 with the data at 0 after 23700.000 ns
+                repeat (359) #(10.000);
+                #(10.000) hold_over = hold_over | 4'b0100;
+                // a stored 0 with the data at 0, a stored 0 with the data at 1 after 10000000.000 ns
                 repeat (997629) #(10.000);
-                #(10.000) if (IQ === 1'b0 && D !== 1'b0) IQ <= 1'bx;
+                #(10.000) hold_over = hold_over | 4'b0011;
             end
         join
     end
+
+    // lose the stored value once its hold with the data where it is has run out
+    always @* if (IQ === 1'b0 && hold_over[D === 1'b0 ? 0 : 1] ||
+        IQ === 1'b1 && hold_over[D === 1'b1 ? 3 : 2]) IQ <= 1'bx;
 
     assign Q_N = IQN;
 

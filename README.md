@@ -44,7 +44,7 @@ Every row cell is 6.80 um tall on the 0.46 um site `ep_slice` (`lef/ep_slice.lef
 
 Every cell has Liberty at tt and ss in `lib/`, characterised on its extracted netlist (`doc/liberty.md`). The GDI cells are in `ep_weave_gdi`, whose slew thresholds of 45 and 60 % of VDD lie inside their reduced swing, and the flip-flops, the latch and the fill cells in `ep_weave`, with setup, hold and pulse widths. The models in `verilog/` are generated from the typical Liberty with specify delays and timing checks. signoff's logic check compares every model with the extracted transistors at tt and ss.
 
-The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node. Liberty states that limit for each phase and stored value, the least over five processes at 100 C (`doc/dynamic_hold.md`), and the models apply it; for ep_tspc_dffe with CLK high it is 41.7 ns. The limits were measured on a value that the cell also stored at the edge before. A 1 stored after a 0 is held for less, and at sf, 100 C and 3.6 V ep_tspc_dffe loses it before 41.7 ns of CLK high. ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
+The flip-flops are true single-phase clock (TSPC) circuits with a dynamic core, so a clock phase must not last longer than the core holds its node. Liberty states that limit for each phase, stored value and level of the data, the least over five processes at 100 C (`doc/dynamic_hold.md`), and the models apply it; for ep_tspc_dffe with CLK high it is 41.7 ns. The limits were measured on a value that the cell also stored at the edge before. A 1 stored after a 0 is held for less, and at sf, 100 C and 3.6 V ep_tspc_dffe loses it before 41.7 ns of CLK high. ep_tspc_dffe has a footer with gate E under its first two stages. With E = 0 the first CLK high sets Q to 1 and then nothing switches, so the cell sets rather than holds. E may change only while CLK is low, and the Verilog model gives X when E changes while CLK is high. The first stage of both flip-flops is skewed so that it resolves the reduced levels of a GDI AND.
 
 The stage's toggle rate in each mode, its power and power-delay product at 200 MHz, and their spread under mismatch are in `doc/performance.md`.
 

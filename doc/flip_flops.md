@@ -22,17 +22,17 @@ While ep_tspc_dffe holds a 0, each rising CLK edge lifts Q by about 0.35 V at tt
 
 ## Dynamic hold
 
-The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, with D moved to the other value 0.3 ns after the rising edge as in the 2/3 stage. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the limit of each stored value as ep_max_clock_low_stored_0 and its three siblings. The models drive Q to X when a phase outlasts the limit of the value stored while D is at the other value (doc/liberty.md, "Verilog models").
+The core is dynamic, so neither phase of CLK may last longer than the cell holds its state. doc/dynamic_hold.md gives the limits, measured on the extracted netlists at 100 C and 3.6 V for the processes tt, ss, ff, sf and fs, once with D moved to the other value 0.3 ns after the rising edge, as in the 2/3 stage, and once with D kept at the stored value. Liberty states the least of each phase as the attributes ep_max_clock_low and ep_max_clock_high of pin CLK (in ns), and the limit of each stored value and level of D as ep_max_clock_low_stored_0_data_0 and its seven siblings. The models drive Q to X once a phase outlasts the limit of the stored value with D at its present level (doc/liberty.md, "Verilog models").
 
 | cell | CLK low | CLK high |
 |---|---|---|
-| ep_tspc_dff | 18.5 us (sf, stored 0) | 27.8 us (sf, stored 1) |
-| ep_tspc_dffe | 19.4 us (sf, stored 0) | 41.7 ns (sf, stored 1) |
-| ep_tspc_latch | at least 10 ms (it passes D) | 23.7 us (sf, stored 1) |
+| ep_tspc_dff | 18.4 us (sf, stored 0, D at 0) | 22.8 us (sf, stored 1, D at 1) |
+| ep_tspc_dffe | 19.3 us (sf, stored 0, D at 0) | 41.7 ns (sf, stored 1, D at 0) |
+| ep_tspc_latch | at least 10 ms (it passes D) | 20.1 us (sf, stored 1, D at 1) |
 
-In ep_tspc_dff a stored 1 is lost through Y. Y is precharged high, floats while CLK is high and leaks down through XMN2 and the clocked XMN3 until stage 3 drops Q. X stays near 0 V, because the off XMN1 leaks far more than the off clocked PMOS XMP2. With CLK low, a stored 0 is lost on QI.
+In ep_tspc_dff a stored 1 is lost through Y. Y is precharged high, floats while CLK is high and leaks down through XMN2 and the clocked XMN3 until stage 3 drops Q. With D kept at 1, XMN1 holds X, the gate of XMN2, at 0 V, and the 1 is lost after 22.8 us at sf. After D falls, X floats, and the off XMN1 leaks far more than the off clocked PMOS XMP2, so X stays just below 0 V and XMN2 leaks less, and the 1 is lost after 27.8 us. With CLK low, a stored 0 is lost on QI, which floats whatever D is, so both levels of D give 18.4 to 18.5 us at sf.
 
-ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt and 302 ns at ss, both at 100 C and 3.6 V). Its first stage has the clocked PMOS XMP2 at VDD, so the node N1 between XMP2 and XMP1 charges to VDD while CLK is low and floats while CLK is high. When D falls during CLK high, XMP1 turns on and shares N1's charge with X, which rises far enough for XMN2 to conduct and discharge Y slowly.
+ep_tspc_dffe holds a stored 1 with CLK high for only 41.7 ns at sf (230 ns at tt and 302 ns at ss, both at 100 C and 3.6 V). Its first stage has the clocked PMOS XMP2 at VDD, so the node N1 between XMP2 and XMP1 charges to VDD while CLK is low and floats while CLK is high. When D falls during CLK high, XMP1 turns on and shares N1's charge with X, which rises far enough for XMN2 to conduct and discharge Y slowly. With D kept at 1, XMP1 stays off, and the 1 is held for 22.3 us at sf.
 
 ## Liberty figures
 

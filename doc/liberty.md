@@ -232,7 +232,7 @@ The relaxed run is the point's own run at its cold passing end, and one run serv
 
 E disturbs ep_tspc_dffe only with D = 0. Its runs keep D = 0, with Q = 1 before a rising E and Q = 0 before a falling one. A rising E while CLK is high drops Q without a clock edge, so its hold is stated to the falling CLK edge. The pulse widths `min_pulse_width_high` and `min_pulse_width_low` of CLK are the widest of the three CLK slews and both stored values, by the same rule. The latch states only its low phase, because its high phase only holds.
 
-CLK of each sequential cell also carries the user attributes `ep_max_clock_low` and `ep_max_clock_high`, in ns, the longest phases after which the cell still held both values in the runs of doc/dynamic_hold.md, and `ep_max_clock_low_stored_0`, `ep_max_clock_low_stored_1`, `ep_max_clock_high_stored_0` and `ep_max_clock_high_stored_1`, the longest phase for each stored value alone. In those runs the data moves to the other value just after the edge that stores the value and stays there, except in the latch's open phase, where the latch passes the value that D moves to. Each figure is the least over the processes tt, ss, ff, sf and fs at 100 C and 3.6 V, the same in every corner's file, and `ep_max_clock_low` and `ep_max_clock_high` are the lesser of their two stored values. A value of 1e+07 ns is a lower bound, the longest phase tried. OpenSTA and Yosys read these attributes without warning and check nothing against them.
+CLK of each sequential cell also carries the user attributes `ep_max_clock_low` and `ep_max_clock_high`, in ns, the longest phases after which the cell still held both values in the runs of doc/dynamic_hold.md, and `ep_max_clock_low_stored_0_data_0` and its siblings, the longest phase for one stored value with the data (D, or D | !E in ep_tspc_dffe) at one level. In those runs the data either moves to the other value just after the edge that stores the value and stays there, or stays at the stored value. In the latch's open phase the data is the value that the latch passes, so that phase carries only `ep_max_clock_low_stored_0_data_0` and `ep_max_clock_low_stored_1_data_1`. Each figure is the least over the processes tt, ss, ff, sf and fs at 100 C and 3.6 V, the same in every corner's file, and `ep_max_clock_low` and `ep_max_clock_high` are the least of their phase. A value of 1e+07 ns is a lower bound, the longest phase tried. OpenSTA and Yosys read these attributes without warning and check nothing against them.
 
 Pin CLK carries its own `internal_power` for edges that change no output, one group for each state of the data inputs (`when`). Its rise_power and fall_power tables give, at each of the five slews, the energy of CLK rising and of CLK falling in a cycle that stores the value the cell already holds. In some states a rising CLK returns charge to VDD through its coupling to the clocked PMOS devices, so that figure is negative, and the falling edge draws the charge back. In such a run the output must not cross the middle and must end within 10 % of its rail. ep_tspc_dffe holding a 0 lifts Q by about 0.35 V at tt on each rising edge, before stage 2 discharges Y, and that glitch belongs to the run.
 
@@ -246,7 +246,7 @@ Constraints and pulse widths are written rounded up, to 0.1 ps and 1 ps, because
 
 `char/verilog.tcl` reads the typical Liberty and writes `verilog/NAME.v` for every cell with an output. The function becomes an `assign` or, for the flip-flops and the latch, a clocked process. Each arc becomes a specify path whose rise and fall delays are the table entries at the middle of the index, as the first line of each file states. ep_gdi_mux2a carries its complementary pair in Liberty as the user attribute `ep_complement_of` on S_N, and its model drives Y to X whenever S and S_N are equal.
 
-The sequential models take their setup, hold and pulse-width checks from the middle entry of each constraint table (0.2 ns slews of CLK and data), with a notifier that drives the stored value to X. A setup and hold of the same edges become one `$setuphold`, which accepts a negative limit. A lone check with a negative limit is written as 0. Icarus Verilog parses timing checks but does not run them, so each model repeats its checks in plain Verilog, which you enable with `iverilog -DEP_WEAVE_TIMING_CHECKS`. Two rules hold in every simulation. A stored value goes to X when a CLK phase outlasts the `ep_max_clock_*_stored_*` figure of that value and phase, if at that moment the data (D, or D | !E in ep_tspc_dffe) is not at the stored value; in the latch's open phase the stored value alone counts. A stored value whose data stays at it is kept however long the phase lasts, because the runs measured no limit for that case. The models do not follow the value stored at the edge before: a 1 that ep_tspc_dffe stores after a 0 is held for less than its limit (doc/dynamic_hold.md), and the model keeps it up to the limit. A model waits out a phase in steps of at most 10 ns, which the next CLK edge ends, so that a long simulation keeps no long waits in the simulator's queue. The model of ep_tspc_dffe also drives Q to X when E changes while CLK is high. The models have no reset and start with every stored value at X, which the loop of the stage or the chain never leaves, so a testbench deposits a value in IQ of each flip-flop and latch after time zero. With a negative hold the cell keeps the old value when D changes just before the edge, while the model takes the new one, because Icarus Verilog does not delay the data of `$setuphold`.
+The sequential models take their setup, hold and pulse-width checks from the middle entry of each constraint table (0.2 ns slews of CLK and data), with a notifier that drives the stored value to X. A setup and hold of the same edges become one `$setuphold`, which accepts a negative limit. A lone check with a negative limit is written as 0. Icarus Verilog parses timing checks but does not run them, so each model repeats its checks in plain Verilog, which you enable with `iverilog -DEP_WEAVE_TIMING_CHECKS`. Two rules hold in every simulation. A stored value goes to X as soon as the CLK phase has lasted longer than the `ep_max_clock_*_stored_*_data_*` figure of that phase, that value and the level of the data (D, or D | !E in ep_tspc_dffe) at that moment. Data that moves to a level whose figure the phase has outlasted therefore drops the value at once. The models do not follow the value stored at the edge before: a 1 that ep_tspc_dffe stores after a 0 is held for less than its limit (doc/dynamic_hold.md), and the model keeps it up to the limit. Nor do they follow the data's earlier levels in the phase, so data that moves to the other level and back before that level's figure runs out is not counted. A model times a phase in steps of at most 10 ns, which the next CLK edge ends, so that a long simulation keeps no long waits in the simulator's queue. The model of ep_tspc_dffe also drives Q to X when E changes while CLK is high. The models have no reset and start with every stored value at X, which the loop of the stage or the chain never leaves, so a testbench deposits a value in IQ of each flip-flop and latch after time zero. With a negative hold the cell keeps the old value when D changes just before the edge, while the model takes the new one, because Icarus Verilog does not delay the data of `$setuphold`.
 
 ## Second opinions
 
@@ -330,5 +330,6 @@ If the thick-oxide library states its index as sky130_fd_sc_hd does, its figures
 | tests/test_gdi_drivers.tcl | the energy of every GDI arc plus a power tool's terms against the cell driven by inverters, and the same comparison caught with the ideal sources' exchange planted in a copy |
 | tests/test_seq_power.tcl | the energy of the three sequential cells against a second simulation and a hand sum of C V^2 |
 | tests/test_verilog_seq.tcl | the sequential models in Icarus Verilog: capture, violations, the E rule and the dynamic hold of each stored value and data state |
+| tests/test_model_hold.tcl | the shipped sequential models against doc/dynamic_hold.md: each stored value and data kept short of the least hold and lost past the longest |
 | tests/test_stage_models.tcl | the 2/3 stage and a chain of two stages built from the models in Icarus Verilog, at 200, 10 and 1 MHz: the ratio of every output period after the first two |
 | tests/test_hold.tcl, tests/test_hold_hand.tcl | the dynamic hold report and reader, and hand figures of the nodes that lose the state |
