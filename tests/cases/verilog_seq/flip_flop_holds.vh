@@ -1,12 +1,20 @@
 // Dynamic-hold cases of a flip-flop model, included in its testbench,
-// which declares CLK, D, lost and the parameters max_low_0_0 to
-// max_high_1_1, the limit of each level, stored value and data
+// which declares CLK, D and lost
 
-// Store a value on a rising edge, move D to the data 1 ns later, and keep
-// CLK at a level for a time from the edge that starts that phase: the rise
-// itself for a high phase, a fall 5 ns after it for a low one. Print
-// whether the output was unknown at any time in that phase.
-task phase_case(input value, input data, input level, input real length, input [8*32:1] name);
+// limits of each level, stored value and data, in ns
+parameter real max_low_0_0 = 100.0;
+parameter real max_low_0_1 = 100.0;
+parameter real max_low_1_0 = 100.0;
+parameter real max_low_1_1 = 100.0;
+parameter real max_high_0_0 = 100.0;
+parameter real max_high_0_1 = 100.0;
+parameter real max_high_1_0 = 100.0;
+parameter real max_high_1_1 = 100.0;
+
+// Store a value on a rising edge, move D to the data 1 ns later, and
+// start a phase at a level: at the rise itself for a high phase, at a
+// fall 5 ns after it for a low one. Clear lost as the phase starts.
+task store(input value, input data, input level);
     begin
         CLK = 0;
         D = value;
@@ -14,12 +22,19 @@ task phase_case(input value, input data, input level, input real length, input [
         #1 D = data;
         if (level) begin
             lost = 0;
-            #(length - 1.0) CLK = 0;
         end else begin
             #4 CLK = 0;
             #1 lost = 0;
-            #(length - 1.0) CLK = 1;
         end
+    end
+endtask
+
+// Keep CLK at the level for a time from the edge that starts the phase,
+// and print whether the output was unknown at any time in that phase.
+task phase_case(input value, input data, input level, input real length, input [8*32:1] name);
+    begin
+        store(value, data, level);
+        #(length - 1.0) CLK = ~level;
         #1 $display("%0s %b", name, lost);
     end
 endtask
@@ -30,18 +45,8 @@ endtask
 task moved_case(input value, input data, input level, input real moved, input [8*32:1] name);
     reg kept_before;
     begin
-        CLK = 0;
-        D = value;
-        #5 CLK = 1;
-        #1 D = data;
-        if (level) begin
-            lost = 0;
-            #(moved - 1.0);
-        end else begin
-            #4 CLK = 0;
-            #1 lost = 0;
-            #(moved - 1.0);
-        end
+        store(value, data, level);
+        #(moved - 1.0);
         kept_before = lost;
         D = ~data;
         #1 CLK = ~level;

@@ -2,14 +2,6 @@
 `timescale 1ns / 1ps
 module tb_ep_tspc_dff;
     parameter real setup = 0.1;
-    parameter real max_low_0_0 = 100.0;
-    parameter real max_low_0_1 = 100.0;
-    parameter real max_low_1_0 = 100.0;
-    parameter real max_low_1_1 = 100.0;
-    parameter real max_high_0_0 = 100.0;
-    parameter real max_high_0_1 = 100.0;
-    parameter real max_high_1_0 = 100.0;
-    parameter real max_high_1_1 = 100.0;
 
     reg CLK = 0;
     reg D = 0;

@@ -21,15 +21,22 @@ module tb_ep_tspc_latch;
     always @(Q_N) if (Q_N === 1'bx) lost = 1;
 
     // Pass a value while CLK is low, close the latch, move D to the data
-    // 1 ns later, and keep CLK high for a time from its rise. Print whether
-    // the output was unknown at any time in that phase.
-    task closed_case(input value, input data, input real length, input [8*32:1] name);
+    // 1 ns later, and clear lost as the phase starts
+    task close(input value, input data);
         begin
             CLK = 0;
             D = value;
             #5 CLK = 1;
             #1 D = data;
             lost = 0;
+        end
+    endtask
+
+    // Keep CLK high for a time from its rise, and print whether the output
+    // was unknown at any time in that phase.
+    task closed_case(input value, input data, input real length, input [8*32:1] name);
+        begin
+            close(value, data);
             #(length - 1.0) CLK = 0;
             #1 $display("%0s %b", name, lost);
         end
@@ -41,11 +48,7 @@ module tb_ep_tspc_latch;
     task moved_case(input value, input data, input real moved, input [8*32:1] name);
         reg kept_before;
         begin
-            CLK = 0;
-            D = value;
-            #5 CLK = 1;
-            #1 D = data;
-            lost = 0;
+            close(value, data);
             #(moved - 1.0);
             kept_before = lost;
             D = ~data;
