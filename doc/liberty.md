@@ -84,6 +84,8 @@ On a run alone, on a day on which this machine took 37 min 25 s for 900b7f0, f2a
 
 On a later day, whole runs side by side on two cores each took 15 min 10 s for both 4e5ebc7 and 5f15762, and then 15 min 38 s for 4e5ebc7 beside 15 min 51 s for 626fafc. 4e5ebc7 runs what f473d9e runs, as the commits between them change documents and a variable's name. 5f15762 and 626fafc add tests/test_stage_models.tcl, 23 Icarus Verilog runs of under 1 s in all, and the models' dynamic hold of each stored value; in the second pair `make test` took 2 min 35 s against 2 min 39 s and signoff's logic check 128 s against 131 s. On that day this machine ran 4e5ebc7 in 0.42 times the 37 min 36 s that f473d9e took in the table above.
 
+On a third day, runs side by side on two cores each took 17 min 57 s for e9fc8ae and 17 min 46 s for 3b53f77. e9fc8ae adds tests/test_model_hold.tcl (33 Icarus Verilog runs, 3.0 s), 36 more dynamic-hold cases in tests/test_verilog_seq.tcl (3.9 s against 2.8 s) and the models' limit of each data level. `make test` took 3 min 17 s against 3 min 03 s, and signoff's logic check 133 s against 127 s.
+
 Another machine of the same kind took 51 min 24 s for 2d3ed6a, 1.18 times the 43 min 36 s of this machine on the day of 900b7f0. Scaled by the runs side by side (f473d9e took 0.78 times as long as 9fff461, and 900b7f0 0.86 times as long as 2d3ed6a; 9fff461 runs what 900b7f0 runs, as the commits between them change documents and how two tools read their command lines), f473d9e would take about 35 min there. That is an estimate from ratios, not a run on that machine.
 
 The parts still to come add runs. Estimated from the figures of the f473d9e run, in CPU seconds and in minutes on two cores:
